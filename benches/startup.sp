@@ -1,0 +1,52 @@
+tulip-drive bias start-up from a supply ramp
+.include fixture.sp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddl=1.2
+
+* both supplies, the reference and the logic ramp from zero in 10 us
+.param tramp=10u
+.csparam tramp={tramp}
+
+* no drive, terminated ports
+Rsp rfi_p 0 50
+Rsn rfi_n 0 50
+Rload out 0 50
+
+.save v(vddh_b) v(vddl_b) i(vvddh) i(vvddl)
+.option method=gear reltol=1e-4
+
+.control
+tran 10n 62u 0 20n
+
+* output-stage current from vddh, which also carries the 50 uA divider
+let ih = -i(vvddh)
+let il = -i(vvddl)
+meas tran ih60 find ih at=60u
+meas tran ion when ih=1m cross=1
+let t90 = 0.9*tramp
+let dev = abs(ih/ih60 - 1)
+meas tran tlast when dev=0.02 cross=last
+let settle = (tlast - t90 + 0*ion)*1e6
+if settle < 0
+  let settle = 0
+end
+
+* idle power from the end of the same transient
+let ph = v(vddh_b)*ih
+let pl = v(vddl_b)*il
+meas tran phq avg ph from=58u to=62u
+meas tran plq avg pl from=58u to=62u
+let pq = (phq + plq)*1e3
+let ihq = ih60*1e3
+let phm = phq*1e3
+let plm = plq*1e3
+echo "settle_us = $&settle"
+echo "pq_mw = $&pq"
+echo "vddh_ma = $&ihq"
+echo "vddh_mw = $&phm"
+echo "vddl_mw = $&plm"
+.endc
+.end

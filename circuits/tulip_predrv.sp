@@ -1,0 +1,25 @@
+* tulip_predrv: degenerated common-source pair
+.subckt tulip_predrv gp gn dp dn vb on_n vddl vss
+
+* input pair, 37 um2 a side for matching, 2.6 mA a side
+XMp dp gp sp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
+XMn dn gn sn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
+
+* degeneration, 10 ohm
+XRsp sp vss vss rppd w=40u l=0.65u
+XRsn sn vss vss rppd w=40u l=0.65u
+
+* loads, 150 ohm and 10 um wide for matching
+XRlp vddl dp vss rppd w=10u l=5.5u
+XRln vddl dn vss rppd w=10u l=5.5u
+
+* replica diode, 1:118 of a side at 16 uA/um, fed by ipre
+XMr vb vb vss vss sg13_lv_nmos w=1.7u l=0.18u
+
+* bias off with en low
+XMoff vb on_n vss vss sg13_lv_nmos w=2u l=0.13u
+
+* vddl decoupling
+XCd vddl vss cap_cmim w=80u l=80u
+XCd2 vddl vss cap_cmim w=80u l=80u
+.ends tulip_predrv

@@ -1,0 +1,19 @@
+* tulip_top: tulip-drive PA driver
+.include tulip_coil.sp
+.include tulip_imatch.sp
+.include tulip_predrv.sp
+.include tulip_bias.sp
+.include tulip_cbias.sp
+.include tulip_core.sp
+.include tulip_omatch.sp
+.include ../build/tulip_ctrl.spice
+
+.subckt tulip_top rfi_p rfi_n rfo_p rfo_n vddh vddl vss iref en hp
+Xctrl en hp on on_n b_on b_on_n vddl vss tulip_ctrl
+Xbias iref ipre ia ib on on_n b_on b_on_n vss tulip_bias
+Xcbias vddh vcas vss tulip_cbias
+Ximatch rfi_p rfi_n gp gn ipre vss tulip_imatch
+Xpredrv gp gn pdp pdn ipre on_n vddl vss tulip_predrv
+Xcore pdp pdn dp dn vcas ia ib on_n b_on_n vss tulip_core
+Xomatch dp dn rfo_p rfo_n vddh vss tulip_omatch
+.ends tulip_top
