@@ -26,6 +26,9 @@ let tend = 80*period
 let tbeg = 64*period
 let results = vector(8)
 let k = 0
+let lastin = 0
+let lastout = 0
+let slope = 1
 
 * high-power mode first, then low power
 repeat 2
@@ -36,15 +39,29 @@ repeat 2
   alterparam pdrv=$&pin
   reset
 
-  * step the drive on the measured gain until the output is within 0.05 dB
+  * secant steps on the drive until the output is within 0.05 dB
+  * The slope starts at 1 dB/dB and is kept within 0.1 to 1.5, so a
+  * compressed stage still converges.
   let err = 1
   let tries = 0
-  while (abs(err) > 0.05) & (tries < 6)
+  let slope = 1
+  while (abs(err) > 0.05) & (tries < 10)
     tran $&dt $&tend 0 $&dt
     meas tran vrms rms v(out) from=$&tbeg to=$&tend
     let pout = 10*log10(vrms^2/50/1e-3)
+    if tries > 0
+      let slope = (pout - lastout)/(pin - lastin)
+      if slope < 0.1
+        let slope = 0.1
+      end
+      if slope > 1.5
+        let slope = 1.5
+      end
+    end
+    let lastin = pin
+    let lastout = pout
     let err = target - pout
-    let pin = pin + err
+    let pin = pin + err/slope
     let tries = tries + 1
     if abs(err) > 0.05
       alterparam pdrv=$&pin
@@ -63,7 +80,7 @@ repeat 2
   meas tran pldc avg pl from=$&tbeg to=$&tend
   let results[4*k] = phdc*1e3
   let results[4*k+1] = pldc*1e3
-  let results[4*k+2] = pin - err
+  let results[4*k+2] = lastin
   let ipre = @n.xdut.xpredrv.xmp.nsg13_lv_nmos[ids]
   let iprn = @n.xdut.xpredrv.xmn.nsg13_lv_nmos[ids]
   meas tran iprep min ipre from=$&tbeg to=$&tend

@@ -31,6 +31,9 @@ echo "measure_cycles = $&window" >> mismatch_setup.txt
 echo "load_ohm = 50" >> mismatch_setup.txt
 let pin = target - 21
 let k = 0
+let lastin = 0
+let lastout = 0
+let slope = 1
 
 * 868 MHz, then 915 MHz
 repeat 2
@@ -44,15 +47,29 @@ repeat 2
   let tend = 80*period
   let tbeg = tend - window*period
 
-  * step the drive on the measured gain until the output is within 0.05 dB
+  * secant steps on the drive until the output is within 0.05 dB
+  * The slope starts at 1 dB/dB and is kept within 0.1 to 1.5, so a
+  * compressed stage still converges.
   let err = 1
   let tries = 0
-  while (abs(err) > 0.05) & (tries < 6)
+  let slope = 1
+  while (abs(err) > 0.05) & (tries < 10)
     tran $&dt $&tend 0 $&dt
     meas tran vrms rms v(out) from=$&tbeg to=$&tend
     let pout = 10*log10(vrms^2/50/1e-3)
+    if tries > 0
+      let slope = (pout - lastout)/(pin - lastin)
+      if slope < 0.1
+        let slope = 0.1
+      end
+      if slope > 1.5
+        let slope = 1.5
+      end
+    end
+    let lastin = pin
+    let lastout = pout
     let err = target - pout
-    let pin = pin + err
+    let pin = pin + err/slope
     let tries = tries + 1
     if abs(err) > 0.05
       alterparam pdrv=$&pin

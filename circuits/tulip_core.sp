@@ -1,8 +1,10 @@
 * tulip_core: cascoded output stage with replica bias
-* Each half is segment A (30 percent, 2.6 mA) beside segment B (70 percent,
-* 5.9 mA). The LV devices run at 16 uA/um and l = 0.15 um, where gm/Id is
-* about 11, and hold 83 um2 a half for matching. Each replica is a 1:118 copy
-* of one half's segment and serves both halves.
+* Each half is segment A (2.6 mA) beside segment B (7.0 mA). All LV devices
+* use 1.7 um fingers at l = 0.18 um, like their replicas, and hold 93 um2 a
+* half for matching. An output finger carries 1.28 times a replica finger's
+* current, because its drain sits 0.5 V higher, so segment A's 83 fingers
+* copy replica A's one finger at 25 uA, and segment B's 220 fingers copy
+* replica B's two. Each replica serves both halves.
 .subckt tulip_core inp inn dp dn vcas vga vgb on_n b_on_n vss
 
 * coupling, about 6 times the segment's input capacitance
@@ -18,28 +20,30 @@ XRbp gb_p vgb vss rppd w=1u l=11.3u
 XRbn gb_n vgb vss rppd w=1u l=11.3u
 
 * segment A, half p
+* The cascodes are 3 times the LV width, so that at the current peaks of
+* ss_hot their gates still leave the LV drains above 0.45 V.
 XMap ma_p ga_p vss vss sg13_lv_nmos w=141.1u l=0.18u ng=83
-XHap dp vcas ma_p vss sg13_hv_nmos w=240u l=0.6u ng=12
+XHap dp vcas ma_p vss sg13_hv_nmos w=480u l=0.6u ng=24
 
 * segment B, half p
-XMbp mb_p gb_p vss vss sg13_lv_nmos w=314.5u l=0.18u ng=185
-XHbp dp vcas mb_p vss sg13_hv_nmos w=560u l=0.6u ng=28
+XMbp mb_p gb_p vss vss sg13_lv_nmos w=374u l=0.18u ng=220
+XHbp dp vcas mb_p vss sg13_hv_nmos w=1120u l=0.6u ng=56
 
 * segment A, half n
 XMan ma_n ga_n vss vss sg13_lv_nmos w=141.1u l=0.18u ng=83
-XHan dn vcas ma_n vss sg13_hv_nmos w=240u l=0.6u ng=12
+XHan dn vcas ma_n vss sg13_hv_nmos w=480u l=0.6u ng=24
 
 * segment B, half n
-XMbn mb_n gb_n vss vss sg13_lv_nmos w=314.5u l=0.18u ng=185
-XHbn dn vcas mb_n vss sg13_hv_nmos w=560u l=0.6u ng=28
+XMbn mb_n gb_n vss vss sg13_lv_nmos w=374u l=0.18u ng=220
+XHbn dn vcas mb_n vss sg13_hv_nmos w=1120u l=0.6u ng=56
 
 * replica A, diode through the cascode
 XMra ra vga vss vss sg13_lv_nmos w=1.7u l=0.18u
-XHra vga vcas ra vss sg13_hv_nmos w=2u l=0.6u
+XHra vga vcas ra vss sg13_hv_nmos w=4u l=0.6u
 
 * replica B
 XMrb rb vgb vss vss sg13_lv_nmos w=3.4u l=0.18u ng=2
-XHrb vgb vcas rb vss sg13_hv_nmos w=4u l=0.6u ng=2
+XHrb vgb vcas rb vss sg13_hv_nmos w=9.5u l=0.6u ng=2
 
 * segment off: replica gates grounded behind the bias resistors
 XMaoff vga on_n vss vss sg13_lv_nmos w=2u l=0.13u

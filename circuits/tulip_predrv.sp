@@ -5,7 +5,7 @@
 XMp dp gp sp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 XMn dn gn sn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 
-* degeneration, 10 ohm
+* degeneration, 6 ohm
 XRsp sp vss vss rppd w=40u l=0.65u
 XRsn sn vss vss rppd w=40u l=0.65u
 
@@ -13,7 +13,7 @@ XRsn sn vss vss rppd w=40u l=0.65u
 XRlp vddl dp vss rppd w=10u l=5.5u
 XRln vddl dn vss rppd w=10u l=5.5u
 
-* replica diode, 1:118 of a side at 16 uA/um, fed by ipre
+* replica diode, one finger at 25 uA from ipre
 XMr vb vb vss vss sg13_lv_nmos w=1.7u l=0.18u
 
 * bias off with en low
