@@ -1,13 +1,15 @@
 * tulip_predrv: degenerated common-source pair
-.subckt tulip_predrv gp gn dp dn vb on_n vddl vss
+.subckt tulip_predrv gp gn dp dn vb on vddl vss
 
 * input pair, 37 um2 a side for matching, 2.6 mA a side
 XMp dp gp sp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 XMn dn gn sn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 
-* degeneration, 6 ohm
-XRsp sp vss vss rppd w=40u l=0.65u
-XRsn sn vss vss rppd w=40u l=0.65u
+* degeneration, 6 ohm with the enable switch
+XRsp sp swp vss rppd w=40u l=0.5u
+XRsn sn swn vss rppd w=40u l=0.5u
+XMep swp on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
+XMen swn on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
 
 * loads, 150 ohm and 10 um wide for matching
 XRlp vddl dp vss rppd w=10u l=5.5u
@@ -15,9 +17,6 @@ XRln vddl dn vss rppd w=10u l=5.5u
 
 * replica diode, one finger at 25 uA from ipre
 XMr vb vb vss vss sg13_lv_nmos w=1.7u l=0.18u
-
-* bias off with en low
-XMoff vb on_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * vddl decoupling
 XCd vddl vss cap_cmim w=80u l=80u

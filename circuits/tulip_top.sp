@@ -10,10 +10,10 @@
 
 .subckt tulip_top rfi_p rfi_n rfo_p rfo_n vddh vddl vss iref en hp
 Xctrl en hp on on_n b_on b_on_n vddl vss tulip_ctrl
-Xbias iref ipre ia ib on on_n b_on b_on_n vss tulip_bias
-Xcbias vddh vcas vss tulip_cbias
+Xbias iref ipre ia ib on on_n b_on b_on_n vddl vss tulip_bias
+Xcbias vddh vcas b_on_n vss tulip_cbias
 Ximatch rfi_p rfi_n gp gn ipre vss tulip_imatch
-Xpredrv gp gn pdp pdn ipre on_n vddl vss tulip_predrv
+Xpredrv gp gn pdp pdn ipre on vddl vss tulip_predrv
 Xcore pdp pdn dp dn vcas ia ib on_n b_on_n vss tulip_core
 Xomatch dp dn rfo_p rfo_n vddh vss tulip_omatch
 .ends tulip_top

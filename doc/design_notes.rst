@@ -54,3 +54,50 @@ drain's DC level falls, so the cutoff side of the swing grows with the drive.
 The drains then swung 1.5 V peak at 3.3 V, and the cascodes saw 3.94 V at
 3.6 V. Lowering the load to 115 ohm cost 1 dB of gain and left the swing
 unchanged.
+
+A diode clamp on the pre-driver loads was tried against this, an LV device
+from vddl to each pre-driver drain. Simulated at tt with mos_tt models and the
+main sweep only, a 20 um clamp held the cascodes to 3.45 V at 3.6 V, but the
+gain already fell 0.78 dB at 10 dBm and the 1 dB point dropped to 11.0 dBm.
+An 8 um clamp kept the 1 dB point at 12.2 dBm at 3.3 V but let the cascodes
+reach 3.73 V. The clamp conducts from the DC point on, so it compresses
+softly, and it was not kept. The drain swing is still open, and with it the
+rows stress_hv_drain and, at the fast corners, stress_hv_gate.
+
+Compression at ss_hot came from the cascodes
+---------------------------------------------
+
+The first full run gave a 1 dB point of 8.75 dBm and a gain drop of 1.59 dB at
+ss_hot. At the current peaks the cascodes (800 um a half) needed about 1.55 V
+of gate drive, which pulled the LV drains down to 0.39 V and into triode. The
+cascodes are now 1600 um a half (480 um in segment A, 1120 um in segment B),
+which gave 10.3 dBm and 0.91 dB at ss_hot in a single-corner run. The drain
+coils stayed at 2.26 nH, since the gains at 868 and 915 MHz still matched.
+
+Low-power ratio above 0.6 at the typical corner
+-----------------------------------------------
+
+After the second-harmonic trap change the backoff bench gave 0.61 at tt.
+Segment B was raised from 5.9 to 7.0 mA a half, which adds HP quiescent
+power (71 mW at tt against 80 mW allowed) and leaves the LP power as it was,
+so the ratio became 0.56. At ss_cold (0.75) and ss_hot (0.63) it is still
+above 0.6, because segment A works near its own compression at 1 dBm there.
+
+Off segment B overstressed in low power
+----------------------------------------
+
+With vcas at 0.65 of vddh in every mode, the LP drive sweep at 3.6 V put
+1.96 V across segment B's LV gate and drain at tt. Its gate rests at 0 V and
+swings with the pre-driver, while its cascode node sits near vcas less a
+subthreshold threshold. tulip_cbias now lowers vcas to 0.53 of vddh whenever
+segment B is off (LP and disabled), by shorting the lowest 5 of its 20 units.
+The LP sweep then peaks at 1.61 V on that device.
+
+Pre-driver overstressed when disabled
+-------------------------------------
+
+Disabled under drive, the pre-driver's gates were pulled to 0 V by their bias
+switch while the drains sat at vddl, so the input swing put 1.66 V across
+gate and drain. The pre-driver is now switched off at its sources, by a
+switch under each degeneration resistor, and its replica stays biased. The
+disabled run then peaks at 1.36 V on any LV device at 3.6 V.

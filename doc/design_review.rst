@@ -90,11 +90,11 @@ simulation in this project, as the last column says.
        off with its gate at 0 V while its cascode node rests near 1.5 V, so
        the gate trough of about -0.3 V puts 1.8 V across its gate and drain
      - blocks stress_lv
-     - The compress bench now also sweeps the same drive in low-power mode,
-       and the stress figures include it. Simulated at tt and 3.6 V, segment
-       B's LV device reaches 1.94 V. The circuit fix (a lower cascode bias
-       in low power) is not made yet
-     - compress, lv_peak_lp_v; the row is open in the sign-off pending list
+     - Held in simulation: at tt and 3.6 V the LP sweep put 1.96 V on
+       segment B's LV device. The compress bench now also sweeps the same
+       drive in LP mode, and vcas falls to 0.53 of vddh whenever segment B is
+       off, which brought it to 1.61 V
+     - compress, lv_peak_lp_v at every corner with vdd = 3.6 V
    * - 12
      - mismatch at tt, 7 dBm and 868 MHz: a trap centred for 915 MHz leaves
        its second harmonic near -40 dBc
