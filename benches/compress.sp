@@ -7,7 +7,7 @@ tulip-drive compression sweep at 915 MHz
 .param vdd=3.3 vddl=1.2
 
 * sweep: 1 dB steps of 25 cycles up to 6 dBm available power
-.param freq=915e6 cycles=25 window=8 steps=41 pstep=1
+.param freq=915e6 cycles=25 window=8 steps=45 pstep=1
 .param ptop=6
 .param pstart={ptop - pstep*(steps - 1)}
 .param period={1/freq} tstep={cycles/freq} tstop={steps*cycles/freq}

@@ -61,8 +61,15 @@ main sweep only, a 20 um clamp held the cascodes to 3.45 V at 3.6 V, but the
 gain already fell 0.78 dB at 10 dBm and the 1 dB point dropped to 11.0 dBm.
 An 8 um clamp kept the 1 dB point at 12.2 dBm at 3.3 V but let the cascodes
 reach 3.73 V. The clamp conducts from the DC point on, so it compresses
-softly, and it was not kept. The drain swing is still open, and with it the
-rows stress_hv_drain and, at the fast corners, stress_hv_gate.
+softly, and it was not kept.
+
+The fix kept is a pair of diode-connected LV devices (10 um) across the two
+pre-driver drains. They carry nothing at the DC point and clamp the
+differential swing near 0.6 V. At tt the 1 dB point became 12.2 dBm with a
+gain drop of 0.29 dB at 10 dBm, and at 3.6 V the peaks fell to 1.57 V (LV),
+2.63 V (HV gate) and 3.50 V (HV drain). The LP 1 dB point fell to 1.3 dBm,
+because LP needs the same pre-driver swing for 1 dBm as HP needs for 11 dBm,
+but the LP ratio at 1 dBm stayed at 0.57.
 
 Compression at ss_hot came from the cascodes
 ---------------------------------------------
