@@ -14,5 +14,9 @@ XRp gp vb vss rppd w=4u l=3u
 XRn gn vb vss rppd w=4u l=3u
 
 * coil return, a virtual ground for the differential signal
-XCb vb vss cap_cmim w=80u l=80u
+* For common mode, 3 pF here resonates with the two coils in parallel at
+* f0, so the input ties to the chip's ground rather than to the source's.
+* The bond wires' ground bounce then stays off the gates, where a larger
+* decoupling MIM let it in as a 1.5 percent amplitude imbalance.
+XCb vb vss cap_cmim w=45u l=45u
 .ends tulip_imatch

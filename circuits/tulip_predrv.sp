@@ -6,10 +6,10 @@ XMp dp gp sp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 XMn dn gn sn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 
 * degeneration, 6 ohm with the enable switch
-XRsp sp ep vss rppd w=40u l=0.5u
-XRsn sn en vss rppd w=40u l=0.5u
-XMep ep on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
-XMen en on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
+XRsp sp swp vss rppd w=40u l=0.5u
+XRsn sn swn vss rppd w=40u l=0.5u
+XMep swp on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
+XMen swn on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
 
 * loads, 150 ohm and 10 um wide for matching
 XRlp vddl dp vss rppd w=10u l=5.5u

@@ -108,3 +108,20 @@ switch while the drains sat at vddl, so the input swing put 1.66 V across
 gate and drain. The pre-driver is now switched off at its sources, by a
 switch under each degeneration resistor, and its replica stays biased. The
 disabled run then peaks at 1.36 V on any LV device at 3.6 V.
+
+Imbalance from the ground bond wires
+------------------------------------
+
+With mismatch off, the halves' currents at 7 dBm differed by -0.42 dB at
+868 MHz and -0.15 dB at 915 MHz, and the whole mismatch run gave -0.46 dB at
+three sigma against 0.3 dB. The two gates of the pre-driver already differed,
+with common mode 29 to 31 dB below the differential signal. With ideal ground
+wires in a scratch copy of the fixture the imbalance fell to 0.01 dB, so the
+cause is the chip ground's bounce on its four bond wires, which the input
+networks saw against the board-referenced sources. For common mode the input
+L-sections resonate at f0 like they do for the differential signal, so they
+raised that bounce at the gates. The MIM on the coils' common return is now
+3 pF, which puts the common-mode series resonance at f0 and ties the gates to
+the chip's ground. Mismatch off, the imbalance became -0.09 dB at 868 MHz and
++0.09 dB at 915 MHz. A 10 nH common-mode coil under the pre-driver's sources
+was tried first and made the common mode 3 dB worse.
