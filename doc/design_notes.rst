@@ -125,3 +125,15 @@ raised that bounce at the gates. The MIM on the coils' common return is now
 the chip's ground. Mismatch off, the imbalance became -0.09 dB at 868 MHz and
 +0.09 dB at 915 MHz. A 10 nH common-mode coil under the pre-driver's sources
 was tried first and made the common mode 3 dB worse.
+
+Imbalance still at the limit
+----------------------------
+
+With the input fixed, the mismatch run gave a mean of +0.07 dB and a sigma of
+0.076 dB, which is 0.300 dB at three sigma. Runs with mismatch switched off
+block by block put 0.067 dB of the sigma in the pre-driver pair (37 um2 a
+side), 0.031 dB in the swing clamp and 0.034 dB in everything else. A pair of
+l = 0.36 um (50 um2 a side) cut the sigma to 0.060 dB, but it moved the input
+network's common-mode tuning, so the mean rose to +0.16 dB and the figure got
+worse (0.35 dB), and it cost 1.7 dB of gain. It was not kept. The pair's area
+and the input's common-mode tuning have to be set together.

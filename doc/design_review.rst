@@ -93,8 +93,10 @@ simulation in this project, as the last column says.
      - Held in simulation: at tt and 3.6 V the LP sweep put 1.96 V on
        segment B's LV device. The compress bench now also sweeps the same
        drive in LP mode, and vcas falls to 0.53 of vddh whenever segment B is
-       off, which brought it to 1.61 V
-     - compress, lv_peak_lp_v at every corner with vdd = 3.6 V
+       off, which brought it to 1.57 V at tt. It is still 1.69 V at ss_cold
+       and 1.66 V at ff_hot, so the case stays open
+     - compress, lv_peak_lp_v at every corner with vdd = 3.6 V; stress_lv
+       is in the sign-off pending list
    * - 12
      - mismatch at tt, 7 dBm and 868 MHz: a trap centred for 915 MHz leaves
        its second harmonic near -40 dBc
@@ -102,5 +104,6 @@ simulation in this project, as the last column says.
      - Held in simulation: the first cut's trap (5 pF MIMs, 0.76 nH) gave
        -40.5 dBc at 868 MHz with mismatch off. The trap now uses 10 pF MIMs
        and 0.4 nH, centred at 1.78 GHz with a flatter reactance across the
-       band, and hd2_dbc is the worse of 868 and 915 MHz
+       band, and hd2_dbc is the worse of 868 and 915 MHz. The worst of 30
+       samples is now -45.4 dBc
      - mismatch, hd2_dbc_868 and hd2_dbc_915 in every sample
