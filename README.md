@@ -87,18 +87,20 @@ sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
 `signoff/pending`.
 
+Run the main job, the sign-off at every corner, with:
+
+```
+make && signoff run signoff/tulip.toml
+```
+
 Run the tests of the measurement scripts with:
 
 ```
-make && make test
+make test
 ```
 
-Run the whole job (build, tests, sign-off at every corner, pending list) as
-CI does with:
-
-```
-.ci/run
-```
+`.ci/run` does both from a clean start and prints the pending list, as CI
+does. A whole run takes about 12 minutes on 8 cores.
 
 The benches in `benches/` are plain ngspice decks around the fixture
 `benches/fixture.sp`, which drives the inputs from two 50 ohm sources in
@@ -109,7 +111,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | Bench | What it measures |
 |---|---|
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K over 10 MHz to 10 GHz, in both modes |
-| compress | a 915 MHz power sweep in 1 dB steps: small-signal gain, gain drop at 10 dBm, output 1 dB compression, and the peak device voltages over the sweep up to 6 dB past compression in HP, in LP and disabled |
+| compress | a 915 MHz power sweep in 1 dB steps: small-signal gain, gain drop at 10 dBm, output 1 dB compression, and the peak voltages of the output stage's LV devices and cascodes and of the pre-driver pair, over the sweep up to 6 dB past compression in HP, in LP and disabled (the other LV devices sit on vddl-level nodes or below 0.9 V and are not probed) |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, and the quiescent power |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents, pin voltage ratio, second harmonic |
