@@ -1,7 +1,7 @@
 * tulip_cbias: cascode gate divider
 * 7 over 13 equal units set vcas to 0.65 of vddh, about 50 uA at 3.3 V.
-* With segment B off, the switch shorts the lowest 5 units and vcas falls
-* to 0.53 of vddh. That keeps the off segment's cascode node, and so its LV
+* With segment B off, the switch shorts the lowest 6 units and vcas falls
+* to 0.5 of vddh. That keeps the off segment's cascode node, and so its LV
 * device's gate-drain voltage under its RF gate swing, within 1.65 V.
 .subckt tulip_cbias vddh vcas b_on_n vss
 XRt1 vddh t1 vss rppd w=1u l=12u
@@ -25,6 +25,6 @@ XRb11 b10 b11 vss rppd w=1u l=12u
 XRb12 b11 b12 vss rppd w=1u l=12u
 XRb13 b12 vss vss rppd w=1u l=12u
 
-* low-power tap, at most 0.9 V across the switch
-XMlp b8 b_on_n vss vss sg13_lv_nmos w=4u l=0.13u
+* low-power tap, at most 1.08 V across the switch
+XMlp b7 b_on_n vss vss sg13_lv_nmos w=4u l=0.13u
 .ends tulip_cbias

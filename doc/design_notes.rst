@@ -97,8 +97,11 @@ With vcas at 0.65 of vddh in every mode, the LP drive sweep at 3.6 V put
 1.96 V across segment B's LV gate and drain at tt. Its gate rests at 0 V and
 swings with the pre-driver, while its cascode node sits near vcas less a
 subthreshold threshold. tulip_cbias now lowers vcas to 0.53 of vddh whenever
-segment B is off (LP and disabled), by shorting the lowest 5 of its 20 units.
-The LP sweep then peaks at 1.61 V on that device.
+segment B is off (LP and disabled), by shorting the lowest 6 of its 20 units,
+which sets it to 0.5 of vddh. At 0.53 of vddh (5 units) the whole run still
+gave 1.69 V at ss_cold and 1.66 V at ff_hot. At 0.5 of vddh single-corner
+runs gave 1.59 V at ss_cold and 1.57 V at ff_hot, while the cascodes in LP
+stayed below 3.2 V. The LP 1 dB point fell by about 1 dB at those corners.
 
 Pre-driver overstressed when disabled
 -------------------------------------

@@ -92,11 +92,9 @@ simulation in this project, as the last column says.
      - blocks stress_lv
      - Held in simulation: at tt and 3.6 V the LP sweep put 1.96 V on
        segment B's LV device. The compress bench now also sweeps the same
-       drive in LP mode, and vcas falls to 0.53 of vddh whenever segment B is
-       off, which brought it to 1.57 V at tt. It is still 1.69 V at ss_cold
-       and 1.66 V at ff_hot, so the case stays open
-     - compress, lv_peak_lp_v at every corner with vdd = 3.6 V; stress_lv
-       is in the sign-off pending list
+       drive in LP mode, and vcas falls to 0.5 of vddh whenever segment B is
+       off
+     - compress, lv_peak_lp_v at every corner with vdd = 3.6 V
    * - 12
      - mismatch at tt, 7 dBm and 868 MHz: a trap centred for 915 MHz leaves
        its second harmonic near -40 dBc

@@ -72,7 +72,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
 | tulip_predrv | degenerated sg13_lv common-source pair with 150 ohm rppd loads on vddl, 2.6 mA a side, switched at its sources, with a diode clamp across its outputs that limits the output stage's drive past compression |
 | tulip_bias | splits iref among the replica diodes of the pre-driver and both segments, steering a disabled branch into a dump |
-| tulip_cbias | rppd divider setting vcas to 0.65 of vddh, or 0.53 of vddh while segment B is off |
+| tulip_cbias | rppd divider setting vcas to 0.65 of vddh, or 0.5 of vddh while segment B is off |
 | tulip_core | both halves of segment A (2.6 mA) and segment B (7.0 mA) under sg13_hv cascodes, one replica per segment, coupling MIMs, gate bias rppd, segment B's off switch, vcas decoupling |
 | tulip_omatch | drain coils tuned to 892 MHz, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
 | tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
