@@ -87,8 +87,8 @@ Low-power ratio above 0.6 at the typical corner
 After the second-harmonic trap change the backoff bench gave 0.61 at tt.
 Segment B was raised from 5.9 to 7.0 mA a half, which adds HP quiescent
 power (71 mW at tt against 80 mW allowed) and leaves the LP power as it was,
-so the ratio became 0.56. At ss_cold (0.75) and ss_hot (0.63) it is still
-above 0.6, because segment A works near its own compression at 1 dBm there.
+so the ratio became 0.56. In single-corner runs at that point, ss_cold (0.75)
+and ss_hot (0.63) were still above 0.6, because segment A works near its own compression at 1 dBm there.
 
 Off segment B overstressed in low power
 ----------------------------------------
@@ -101,7 +101,9 @@ segment B is off (LP and disabled), by shorting the lowest 6 of its 20 units,
 which sets it to 0.5 of vddh. At 0.53 of vddh (5 units) the whole run still
 gave 1.69 V at ss_cold and 1.66 V at ff_hot. At 0.5 of vddh single-corner
 runs gave 1.59 V at ss_cold and 1.57 V at ff_hot, while the cascodes in LP
-stayed below 3.2 V. The LP 1 dB point fell by about 1 dB at those corners.
+stayed below 3.2 V. The LP 1 dB point fell by about 1 dB at those corners,
+and at ss_hot LP mode now saturates at about 0.8 dBm, so the backoff bench
+finds no drive for 1 dBm there and lp_ratio is not measured at that corner.
 
 Pre-driver overstressed when disabled
 -------------------------------------

@@ -29,20 +29,20 @@ These are the figures of the CI run of this revision (`signoff run signoff/tulip
 |---|---|---|---|---|---|---|---|
 | High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 18.555 | dB | ss_hot mode=1 | 18.555 | 22.389 | met on the schematic |
 | Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -12.515 | dB | ff_cold mode=1 | -19.692 | -12.515 | met on the schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 59.631 |  | ff_cold mode=1 | 59.631 | 425.69 | met on the schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 1.7226 | dB | ss_hot | 0.00027722 | 1.7226 | missed on the schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 59.631 |  | ff_cold mode=1 | 59.631 | 440.41 | met on the schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 1.7227 | dB | ss_hot | 0.00034786 | 1.7227 | missed on the schematic |
 | High-power output 1 dB compression point, typical corner | at least 10 | 12.178 | dBm | tt | 12.178 | 12.178 | met on the schematic |
 | High-power output 1 dB compression point | at least 10 | 8.8327 | dBm | ss_hot | 8.8327 | 14.459 | missed on the schematic |
-| Low-power output 1 dB compression point, reported | no limit | 1.2575 | dBm | tt mode=0 | -2.633 | 3.707 | measured on the schematic (stretch) |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.6881 | V | ss_cold vdd=3.6 | 1.5181 | 1.6881 | missed on the schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.9525 | V | ff_cold vdd=3.6 | 2.2456 | 2.9525 | met on the schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.7991 | V | ff_cold vdd=3.6 | 3.297 | 3.7991 | missed on the schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.78817 |  | ss_cold | 0.52847 | 0.78817 | missed on the schematic |
+| Low-power output 1 dB compression point, reported | no limit | 0.8415 | dBm | tt mode=0 | -3.4538 | 3.4427 | measured on the schematic (stretch) |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5945 | V | ss_cold vdd=3.6 | 1.4512 | 1.5945 | met on the schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.9538 | V | ff_cold vdd=3.6 | 2.2456 | 2.9538 | met on the schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.8003 | V | ff_cold vdd=3.6 | 3.297 | 3.8003 | missed on the schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 |  |  |  |  |  | not measured |
 | High-power quiescent power, both supplies | at most 80 | 71.284 | mW | tt | 71.284 | 71.284 | met on the schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0635 | us | ss_cold | 0.78149 | 1.0635 | met on the schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.30027 | dB | tt, 3sigma of 30 samples | -0.15253 | 0.30027 | missed on the schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -45.448 | dBc | tt sample 3 | -46.948 | -45.448 | met on the schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -45.448 | dBc | tt sample 3 | -46.948 | -45.448 | missed on the schematic (stretch) |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0636 | us | ss_cold | 0.78149 | 1.0636 | met on the schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.30042 | dB | tt, 3sigma of 30 samples | -0.15257 | 0.30042 | missed on the schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -45.447 | dBc | tt sample 3 | -46.948 | -45.447 | met on the schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -45.447 | dBc | tt sample 3 | -46.948 | -45.447 | missed on the schematic (stretch) |
 | Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
 | Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 |  | dBc |  |  |  | not measured (stretch) |
 | Failed checks of the control logic bench and reset test | at most 0 |  |  |  |  |  | not measured |
