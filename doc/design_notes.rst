@@ -96,12 +96,11 @@ Off segment B overstressed in low power
 With vcas at 0.65 of vddh in every mode, the LP drive sweep at 3.6 V put
 1.96 V across segment B's LV gate and drain at tt. Its gate rests at 0 V and
 swings with the pre-driver, while its cascode node sits near vcas less a
-subthreshold threshold. tulip_cbias now lowers vcas to 0.53 of vddh whenever
-segment B is off (LP and disabled), by shorting the lowest 6 of its 20 units,
-which sets it to 0.5 of vddh. At 0.53 of vddh (5 units) the whole run still
-gave 1.69 V at ss_cold and 1.66 V at ff_hot. At 0.5 of vddh single-corner
-runs gave 1.59 V at ss_cold and 1.57 V at ff_hot, while the cascodes in LP
-stayed below 3.2 V. The LP 1 dB point fell by about 1 dB at those corners,
+subthreshold threshold. tulip_cbias now lowers vcas to 0.5 of vddh whenever
+segment B is off (LP and disabled), by shorting the lowest 6 of its 20 units.
+A first step to 0.53 of vddh (5 units) still gave 1.69 V at ss_cold and
+1.66 V at ff_hot in the whole run. At 0.5 of vddh the CI run gave at most
+1.59 V on any LV device, while the cascodes in LP stayed below 3.2 V. The LP 1 dB point fell by about 1 dB at those corners,
 and at ss_hot LP mode now saturates at about 0.8 dBm, so the backoff bench
 finds no drive for 1 dBm there and lp_ratio is not measured at that corner.
 

@@ -43,7 +43,7 @@ simulation in this project, as the last column says.
      - compress at the cold corners: at gm/Id near 16 the class-AB pair
        expands by 1.0 to 1.2 dB at 10 dBm
      - risks p1db_gain
-     - gm/Id of 11 or less in the output devices (16 uA/um at l = 0.18 um)
+     - gm/Id of 11 or less in the output devices (about 18 uA/um at l = 0.18 um)
      - compress at every corner
    * - 5
      - sparam at ss_hot in high power: the output stage's 1.0 to 1.3 pF on
@@ -56,7 +56,7 @@ simulation in this project, as the last column says.
      - compress at ss_cold and 3.6 V: body effect raises the cascode's
        threshold, so its drain-source voltage reaches 3.6 V at compression
      - blocks stress_hv_drain
-     - vcas at 0.65 of vddh, stress peaks taken up to 6 dB past compression
+     - vcas at 0.65 of vddh in HP, stress peaks taken up to 6 dB past compression
        and with en low, HV cascodes 0.6 um long, drive limited by the
        pre-driver
      - compress at 3.6 V at every corner; the row is still open (see the
