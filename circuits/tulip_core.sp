@@ -1,17 +1,20 @@
 * tulip_core: cascoded output stage with replica bias
-* Each half is segment A (2.6 mA) beside segment B (7.0 mA). All LV devices
-* use 1.7 um fingers at l = 0.18 um, like their replicas, and hold 93 um2 a
-* half for matching. An output finger carries 1.28 times a replica finger's
-* current, because its drain sits 0.5 V higher, so segment A's 83 fingers
-* copy replica A's one finger at 25 uA, and segment B's 220 fingers copy
-* replica B's two. Each replica serves both halves.
-.subckt tulip_core inp inn dp dn vcas vga vgb on_n b_on_n vss
+* Each half of a segment is four units, and each unit is an LV device under
+* its own HV cascode. Every LV device uses 1.7 um fingers at l = 0.18 um and
+* every cascode 10 um fingers at l = 0.6 um, two LV fingers to one HV finger,
+* like the replicas. A replica is one such pair of fingers with its cascode
+* gate on the same line, so it copies the output device's drain voltage too,
+* and the finger count alone sets the current ratio: segment A's 112 fingers
+* a half copy replica A 56 times, segment B's 192 fingers copy replica B 96
+* times. Segment A holds 37 percent of the width, which sets the LP
+* saturation level. Each replica serves both halves.
+.subckt tulip_core inp inn dp dn vcasa vcasb xa xb vga vgb on_n b_on_n vss
 
 * coupling, about 6 times the segment's input capacitance
-XCap inp ga_p cap_cmim w=36u l=36u
-XCan inn ga_n cap_cmim w=36u l=36u
-XCbp inp gb_p cap_cmim w=54u l=54u
-XCbn inn gb_n cap_cmim w=54u l=54u
+XCap inp ga_p cap_cmim w=42u l=42u
+XCan inn ga_n cap_cmim w=42u l=42u
+XCbp inp gb_p cap_cmim w=50u l=50u
+XCbn inn gb_n cap_cmim w=50u l=50u
 
 * gate bias from the replica lines, 3 kohm against the 150 ohm drive
 XRap ga_p vga vss rppd w=1u l=11.3u
@@ -19,31 +22,54 @@ XRan ga_n vga vss rppd w=1u l=11.3u
 XRbp gb_p vgb vss rppd w=1u l=11.3u
 XRbn gb_n vgb vss rppd w=1u l=11.3u
 
-* segment A, half p
-* The cascodes are 3 times the LV width, so that at the current peaks of
-* ss_hot their gates still leave the LV drains above 0.45 V.
-XMap ma_p ga_p vss vss sg13_lv_nmos w=141.1u l=0.18u ng=83
-XHap dp vcas ma_p vss sg13_hv_nmos w=480u l=0.6u ng=24
-
-* segment B, half p
-XMbp mb_p gb_p vss vss sg13_lv_nmos w=374u l=0.18u ng=220
-XHbp dp vcas mb_p vss sg13_hv_nmos w=1120u l=0.6u ng=56
+* segment A, half p, 37 um2 of LV area
+XMap1 ma_p ga_p vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHap1 dp vcasa ma_p vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMap2 ma_p ga_p vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHap2 dp vcasa ma_p vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMap3 ma_p ga_p vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHap3 dp vcasa ma_p vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMap4 ma_p ga_p vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHap4 dp vcasa ma_p vss sg13_hv_nmos w=140u l=0.6u ng=14
 
 * segment A, half n
-XMan ma_n ga_n vss vss sg13_lv_nmos w=141.1u l=0.18u ng=83
-XHan dn vcas ma_n vss sg13_hv_nmos w=480u l=0.6u ng=24
+XMan1 ma_n ga_n vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHan1 dn vcasa ma_n vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMan2 ma_n ga_n vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHan2 dn vcasa ma_n vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMan3 ma_n ga_n vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHan3 dn vcasa ma_n vss sg13_hv_nmos w=140u l=0.6u ng=14
+XMan4 ma_n ga_n vss vss sg13_lv_nmos w=47.6u l=0.18u ng=28
+XHan4 dn vcasa ma_n vss sg13_hv_nmos w=140u l=0.6u ng=14
+
+* segment B, half p, 59 um2 of LV area
+XMbp1 mb_p gb_p vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbp1 dp vcasb mb_p vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbp2 mb_p gb_p vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbp2 dp vcasb mb_p vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbp3 mb_p gb_p vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbp3 dp vcasb mb_p vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbp4 mb_p gb_p vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbp4 dp vcasb mb_p vss sg13_hv_nmos w=240u l=0.6u ng=24
 
 * segment B, half n
-XMbn mb_n gb_n vss vss sg13_lv_nmos w=374u l=0.18u ng=220
-XHbn dn vcas mb_n vss sg13_hv_nmos w=1120u l=0.6u ng=56
+XMbn1 mb_n gb_n vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbn1 dn vcasb mb_n vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbn2 mb_n gb_n vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbn2 dn vcasb mb_n vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbn3 mb_n gb_n vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbn3 dn vcasb mb_n vss sg13_hv_nmos w=240u l=0.6u ng=24
+XMbn4 mb_n gb_n vss vss sg13_lv_nmos w=81.6u l=0.18u ng=48
+XHbn4 dn vcasb mb_n vss sg13_hv_nmos w=240u l=0.6u ng=24
 
-* replica A, diode through the cascode
-XMra ra vga vss vss sg13_lv_nmos w=1.7u l=0.18u
-XHra vga vcas ra vss sg13_hv_nmos w=4u l=0.6u
-
-* replica B
+* replicas, fed at the cascode drain
+* The bias block feeds each replica at xa or xb and closes the loop to the
+* LV gate through a level shift, so the cascode stays saturated and the LV
+* drain sits where the output devices' drains sit.
+XMra ra vga vss vss sg13_lv_nmos w=3.4u l=0.18u ng=2
+XHra xa vcasa ra vss sg13_hv_nmos w=10u l=0.6u ng=1
 XMrb rb vgb vss vss sg13_lv_nmos w=3.4u l=0.18u ng=2
-XHrb vgb vcas rb vss sg13_hv_nmos w=9.5u l=0.6u ng=2
+XHrb xb vcasb rb vss sg13_hv_nmos w=10u l=0.6u ng=1
 
 * segment off: replica gates grounded behind the bias resistors
 XMaoff vga on_n vss vss sg13_lv_nmos w=2u l=0.13u
@@ -52,7 +78,8 @@ XMboff vgb b_on_n vss vss sg13_lv_nmos w=2u l=0.13u
 * bias line and cascode decoupling
 XCga vga vss cap_cmim w=50u l=50u
 XCgb vgb vss cap_cmim w=50u l=50u
-XCcas vcas vss cap_cmim w=80u l=80u
+XCcasa vcasa vss cap_cmim w=56u l=56u
+XCcasb vcasb vss cap_cmim w=56u l=56u
 
 * estimated wire loads
 Cwinp inp vss 20f
@@ -67,5 +94,6 @@ Cwmbp mb_p vss 15f
 Cwmbn mb_n vss 15f
 Cwdp dp vss 40f
 Cwdn dn vss 40f
-Cwcas vcas vss 30f
+Cwcasa vcasa vss 15f
+Cwcasb vcasb vss 15f
 .ends tulip_core
