@@ -23,10 +23,10 @@ Rsp srcp rfi_p 50
 Rsn srcn rfi_n 50
 Rload out 0 50
 
-.save v(out) v(vss_c) v(xdut.vcas) v(xdut.dp) v(xdut.dn)
+.save v(out) v(vss_c) v(xdut.vcasa) v(xdut.vcasb) v(xdut.dp) v(xdut.dn)
 .save v(xdut.xcore.ga_p) v(xdut.xcore.gb_p) v(xdut.xcore.ma_p) v(xdut.xcore.mb_p)
 .save v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.xcore.ma_n) v(xdut.xcore.mb_n)
-.save v(xdut.gp) v(xdut.gn) v(xdut.pdp) v(xdut.pdn) v(xdut.xpredrv.sp) v(xdut.xpredrv.sn)
+.save v(xdut.gp) v(xdut.gn) v(xdut.pdp) v(xdut.pdn) v(xdut.xpredrv.cs)
 .option method=gear reltol=1e-4
 
 .control
@@ -66,7 +66,7 @@ repeat 3
     let d_p = v(xdut.dp)
     let pg_p = v(xdut.gp)
     let pd_p = v(xdut.pdp)
-    let ps_p = v(xdut.xpredrv.sp)
+    let ps_p = v(xdut.xpredrv.cs)
     let ga_n = v(xdut.xcore.ga_n)
     let gb_n = v(xdut.xcore.gb_n)
     let ma_n = v(xdut.xcore.ma_n)
@@ -74,8 +74,8 @@ repeat 3
     let d_n = v(xdut.dn)
     let pg_n = v(xdut.gn)
     let pd_n = v(xdut.pdn)
-    let ps_n = v(xdut.xpredrv.sn)
-    let vcas = v(xdut.vcas)
+    let ps_n = v(xdut.xpredrv.cs)
+    let vcas = v(xdut.vcasa)
     let vsc = v(vss_c)
     set columns = ( out ga_p gb_p ma_p mb_p d_p pg_p pd_p ps_p ga_n gb_n ma_n mb_n d_n pg_n pd_n ps_n vcas vsc )
     linearize $columns
