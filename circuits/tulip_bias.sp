@@ -8,12 +8,12 @@
 XMref iref iref ref_s vss sg13_lv_nmos w=64u l=1u ng=8
 XMrefs ref_s iref vss vss sg13_lv_nmos w=64u l=4u ng=8
 
-* pre-driver references from vddl, 25 uA and 150 uA
+* pre-driver references from vddl, 25 uA and 6.25 uA
 XMl nl iref nl_s vss sg13_lv_nmos w=16u l=1u ng=2
 XMls nl_s iref vss vss sg13_lv_nmos w=16u l=4u ng=2
 XPl nl nl vddl vddl sg13_lv_pmos w=32u l=4u ng=4
 XPpre ipre nl vddl vddl sg13_lv_pmos w=32u l=4u ng=4
-XPpk ipk nl vddl vddl sg13_lv_pmos w=32u l=4u ng=4
+XPpk ipk nl vddl vddl sg13_lv_pmos w=8u l=4u
 
 * segment mirror gates
 * Each segment's sink takes its gate from the reference line through a pass

@@ -5,38 +5,47 @@
 XMp dp gp csp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 XMn dn gn csn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 
-* loads, 150 ohm and 10 um wide for matching
-XRlp vddl dp vss rppd w=10u l=5.5u
-XRln vddl dn vss rppd w=10u l=5.5u
+* loads, 300 ohm and 10 um wide for matching
+* Each rppd load has a 20 nH coil across it, which carries the DC current
+* and tunes out the output stage's input capacitance. A resistor alone drops
+* the pair's drains by its share of the tail current and leaves too little
+* swing at 1.08 V.
+XRlp vddl dp vss rppd w=10u l=11.5u
+XRln vddl dn vss rppd w=10u l=11.5u
+XLlp vddl dp vss tulip_coil l=20n
+XLln vddl dn vss tulip_coil l=20n
 
-* split tail, 53 fingers a side at 50 uA
+* split tail, 53 fingers a side
 * The pair is degenerated between its sources, so it stays close to linear
-* until one side takes the whole of both tails, and then limits sharply.
+* until one side takes the whole of both tails, and then limits.
 XMtp csp gt vss vss sg13_lv_nmos w=265u l=0.5u ng=53
 XMtn csn gt vss vss sg13_lv_nmos w=265u l=0.5u ng=53
-XRdeg csp csn vss rppd w=20u l=3u
+XRdeg csp csn vss rppd w=20u l=5.75u
 
 * gate bias, a pair finger over a tail's drop
 XMr vb vb sr vss sg13_lv_nmos w=1.7u l=0.18u
 XRs sr vss vss rppd w=1u l=31u
 
 * drive bound
-* The pair saturates at its tail current times its load. The tail copies
-* the gate-voltage step of an output finger from bias to peak density
-* (1 to 6 times, XM2 against XM1) over an rppd like the loads, so the
-* output stage's gate swing, and with it the peak drain current, follows
-* the output devices over process and temperature.
-XM1 ipk ipk vss vss sg13_lv_nmos w=1.7u l=0.18u
-XM2 p2 ipk s2 vss sg13_lv_nmos w=13.6u l=0.18u ng=8
-XR2 s2 vss vss rppd w=2u l=22u
-XP2 p2 p2 vddl vddl sg13_lv_pmos w=8u l=1u ng=4
-XP3 gt p2 vddl vddl sg13_lv_pmos w=32u l=1u ng=16
+* The tail is a PTAT current, the gate-voltage step of two weak-inversion
+* devices at 1 to 8 density over an rppd like the loads. The pair's limit,
+* tail current times load, then rises with temperature as the output
+* devices need, by 1.33 from -40 to 85 C, and does not follow the rppd
+* corner.
+XM1 ipk ipk vss vss sg13_lv_nmos w=100u l=1u ng=10
+XM2 p2 ipk s2 vss sg13_lv_nmos w=800u l=1u ng=80
+XR2 s2 vss vss rppd w=1u l=19u
+XP2 p2 p2 vddl vddl sg13_lv_pmos w=2u l=1u
+XP3 gt p2 vddl vddl sg13_lv_pmos w=20u l=1u ng=10
 XN3 gt gt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 
 * off: tail gate grounded
 XMoff gt on_n vss vss sg13_lv_nmos w=4u l=0.13u
 
-* vddl decoupling
+* vddl decoupling, one half damped
+* Undamped, the 19 pF resonates with the vddl and vss bond wires near 1 GHz,
+* and at ff_cold large drive pumped it until the stage collapsed.
 XCd vddl vss cap_cmim w=80u l=80u
-XCd2 vddl vss cap_cmim w=80u l=80u
+XCd2 vddl vdmp cap_cmim w=80u l=80u
+XRd vdmp vss vss rppd w=40u l=1.2u
 .ends tulip_predrv
