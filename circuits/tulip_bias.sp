@@ -31,9 +31,9 @@ XKna nah vddl na vss sg13_hv_nmos w=200u l=0.6u ng=20
 XQa nah nah vddh vddh sg13_hv_pmos w=20u l=1u ng=2
 XQa2 xa nah vddh vddh sg13_hv_pmos w=20u l=1u ng=2
 
-* segment B feed, 6 units: 62.5 uA to the replica, 12.5 uA to the level shift
-XMnb nb gnb nb_s vss sg13_lv_nmos w=48u l=1u ng=6
-XMnbs nb_s gnb vss vss sg13_lv_nmos w=48u l=4u ng=6
+* segment B feed, 7 units: 75 uA to the replica, 12.5 uA to the level shift
+XMnb nb gnb nb_s vss sg13_lv_nmos w=56u l=1u ng=7
+XMnbs nb_s gnb vss vss sg13_lv_nmos w=56u l=4u ng=7
 XKnb nbh vddl nb vss sg13_hv_nmos w=200u l=0.6u ng=20
 XQb nbh nbh vddh vddh sg13_hv_pmos w=24u l=1u ng=2
 XQb2 xb nbh vddh vddh sg13_hv_pmos w=24u l=1u ng=2
