@@ -1,6 +1,7 @@
 # tulip-drive build
 
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY = $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Buffer every output with buf_8
@@ -21,7 +22,7 @@ SYNTH = \
 
 .PHONY: all test clean
 
-all: build/tulip_ctrl.spice
+all: build/tulip_ctrl.spice build/tulip_core.gds
 
 # List cell pins in the kit SPICE order, less the supplies
 # write_spice takes the pin order from these stubs. The kit Verilog models are not used,
@@ -46,6 +47,19 @@ build/tulip_ctrl.spice: rtl/tulip_ctrl.sv build/sg13g2_pins.v Makefile
 	    -e 's/^\.ENDS /.ends /' \
 	    -e 's/^\(X.*\) \(sg13g2_[a-z0-9_]*\)$$/\1 vddl vss \2/' \
 	    build/tulip_ctrl.yosys.spice >> $@
+
+# Draw the core in Magic without a display
+# Magic waits at its prompt after a script error, so it reads an empty input
+# and the GDS is checked afterwards.
+build/tulip_core.gds: layout/tulip_core.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tulip_core.tcl < /dev/null > build/tulip_core.magic.log 2>&1
+	test -s $@
+
+# Picture of the core for the documents
+doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/tulip_core.gds $@
 
 test:
 	python3 -m pytest -v tests
