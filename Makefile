@@ -22,7 +22,7 @@ SYNTH = \
 
 .PHONY: all test clean
 
-all: build/tulip_ctrl.spice build/tulip_core.gds
+all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.drawn.sp
 
 # List cell pins in the kit SPICE order, less the supplies
 # write_spice takes the pin order from these stubs. The kit Verilog models are not used,
@@ -56,6 +56,12 @@ build/tulip_core.gds: layout/tulip_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tulip_core.tcl < /dev/null > build/tulip_core.magic.log 2>&1
 	test -s $@
+
+# Core schematic for LVS, less its estimated wire loads
+# Extraction supplies the wiring capacitance, and LVS refuses ideal elements.
+build/tulip_core.drawn.sp: circuits/tulip_core.sp
+	mkdir -p build
+	sed -e '/^\* estimated wire loads/d' -e '/^Cw/d' $< > $@
 
 # Picture of the core for the documents
 doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py

@@ -1,13 +1,7 @@
 # tulip_core layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tulip_core.tcl
-#
-# The core is mirror-symmetric about x = 0. Segment A's row lies above the
-# shared vss strap at y = 0, segment B's row is its mirror image below it.
-# Every y below is given for the row above the strap and is negated for the
-# row below it.
 
+# Open the cell
+# Fix the random seed, which the kit's setup otherwise draws afresh each run.
 set out_dir build
 file mkdir $out_dir
 random seed 1
@@ -38,7 +32,10 @@ set hv_pitch 0.98
 # Half width of the replica column, which also holds the line crossovers
 set column 7.0
 
-# Vertical plan, row above the strap
+# Vertical plan
+# Segment A's row lies above the vss strap at y = 0 and segment B's row is
+# its mirror image below it. Every y here is for the row above the strap and
+# is negated for the row below.
 set vss_top 2.5
 set vga_track {2.9 3.5}
 set gate_track(1) {3.9 4.7}
@@ -142,6 +139,10 @@ proc row_orient {} {
     }
     return "v"
 }
+
+# The kit's generator limits cap_cmim to 30 um a side by default, well under
+# the 5625 um2 of rule MIM.g, so every MIM here raises that limit to 75 um.
+set mim_limit {wmax 75 lmax 75}
 
 # Stack vias from one metal up to another over a rectangle
 proc stack {from to x1 y1 x2 y2} {
@@ -308,7 +309,6 @@ proc output_unit {segment half index xc side} {
     global gate_track ma_track drain_track hv_gate
     set lv_nf [dict get $unit($segment) lv_nf]
     set hv_nf [dict get $unit($segment) hv_nf]
-    set seg [string toupper $segment]
     unit_devices XM${segment}${half}${index} XH${segment}${half}${index} $xc $lv_nf $hv_nf
     set wl [lv_half $lv_nf]
     set wh [hv_half $hv_nf]
@@ -384,7 +384,7 @@ proc dummy_unit {segment xc side} {
 proc draw_row {segment} {
     global order unit column sy vss_top vga_track gate_track ma_track drain_track
     global lv_source lv_drain lv_gate ma_plate hv_source hv_drain hv_gate vcas_line
-    global lv_y hv_y lv_finger hv_finger extent spine mim_stack rppd_x
+    global spine mim_stack rppd_x
     set pitch [dict get $unit($segment) pitch]
     set lv_nf [dict get $unit($segment) lv_nf]
     set hv_nf [dict get $unit($segment) hv_nf]
@@ -415,8 +415,6 @@ proc draw_row {segment} {
     set right_end [row_end $segment right]
     dummy_unit $segment [dummy_x $segment left] l
     dummy_unit $segment [dummy_x $segment right] r
-    set extent($segment,left) $left_end
-    set extent($segment,right) $right_end
 
     # Replica at the centre
     replica $segment
@@ -455,7 +453,6 @@ proc draw_row {segment} {
     band metal3 $first $last $vcas_line
 
     # Net labels
-    set upper [string toupper $segment]
     set m [string map {a ma b mb} $segment]
     tag ${g}_p metal3 [expr {$lo(p) - 0.3}] [lindex $gate_track(1) 0] [expr {$lo(p) + 0.3}] [lindex $gate_track(1) 1]
     tag ${g}_n metal3 [expr {$hi(n) - 0.3}] [lindex $gate_track(1) 0] [expr {$hi(n) + 0.3}] [lindex $gate_track(1) 1]
@@ -514,7 +511,7 @@ proc replica {segment} {
 # One row's rppd and coupling MIM on the current side
 proc side_row {segment half size} {
     global rppd_x rppd_y mim_stack mim_inner gate_track vga_track spine drain_track sx
-    global input_strip
+    global input_strip mim_limit
     set g [string map {a ga b gb} $segment]
 
     # rppd across the gate line, its outer end on the gate line
@@ -551,7 +548,7 @@ proc side_row {segment half size} {
     rect metal5 $x1 [lindex $gate_track(1) 0] $x2 [expr {$bottom + 1.0}]
     set xc [expr {-$mim_inner - $plate / 2.0}]
     set yc [expr {$bottom + $plate / 2.0}]
-    device XC${segment}${half} sg13g2::cap_cmim $xc $yc "" w $size l $size wmax 75 lmax 75
+    device XC${segment}${half} sg13g2::cap_cmim $xc $yc "" w $size l $size {*}$mim_limit
 
     # top plate strip toward the other row's MIM
     rect metal6 -[lindex $input_strip 1] $yc -[lindex $input_strip 0] 0
@@ -588,8 +585,8 @@ proc strap {} {
 
 # Cascode decoupling on the axis, tied to the cascode gate line
 proc cascode_mim {segment} {
-    global vcas_line
-    device XCcas${segment} sg13g2::cap_cmim 0 54.6 "" w 56 l 56 wmax 75 lmax 75
+    global vcas_line mim_limit
+    device XCcas${segment} sg13g2::cap_cmim 0 54.6 "" w 56 l 56 {*}$mim_limit
     foreach x1 {-12 9} {
         set x2 [expr {$x1 + 3}]
         rect metal3 $x1 [lindex $vcas_line 1] $x2 24.5
@@ -601,7 +598,7 @@ proc cascode_mim {segment} {
 
 # Replica gate decoupling and off switch on the current side of the top band
 proc bias_corner {segment switch gate} {
-    global riser sx
+    global riser sx mim_limit
     set v vg${segment}
     set x1 [expr {-[lindex $riser 1]}]
     set x2 [expr {-[lindex $riser 0]}]
@@ -620,7 +617,7 @@ proc bias_corner {segment switch gate} {
     rect via5 -106 22.1 -103 24.4
     rect metal6 -106.6 21.6 -80 25
     rect metal6 -84 22 -80 30
-    device XCg${segment} sg13g2::cap_cmim -62.4 51.6 "" w 50 l 50 wmax 75 lmax 75
+    device XCg${segment} sg13g2::cap_cmim -62.4 51.6 "" w 50 l 50 {*}$mim_limit
 
     # MIM bottom plates to the vss strap over the dummy unit
     rect metal5 -88 2.0 -84 26.5
