@@ -22,7 +22,7 @@ SYNTH = \
 
 .PHONY: all test clean
 
-all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.drawn.sp
+all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
 # List cell pins in the kit SPICE order, less the supplies
 # write_spice takes the pin order from these stubs. The kit Verilog models are not used,
@@ -57,11 +57,16 @@ build/tulip_core.gds: layout/tulip_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tulip_core.tcl < /dev/null > build/tulip_core.magic.log 2>&1
 	test -s $@
 
-# Core schematic for LVS, less its estimated wire loads
-# Extraction supplies the wiring capacitance, and LVS refuses ideal elements.
-build/tulip_core.drawn.sp: circuits/tulip_core.sp
-	mkdir -p build
-	sed -e '/^\* estimated wire loads/d' -e '/^Cw/d' $< > $@
+# Extract the core, then merge its fingers
+# Magic writes every finger as a device, which slows each bench tenfold. The
+# merged netlist keeps every extracted capacitor and is what the benches
+# simulate.
+# signoff extract runs on a copy of the core's configuration without the
+# merged netlist, which does not exist yet.
+build/tulip_core.merged.spice: build/tulip_core.gds scripts/merge_fingers.py signoff/tulip_core.toml
+	grep -v '^extracted' signoff/tulip_core.toml > build/tulip_core.extract.toml
+	signoff extract build/tulip_core.extract.toml tulip_core
+	python3 scripts/merge_fingers.py build/extracted/tulip_core.spice $@
 
 # Picture of the core for the documents
 doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py

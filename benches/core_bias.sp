@@ -5,9 +5,9 @@ tulip-drive core mirror ratios and half balance at the operating point
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddl=1.2
 
-* replica feeds for 2.6 mA and 7.0 mA a half, plus the level-shift sink
+* replica feeds for 2.8 mA and 7.2 mA a half, plus the level-shift sink
 .param isink=12.5u
-.param ia={2.6m/56 + isink} ib={7.0m/96 + isink}
+.param ia={2.8m/56 + isink} ib={7.2m/96 + isink}
 .csparam ib={ib} vddl={vddl}
 
 Xdut inp inn dp dn vcasa vcasb xa xb vga vgb on_n b_on_n 0 tulip_core

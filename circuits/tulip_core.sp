@@ -80,20 +80,4 @@ XCga vga vss cap_cmim w=50u l=50u
 XCgb vgb vss cap_cmim w=50u l=50u
 XCcasa vcasa vss cap_cmim w=56u l=56u
 XCcasb vcasb vss cap_cmim w=56u l=56u
-
-* estimated wire loads
-Cwinp inp vss 20f
-Cwinn inn vss 20f
-Cwgap ga_p vss 15f
-Cwgan ga_n vss 15f
-Cwgbp gb_p vss 25f
-Cwgbn gb_n vss 25f
-Cwmap ma_p vss 10f
-Cwman ma_n vss 10f
-Cwmbp mb_p vss 15f
-Cwmbn mb_n vss 15f
-Cwdp dp vss 40f
-Cwdn dn vss 40f
-Cwcasa vcasa vss 15f
-Cwcasb vcasb vss 15f
 .ends tulip_core
