@@ -141,3 +141,110 @@ l = 0.36 um (50 um2 a side) cut the sigma to 0.060 dB, but it moved the input
 network's common-mode tuning, so the mean rose to +0.16 dB and the figure got
 worse (0.35 dB), and it cost 1.7 dB of gain. It was not kept. The pair's area
 and the input's common-mode tuning have to be set together.
+
+Bias mirrors lost current at low drain voltage
+----------------------------------------------
+
+The first PMOS-mirror bias split fed segment A's replica 54.8 uA at ss_cold
+against 62.5 uA intended, because the feed mirror's drain sat at 0.21 V under
+its HV cascode while the reference diode sat at 0.47 V, and the 1 um devices
+lost current to that difference. Longer devices alone recovered half of it.
+Every NMOS mirror device is now a self-cascode pair (l = 1 um over l = 4 um)
+and the HV cascode above the feed mirror is five times wider, which holds the
+feeds within -4.5 and +3 percent of their share at the five corners
+(operating points of the schematic, not a bench).
+
+A tail current from the gate-voltage step did not track
+-------------------------------------------------------
+
+The first drive bound took its tail current from the gate-voltage step of an
+output finger between bias density and six times that density, turned into a
+current by an rppd. The step grows only 6 percent from tt to ss_hot, while
+the stage needed about 40 percent more swing there, and the rppd's corner and
+the transconductor's body effect took away part of even that. In 2 dB-step
+sweeps of a working copy the 1 dB point was 9.1 dBm at tt and 5.5 dBm at
+ss_hot. The tail is now a PTAT current from two weak-inversion devices at 1 to
+8 density, which holds the bound within about 0.5 dB from -40 to 85 C at each
+process corner.
+
+Resistive pre-driver loads ran out of swing at 1.08 V
+-----------------------------------------------------
+
+With 150 ohm rppd loads the tail current that the slow corners need drops the
+pair's drains to about 0.6 V at 1.08 V, and the pair went into triode before
+its tail limit. Raising the tail current at ss_hot moved the 1 dB point only
+from 8.7 to 11.5 dBm while tt rose to 13.6 dBm. Each load is now a 300 ohm
+rppd with a 20 nH coil across it, which carries the DC current and tunes out
+the output stage's input capacitance. The rppd still sets the gain and the
+limit at f0.
+
+Large drive collapsed the stage at ff_cold
+-------------------------------------------
+
+At ff_cold and 3.6 V the stage ran normally up to about 17 dBm and then
+collapsed within a few tens of cycles, with vddl inside the chip swinging from
+-0.5 to 3.1 V and the ground by 0.8 V. The two 80 um vddl MIMs (19 pF)
+resonate with the vddl and vss bond wires near 1 GHz, and the stage's supply
+current pumped that resonance. One of the two MIMs now returns through a 7
+ohm rppd, which damps it, and the same drive then settles.
+
+Degeneration and neutralisation traded gain for sharpness
+---------------------------------------------------------
+
+With 150 ohm between the pair's sources the gain fell below 15 dB at ss_hot
+(14.2 dB). The degeneration is now 75 ohm. Cross-coupled 7 um MIMs from each
+drain to the opposite gate were tried against the pair's feedback capacitance,
+and they softened the compression and cost 0.8 dB of gain, so they were not
+kept.
+
+Extracted core ten times slower than its schematic
+--------------------------------------------------
+
+Magic writes every finger of the core as a device of its own (944 MOS
+fingers). A 2 dB-step sweep at tt took 5 min 16 s on that netlist against 32 s
+on the schematic, and the per-finger devices carry about a third more gate
+capacitance than the kit's multi-finger model, which cost 0.9 dB of gain.
+scripts/merge_fingers.py writes the fingers back as multi-finger devices with
+their junction areas summed net by net and every extracted capacitor kept,
+and the benches simulate that netlist. It takes 32 s and gives 0.3 dB more
+gain than the schematic with its estimated wire loads.
+
+Cascode lines at 0.65 of vddh capped the drain swing
+----------------------------------------------------
+
+At 3.6 V the cascode's source at cut-off sits at vcas less a raised HV
+threshold, 1.24 V at ss_cold, which caps the drain swing there. The cascode
+lines are now one HV threshold (a cascode finger at cut-off density) above a
+tap near 0.4 of vddh, so the off half's LV drain rises to about the tap
+voltage at every corner and the cascode can take about 1.5 V of drain swing
+at 3.6 V.
+
+LP over HP power above 0.6 at the slow corners
+----------------------------------------------
+
+With segment B at 6.0 mA a half the backoff bench gave 0.614 at ss_cold and
+0.617 at ss_hot (schematic). Segment B is now 7.2 mA a half, which raised the
+HP power and gave 0.564 at ss_hot, with 70.9 mW of quiescent power at tt.
+
+Layout failures met while drawing the core
+------------------------------------------
+
+- rppd was not recognised as a device, because Magic writes no EXTBlock
+  layer. It is drawn as a mask hint on the rppd cell, in microns (internal
+  units gave a wrong box).
+- Metal1 spacing (M1.b) between the LV gate pads of the kit device, 0.13 um
+  apart. They are merged into one strap.
+- Metal2 minimum area (M2.d) of single HV gate pads. They are joined by a
+  Metal2 strap.
+- Wide Metal4 spacing (M4.f) between the vss sheet and a cascode line. The
+  line moved to 0.6 um.
+- TopVia1 enclosure (TV1.d) of 0.42 um. The pads were widened.
+- Substrate-tie distance (LU.b) at the off switches, more than 20 um from a
+  tie. A local tie was added.
+- LVS refused the estimated wire loads as ideal elements. They were removed
+  from the core's schematic when the benches moved to the extracted core.
+- Saving a .mag under a path renamed the cell, and extraction found no
+  tulip_core. No .mag is saved.
+- The planted layout fault first shorted dp to the substrate, because the
+  longer row ran into the side devices. The side devices now follow the
+  longest row.

@@ -105,3 +105,103 @@ simulation in this project, as the last column says.
        band, and hd2_dbc is the worse of 868 and 915 MHz. The worst of 30
        samples is now -45.4 dBc
      - mismatch, hd2_dbc_868 and hd2_dbc_915 in every sample
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches and sign-off run were then read against the
+plan, and its revision was reviewed by hand calculation and a linear nodal
+calculation of the output network. The findings below are numbered on from
+the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 13
+     - compress at ss_hot and ss_cold: a tail current taken from iref alone
+       gives the same gate swing at both temperatures, while the output
+       devices need about 1.5 times more at 85 C, so one of function and
+       stress_hv_drain fails
+     - blocks function or stress_hv_drain
+     - The pre-driver tail is a PTAT current over an rppd matched to its
+       loads. The bound now follows temperature (within 0.5 dB from -40 to
+       85 C at ss), but not process and vddl, see case 19
+     - compress at every corner, pout_6db_dbm and drain_swing_6db_v;
+       crossings at ss_hot and ss_cold with vddh at 3.6 V
+   * - 14
+     - compress at ss_cold and 3.6 V: with vcas at 0.65 of vddh the cascode
+       source sits at 1.24 V at cut-off, so a 1.3 V drain swing overstresses
+       the cascode
+     - blocks stress_hv_drain
+     - The cascode lines sit one HV threshold above a tap near 0.4 of vddh,
+       set by a cascode finger at cut-off density, so the off half's LV drain
+       rises to about the tap voltage at every corner and the drain may swing
+       about 1.5 V at 3.6 V
+     - compress at every corner with vddh at 3.6 V
+   * - 15
+     - mismatch after extraction: no single element outside the core reads a
+       half's output current, the bond wires read -0.39 dB with matched
+       halves
+     - blocks imbalance after extraction
+     - Each half is read as the sum of the currents of every output-network
+       element at its drain node
+     - mismatch on the extracted core; the schematic check against the
+       channel currents with 2 percent more fingers in either half
+   * - 16
+     - Run time: the compress jobs took about 55 CPU-minutes, and the
+       extracted core adds devices to every bench
+     - blocks the 30 minute CI aim
+     - Magic writes every finger as a device, which made a bench ten times
+       slower. The extracted netlist's fingers are merged back into
+       multi-finger devices with every extracted capacitor kept, and the
+       compress sweep was shortened
+     - CI wall time in each closing run
+   * - 17
+     - Layout of rows ordered p n n p p n n p: the vertical mirror maps each
+       half onto itself, and the p gate line is two unit pitches longer
+     - risks imbalance
+     - Rows are ordered p n n p, replica, n p p n, which the mirror maps p
+       onto n
+     - core_balance in the core's own configuration, and the planted layout
+       fault that moves one unit to the row's end
+   * - 18
+     - startup at ss_cold and 1.08 V: iref passed NMOS switches with about
+       0.5 V of gate drive, the iref pin rose to 4.1 V and the branch
+       currents fell by a third
+     - blocks lp_ratio, overstresses the bias switches
+     - iref enters a wide diode, NMOS self-cascode mirrors and HV PMOS
+       mirrors feed the branches, and the segment switches act on mirror
+       gates, out of the current path. The iref pin sits at 0.38 to 0.47 V
+     - startup at every corner, iref_v and each segment's current
+   * - 19
+     - compress at every corner: the stress figures probed the core and the
+       pre-driver pair only
+     - blocks stress_lv honesty
+     - The stress figures cover every sg13_lv and sg13_hv device of the
+       netlist that the run simulates, logic cells included, and the HV
+       drain-to-substrate peak is printed
+     - compress at every corner with vddh at 3.6 V
+   * - 20
+     - startup over corners: replica LV drains at 0.50 V against 1.07 V under
+       the output cascodes, so the finger ratio holds at tt only
+     - risks quiescent power and lp_ratio
+     - Each replica is an LV finger pair under a cascode finger on the same
+       line, fed at the cascode's drain and closed to its gate through a
+       level shift, so it copies the drain voltage too
+     - startup at every corner, seg_a_ma and seg_b_ma; core_ratio_a and
+       core_ratio_b on the extracted core
+   * - 21
+     - compress at ss_hot and 3.0 V: the soft diode clamp set the 1 dB point
+       at 8.8 dBm while the stage still reached 13.4 dBm
+     - blocks function and p1db_gain
+     - The clamp is gone. The bound is the degenerated pair's tail current,
+       and the output at 6 dB past the 1 dB point is about 2.3 dB above it,
+       not the 1 dB aimed at. The row is open, see the pending list and the
+       recorded attempts
+     - compress at every corner, pout_6db_dbm
