@@ -19,7 +19,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test clean
+.PHONY: all test crossings clean
 
 all: build/tulip_ctrl.spice
 
@@ -49,6 +49,11 @@ build/tulip_ctrl.spice: rtl/tulip_ctrl.sv build/sg13g2_pins.v Makefile
 
 test:
 	python3 -m pytest -v tests
+
+# Run the crossing corners on the schematic
+# Outside CI: about a quarter of an hour on two cores. It rewrites doc/crossings.rst.
+crossings: build/tulip_ctrl.spice
+	python3 scripts/crossings.py --jobs 2
 
 clean:
 	rm -rf build
