@@ -35,7 +35,7 @@ class Crossing:
 class Job:
     crossing: str
     benches: tuple
-    at: str = ""
+    at: tuple = ()
 
 
 @dataclass
@@ -89,11 +89,13 @@ CROSSINGS = (
 )
 
 # Longest first, so that the compress jobs start at once
-# The low-power compress sweep only feeds the stretch row op1db_lp, so mode is held at 1
-# to halve the run time of each compress job.
+# Hold mode and vdd on the compress jobs. The low-power sweep only feeds the stretch row
+# op1db_lp, and without vdd signoff runs the stress rows again at the 3.6 V that the
+# corner already has.
+HIGH_POWER_AT_3V6 = ("mode=1", "vdd=3.6")
 JOBS = (
-    Job("x_slow_cold", ("compress",), "mode=1"),
-    Job("x_slow_hot", ("compress",), "mode=1"),
+    Job("x_slow_cold", ("compress",), HIGH_POWER_AT_3V6),
+    Job("x_slow_hot", ("compress",), HIGH_POWER_AT_3V6),
     Job("x_fast_hot", ("backoff", "sparam", "startup")),
     Job("x_ss_bcs_hot", ("backoff", "sparam")),
     Job("x_slow_cold", ("startup",)),
@@ -118,8 +120,8 @@ def run_job(job):
     # Run one crossing in its own folder
     folder = OUT / job_label(job)
     command = ["signoff", "sim", CONFIG, *job.benches, "--corner", job.crossing, "-j", "1", "--out", str(folder)]
-    if job.at:
-        command += ["--at", job.at]
+    for setting in job.at:
+        command += ["--at", setting]
     print(f"start  {job_label(job)}: {' '.join(command)}", flush=True)
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -158,7 +160,7 @@ def row_result(row, spec, job):
     # Put signoff's own verdict into the table's words
     status = row["status"]
     if job.at and "at" in spec:
-        forced = dict(item.split("=", 1) for item in job.at.split(","))
+        forced = dict(item.split("=", 1) for item in job.at)
         for key, values in spec["at"].items():
             allowed = values if isinstance(values, list) else [values]
             if key in forced and float(forced[key]) not in [float(value) for value in allowed]:
@@ -186,7 +188,7 @@ def table_lines(outcomes, limits, corners):
             seen.add(bench)
             result = row_result(row, spec, job)
             if result is None:
-                lines.append((job.crossing, settings, bench, row["name"], figure, "not run", limit_text(spec), f"left out by --at {job.at}"))
+                lines.append((job.crossing, settings, bench, row["name"], figure, "not run", limit_text(spec), f"left out by --at {' '.join(job.at)}"))
                 continue
             detail = ROW_DETAIL.match(row["detail"])
             if detail:
