@@ -51,7 +51,7 @@ test:
 	python3 -m pytest -v tests
 
 # Run the crossing corners on the schematic
-# Outside CI: about a quarter of an hour on two cores. It rewrites doc/crossings.rst.
+# Outside CI: about ten minutes on two cores. It rewrites doc/crossings.rst.
 crossings: build/tulip_ctrl.spice
 	python3 scripts/crossings.py --jobs 2
 

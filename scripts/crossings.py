@@ -52,47 +52,47 @@ class Outcome:
 CROSSINGS = (
     Crossing(
         "x_slow_cold",
-        "Both supplies high, because the drive bound and the cascode lines then put the most voltage across the devices.",
-        "startup for the reference mirror and cascode bias at their slowest and coldest, "
-        "compress in high-power mode for the drive bound and the stress rows.",
+        "Both supplies are high, because the drive bound and the cascode lines then put the most voltage across the devices.",
+        "startup checks the reference mirror and cascode bias at their slowest, and compress the drive bound and stress.",
     ),
     Crossing(
         "x_slow_hot",
-        "Both supplies high, because the drive bound is judged where the drains can swing furthest.",
-        "compress in high-power mode for the drive bound and the stress rows.",
+        "Both supplies are high, because the drive bound lets the drains swing furthest there.",
+        "compress checks the drive bound and stress.",
     ),
     Crossing(
         "x_fast_hot",
-        "Both supplies low, because fast hot devices then have the least headroom and the bias the least gate drive.",
-        "sparam for gain and match, startup for the bias at 1.08 V, backoff for the low-power ratio.",
+        "Both supplies are low, because hot fast devices then have the least headroom and the bias the least gate drive.",
+        "sparam checks gain and match, startup the bias at 1.08 V, and backoff the low-power ratio.",
     ),
     Crossing(
         "x_ss_bcs_cold",
-        "Both supplies low, because slow devices into the lowest load resistance then give the least gain and bias headroom.",
-        "sparam for gain and for S11 with the tanks pulled up by low capacitance, startup for the bias at its coldest.",
+        "Both supplies are low, because slow devices into the lowest load resistance then give the least gain and headroom.",
+        "sparam checks gain and S11 with the tanks pulled up by low capacitance, and startup the bias at its coldest.",
     ),
     Crossing(
         "x_ss_bcs_hot",
-        "Both supplies low, for the same reason as x_ss_bcs_cold, where gain is lowest of all.",
-        "sparam for gain and match, backoff for low-power reach at the slow hot end.",
+        "Both supplies are low, for the same reason as at x_ss_bcs_cold, and the gain is lowest of all here.",
+        "sparam checks gain and match, and backoff the low-power reach.",
     ),
     Crossing(
         "x_ff_wcs_cold",
-        "Both supplies high, because fast devices into the highest load resistance then give the most gain and the least stability margin.",
-        "sparam for Rollett K and for S11 with the tanks pulled down by high capacitance, startup for the most quiescent current.",
+        "Both supplies are high, because fast devices into the highest load resistance then give the most gain and the least stability margin.",
+        "sparam checks Rollett K and S11 with the tanks pulled down by high capacitance, and startup the highest quiescent current.",
     ),
     Crossing(
         "x_ff_wcs_hot",
-        "Both supplies high, for the same reason as x_ff_wcs_cold.",
-        "sparam for Rollett K and match, startup for the quiescent current and settling.",
+        "Both supplies are high, for the same reason as at x_ff_wcs_cold.",
+        "sparam checks Rollett K and match, and startup the quiescent current and settling.",
     ),
 )
 
-# Longest first, so that the compress jobs start at once
-# Hold mode and vdd on the compress jobs. The low-power sweep only feeds the stretch row
-# op1db_lp, and without vdd signoff runs the stress rows again at the 3.6 V that the
-# corner already has.
+# Hold mode and vdd on the compress jobs
+# The low-power sweep only feeds the stretch row op1db_lp, and without vdd signoff runs the
+# stress rows a second time at the 3.6 V that the corner already has.
 HIGH_POWER_AT_3V6 = ("mode=1", "vdd=3.6")
+
+# Longest first, so that the compress jobs start at once
 JOBS = (
     Job("x_slow_cold", ("compress",), HIGH_POWER_AT_3V6),
     Job("x_slow_hot", ("compress",), HIGH_POWER_AT_3V6),
@@ -172,6 +172,11 @@ def row_result(row, spec, job):
     return status
 
 
+def failures(outcome, bench):
+    said = [text for (name, _), text in outcome.bench_lines.items() if name == bench]
+    return said + outcome.errors
+
+
 def table_lines(outcomes, limits, corners):
     specs = {spec["name"]: spec for spec in limits.get("spec", [])}
     lines = []
@@ -188,7 +193,8 @@ def table_lines(outcomes, limits, corners):
             seen.add(bench)
             result = row_result(row, spec, job)
             if result is None:
-                lines.append((job.crossing, settings, bench, row["name"], figure, "not run", limit_text(spec), f"left out by --at {' '.join(job.at)}"))
+                lines.append((job.crossing, settings, bench, row["name"], figure, "not run", limit_text(spec),
+                               f"left out by --at {' '.join(job.at)}"))
                 continue
             detail = ROW_DETAIL.match(row["detail"])
             if detail:
@@ -197,16 +203,41 @@ def table_lines(outcomes, limits, corners):
                 if where:
                     figure += f" ({where})"
                 lines.append((job.crossing, settings, bench, row["name"], figure, value, detail["limit"], result))
+            elif failures(outcome, bench):
+                lines.append((job.crossing, settings, bench, row["name"], figure, "none", limit_text(spec),
+                              f"{result}, run crashed"))
             else:
-                lines.append((job.crossing, settings, bench, row["name"], figure, "none", limit_text(spec), f"{result}: {row['detail']}"))
+                lines.append((job.crossing, settings, bench, row["name"], figure, "none", limit_text(spec),
+                              f"{result}: {row['detail']}"))
 
-        # Benches that gave no row, and runs that crashed
+        # Benches that gave no row
         for bench in job.benches:
-            if bench in seen:
+            if bench not in seen:
+                lines.append((job.crossing, settings, bench, "none", "none", "none", "none",
+                              "no row printed, run crashed"))
+    return lines
+
+
+def crash_lines(outcomes, limits):
+    # Quote signoff and the first ngspice errors of every failed run
+    benches = {spec["name"]: spec["figure"].split(".")[0] for spec in limits.get("spec", [])}
+    lines = []
+    for outcome in outcomes:
+        judged = {benches.get(row["name"]) for row in outcome.rows}
+        for bench in outcome.job.benches:
+            said = failures(outcome, bench)
+            if not said and bench in judged:
                 continue
-            said = [text for (name, _), text in outcome.bench_lines.items() if name == bench]
-            reason = "; ".join(said + outcome.errors) or "no row and no figure printed"
-            lines.append((job.crossing, settings, bench, "none", "none", "none", "none", f"crashed: {reason}"))
+            if not said:
+                said = ["no row and no figure printed"]
+            errors = []
+            for log in sorted((ROOT / OUT / job_label(outcome.job) / "spec" / bench).glob("*/run.log")):
+                for line in log.read_text(errors="replace").splitlines():
+                    line = line.strip()
+                    if line.startswith("Error") and line not in errors:
+                        errors.append(line)
+            quoted = "; ".join(errors[:3]) if errors else "no ngspice error in the run log"
+            lines.append((outcome.job.crossing, bench, "; ".join(said), quoted))
     return lines
 
 
@@ -219,8 +250,7 @@ def swing_lines(outcomes):
         printed = {key: value for key, value in outcome.figures.items() if key[0] == "compress"}
         names = [(where, name, value) for (_, where), figures in printed.items()
                  for name, value in figures.items() if SWING.search(name)]
-        said = [text for (name, _), text in outcome.bench_lines.items() if name == "compress"]
-        found.append((outcome.job.crossing, printed, names, "; ".join(said + outcome.errors)))
+        found.append((outcome.job.crossing, printed, names))
     return found
 
 
@@ -271,27 +301,32 @@ def write_document(outcomes, limits, corners, started, wall, workers, revision):
         "one ngspice thread each.",
         "",
         "The sign-off corners pair slow transistors with low supplies and fast transistors with high "
-        "supplies, and move the passives with the transistors. Before the corners count as closed, each "
-        "block's shortest testbench is run once more at the crossings that the specification's ranges "
-        "allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every figure here comes from the "
-        "schematic, with the kit's transistor, resistor, capacitor and HBT corners. CI does not run "
-        "these crossings. You run them with ``make crossings``, which uses crossings/tulip_crossings.toml, "
-        "the sign-off configuration with the crossing corners added.",
+        "supplies, and move the passives with the transistors. Before the corners count as closed, the "
+        "shortest testbenches that exercise each block at risk are run once more at the crossings that "
+        "the specification's ranges allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every "
+        "figure here comes from the schematic, with the kit's transistor, resistor, capacitor and HBT "
+        "corners. CI does not run these crossings. You run them with ``make crossings``, which uses "
+        "crossings/tulip_crossings.toml, the sign-off configuration with the crossing corners added.",
         "",
         "Crossings",
         "---------",
         "",
     ]
-    plan = []
+    benches = {}
+    for job in JOBS:
+        benches.setdefault(job.crossing, []).extend(job.benches)
+    plan = [(crossing.name, corner_settings(corners[crossing.name]), ", ".join(sorted(benches.get(crossing.name, []))))
+            for crossing in CROSSINGS]
+    text += rst_table(("Crossing", "Process, temperature, passives, vddh / vddl", "Testbenches"), plan)
+    text += ["", "The supplies and testbenches of each crossing were chosen as follows:", ""]
     for crossing in CROSSINGS:
-        plan.append((crossing.name, corner_settings(corners[crossing.name]), crossing.why_supplies, crossing.why_benches))
-    text += rst_table(("Crossing", "Settings (process, temperature, passives, vddh / vddl)", "Supplies", "Benches"), plan)
+        text.append(f"- {crossing.name}: {crossing.why_supplies} {crossing.why_benches}")
     text += [
         "",
-        "The mismatch testbench is not run, because it needs samples. The compress testbench runs in "
-        "high-power mode only, because its low-power sweep feeds only the stretch row op1db_lp. "
-        "Because it is the longest testbench, it runs at x_slow_cold and x_slow_hot alone, which are "
-        "the ss_cold and ss_hot corners with both supplies at their highest.",
+        "The mismatch testbench is not run, because it needs samples. The compress testbench is the "
+        "longest, so it runs only at x_slow_cold and x_slow_hot, which are the ss_cold and ss_hot "
+        "corners with both supplies at their highest. It runs in high-power mode only, because its "
+        "low-power sweep feeds only the stretch row op1db_lp.",
         "",
         "Results",
         "-------",
@@ -306,30 +341,37 @@ def write_document(outcomes, limits, corners, started, wall, workers, revision):
     missed = [line for line in lines if not line[7].startswith("met") and line[5] != "not run"]
     text += [""]
     if missed:
-        text.append(f"{len(missed)} of {len(lines)} lines are not met.")
+        text.append(f"{len(missed)} of {len(lines)} lines are missed or have no value.")
     else:
         text.append(f"All {len(lines)} lines are met.")
 
-    text += ["", "Drain swing at 6 dB past compression", "-------------------------------------", ""]
-    swing = swing_lines(outcomes)
+    # Crashed runs
+    crashes = crash_lines(outcomes, limits)
+    if crashes:
+        text += ["", "Crashed runs", "------------", "",
+                 "These runs printed no figure. The first ngspice errors are quoted from the run log.", ""]
+        text += rst_table(("Crossing", "Bench", "signoff", "ngspice"), crashes)
+
+    # Drain swing
+    text += ["", "Drain swing at 6 dB past compression", "------------------------------------", ""]
     swing_rows = []
     missing = []
-    for crossing, printed, names, failure in swing:
+    for crossing, printed, names in swing_lines(outcomes):
         if names:
             swing_rows += [(crossing, where, name, value) for where, name, value in names]
         elif printed:
-            missing.append(f"{crossing} (it printed {', '.join(sorted(next(iter(printed.values()))))})")
+            shown = ", ".join(sorted(next(iter(printed.values()))))
+            missing.append(f"At {crossing} the compress testbench printed no figure with 'swing' in its "
+                           f"name. It printed {shown}.")
         else:
-            missing.append(f"{crossing} (it printed no figure at all: {failure or 'no reason given'})")
+            missing.append(f"At {crossing} the compress testbench printed no figure at all.")
     if swing_rows:
         text += rst_table(("Crossing", "Run", "Figure", "Value"), swing_rows)
         text.append("")
     if missing:
-        text.append(
-            "The compress testbench printed no drain swing figure (no name containing 'swing') at "
-            + " and ".join(missing) + ". The drain swing is therefore not recorded at these crossings."
-        )
-    DOCUMENT.parent.mkdir(exist_ok=True)
+        text.append(" ".join(missing) + " The drain swing at 6 dB past compression is therefore not "
+                    "recorded there.")
+    (ROOT / DOCUMENT).parent.mkdir(exist_ok=True)
     (ROOT / DOCUMENT).write_text("\n".join(text) + "\n")
 
 
