@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test clean
+.PHONY: all test crossings clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -74,6 +74,11 @@ doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py
 
 test:
 	python3 -m pytest -v tests
+
+# Run the crossing corners on the schematic
+# Outside CI: about ten minutes on two cores. It rewrites doc/crossings.rst.
+crossings: build/tulip_ctrl.spice
+	python3 scripts/crossings.py --jobs 2
 
 clean:
 	rm -rf build
