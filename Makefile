@@ -19,7 +19,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test clean
+.PHONY: all test imbalance-check clean
 
 all: build/tulip_ctrl.spice
 
@@ -49,6 +49,11 @@ build/tulip_ctrl.spice: rtl/tulip_ctrl.sv build/sg13g2_pins.v Makefile
 
 test:
 	python3 -m pytest -v tests
+
+# Check the imbalance reading against the channel currents, outside CI
+# ss_hot runs beside the typical corner as a corner where the drains settle.
+imbalance-check: build/tulip_ctrl.spice
+	python3 scripts/imbalance_check.py --corners tt,ss_hot
 
 clean:
 	rm -rf build

@@ -7,18 +7,24 @@ tulip-drive imbalance and second harmonic at 7 dBm output
 .param vdd=3.3 vddl=1.2
 
 * drive at f, available power pdrv from the antiphase 50 ohm pair
-.param freq=868e6 pdrv=-14 target=7 window=16
-.csparam freq={freq} target={target} window={window}
+* The search runs short transients, and the drive it finds then runs for
+* hold periods, so that the slow bias lines settle before the window.
+.param freq=868e6 pdrv=-14 target=7 window=16 search=48 hold=192
+.csparam freq={freq} target={target} window={window} search={search} hold={hold}
 Bsp srcp 0 V = sqrt(0.2)*pow(10, pdrv/20)*sin(2*pi*freq*time)
 Bsn srcn 0 V = -sqrt(0.2)*pow(10, pdrv/20)*sin(2*pi*freq*time)
 Rsp srcp rfi_p 50
 Rsn srcn rfi_n 50
 Rload out 0 50
 
-* the halves' output currents are the channel currents of their cascodes
+* each half's output current: every element of the output network at its drain
+* These sum to the core's port current and keep their names when the core is
+* extracted. The post-processor checks the list against the netlist.
 .save v(out) v(rfo_p) v(rfo_n)
-.save @n.xdut.xcore.xhap.nsg13_hv_nmos[ids] @n.xdut.xcore.xhbp.nsg13_hv_nmos[ids]
-.save @n.xdut.xcore.xhan.nsg13_hv_nmos[ids] @n.xdut.xcore.xhbn.nsg13_hv_nmos[ids]
+.save @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i]
+.save @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i]
+.save @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i]
+.save @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i]
 .option method=gear reltol=1e-4
 
 .control
@@ -29,6 +35,10 @@ echo "freq1_hz = 868e6" > mismatch_setup.txt
 echo "freq2_hz = 915e6" >> mismatch_setup.txt
 echo "measure_cycles = $&window" >> mismatch_setup.txt
 echo "load_ohm = 50" >> mismatch_setup.txt
+set currents = ( @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i] )
 let pin = target - 21
 let k = 0
 let lastin = 0
@@ -43,22 +53,23 @@ repeat 2
   reset
   let period = 1/freq
   let dt = period/64
-  let tend = 80*period
+  let tend = search*period
   let tbeg = tend - window*period
 
   * find the drive for the target output
   .include drive_search.inc
 
-  let ip = @n.xdut.xcore.xhap.nsg13_hv_nmos[ids] + @n.xdut.xcore.xhbp.nsg13_hv_nmos[ids]
-  let in = @n.xdut.xcore.xhan.nsg13_hv_nmos[ids] + @n.xdut.xcore.xhbn.nsg13_hv_nmos[ids]
+  * hold the drive found
+  let tend = hold*period
+  tran $&dt $&tend 0 $&dt
   let vp = v(rfo_p)
   let vn = v(rfo_n)
-  linearize out ip in vp vn
+  linearize out vp vn $currents
   if k = 0
-    wrdata mismatch_f1.txt out ip in vp vn
+    wrdata mismatch_f1.txt out vp vn $currents
   end
   if k = 1
-    wrdata mismatch_f2.txt out ip in vp vn
+    wrdata mismatch_f2.txt out vp vn $currents
   end
   setplot tran1
   let k = k + 1

@@ -37,11 +37,19 @@ echo "gain_868_db = $&g868"
 echo "gain_915_db = $&g915"
 echo "s11_max_db = $&s11max"
 
-* wide: Rollett K
+* wide: S-parameters for the stability factors
 sp dec 40 10Meg 10G
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let kf = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
-meas sp kmin min kf
-echo "k_min = $&kmin"
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+wrdata sparam_wide.txt s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
 .endc
 .end

@@ -15,10 +15,24 @@ Rsp rfi_p 0 50
 Rsn rfi_n 0 50
 Rload out 0 50
 
-.save v(vddh_b) v(vddl_b) i(vvddh) i(vvddl)
+* each half's drain current: every element of the output network at its drain
+.save v(vddh_b) v(vddl_b) i(vvddh) i(vvddl) v(iref)
+.save @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i]
+.save @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i]
+.save @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i]
+.save @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i]
 .option method=gear reltol=1e-4
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+echo "quiet_start_s = 58e-6" > startup_setup.txt
+echo "quiet_stop_s = 62e-6" >> startup_setup.txt
+set currents = ( @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i] )
 tran 10n 62u 0 20n
 
 * output-stage current from vddh, which also carries the 50 uA divider
@@ -48,5 +62,16 @@ echo "pq_mw = $&pq"
 echo "vddh_ma = $&ihq"
 echo "vddh_mw = $&phm"
 echo "vddl_mw = $&plm"
+
+* drain currents and the reference pin at the end of the ramp, high power
+linearize iref $currents
+wrdata startup_hp.txt iref $currents
+
+* the same ramp in low power, where segment A alone draws drain current
+alterparam mode=0
+reset
+tran 10n 62u 0 20n
+linearize iref $currents
+wrdata startup_lp.txt iref $currents
 .endc
 .end

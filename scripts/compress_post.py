@@ -6,127 +6,203 @@ import sys
 import numpy as np
 
 import tulip_measure as tm
+import tulip_netlist as tn
 
 SETUP_KEYS = (
     "freq_hz",
+    "lead_cycles",
     "step_cycles",
     "measure_cycles",
     "pin_start_dbm",
+    "coarse_steps",
+    "coarse_step_db",
     "pin_step_db",
     "steps",
+    "stress_step_cycles",
     "load_ohm",
     "mode",
+    "stress",
 )
 
 # Required span of the sweep around the 1 dB point
 MARGIN_BELOW_DB = 25.0
 MARGIN_ABOVE_DB = 6.0
 
-# Drive past the 1 dB point up to which stress counts
+# Drive past the 1 dB point up to which stress counts, and where the output is read
 STRESS_REACH_DB = 6.0
 
 GAIN_LEVEL_DBM = 10.0
 
+# Rating of the sg13_hv drain junction
+# SG13G2 Process Specification, sections 2.4 HV-NMOS (BVNPWhv) and 2.5 HV-PMOS
+# (BVPNWhv): junction breakdown of 12 V, a target at 1 mA/cm2 with no minimum.
+# The document gives no operating rating for this junction, so the breakdown
+# figure is printed beside the peak.
+HV_JUNCTION_BREAKDOWN_V = 12.0
 
-def measure_steps(wave, freq, period, cycles, steps, load):
-    # Return Pout of every step from the last whole cycles of the step
+MAIN_COLUMNS = ("out", "drain_p", "drain_n", "supply")
+DECK = "run.sp"
+
+
+class Sweep:
+    def __init__(self, setup):
+        self.freq = tm.positive(setup["freq_hz"], "freq_hz")
+        self.lead = setup["lead_cycles"]
+        if not self.lead >= 0:
+            raise tm.MeasureError(f"lead_cycles must not be negative, not {self.lead:g}")
+        self.cycles = tm.positive(setup["step_cycles"], "step_cycles")
+        self.window = tm.whole_number(setup["measure_cycles"], "measure_cycles")
+        self.steps = tm.whole_number(setup["steps"], "steps")
+        coarse_steps = setup["coarse_steps"]
+        if coarse_steps != 0:
+            coarse_steps = tm.whole_number(coarse_steps, "coarse_steps")
+        coarse_db = tm.positive(setup["coarse_step_db"], "coarse_step_db")
+        fine_db = tm.positive(setup["pin_step_db"], "pin_step_db")
+        if self.window > self.cycles:
+            raise tm.MeasureError("measure_cycles exceeds step_cycles")
+        if self.steps < 2:
+            raise tm.MeasureError("the sweep needs at least two steps")
+        index = np.arange(self.steps)
+        self.pin = (
+            setup["pin_start_dbm"]
+            + coarse_db * np.minimum(index, coarse_steps)
+            + fine_db * np.maximum(index - coarse_steps, 0)
+        )
+
+    def step_end(self, step, cycles=None):
+        # Return the end of a step, whose length is cycles (the main sweep's by default)
+        cycles = self.cycles if cycles is None else cycles
+        return (self.lead + (step + 1) * cycles) / self.freq
+
+
+def measure_steps(wave, sweep, load):
+    # Return Pout and the last sample's index of every step, from the last whole cycles of the step
     pout = []
-    for k in range(steps):
-        end = (k + 1) * period
+    ends = []
+    for k in range(sweep.steps):
+        end = sweep.step_end(k)
         last = int(np.searchsorted(wave.time, end + tm.JITTER * wave.step, "right")) - 1
         if last < 0 or wave.time[last] < end - wave.step * (1 + tm.JITTER):
             raise tm.MeasureError(f"{wave.path} ends at {wave.stop:.6e} s, inside step {k}")
 
         # End on the last sample of the step so that no edge straddles the next step
         stop = float(wave.time[last])
-        start = stop - cycles / freq
-        amplitude = abs(tm.phasor(wave, "out", freq, start, stop))
+        start = stop - sweep.window / sweep.freq
+        amplitude = abs(tm.phasor(wave, "out", sweep.freq, start, stop))
         try:
             pout.append(tm.power_dbm(amplitude, load))
         except tm.MeasureError:
             raise tm.MeasureError(f"{wave.path}: out has no fundamental in step {k}") from None
-    return np.array(pout)
+        ends.append(last)
+    return np.array(pout), ends
 
 
-def stress_mask(wave, period, last_step):
+def drain_swings(wave, sweep, ends):
+    # Return the peak excursion of either drain from vddh over each step's measured cycles
+    swings = []
+    for last in ends:
+        first = int(np.searchsorted(wave.time, wave.time[last] - sweep.window / sweep.freq - tm.JITTER * wave.step))
+        swing = max(
+            tm.refined_peak(excursion, int(np.argmax(excursion)))
+            for excursion in (
+                np.abs(wave[name][first : last + 1] - wave["supply"][first : last + 1]) for name in ("drain_p", "drain_n")
+            )
+        )
+        swings.append(swing)
+    return np.array(swings)
+
+
+def stress_mask(wave, sweep, last_step, cycles):
     # Keep the samples of steps 0 to last_step
-    tm.check_span(wave, 0.0, (last_step + 1) * period)
-    index = tm.step_index(wave.time, period)
-    return (index >= 0) & (index <= last_step)
+    stop = sweep.step_end(last_step, cycles)
+    tm.check_span(wave, 0.0, stop)
+    return wave.time <= stop + tm.JITTER * wave.step
 
 
 def measure(folder):
     setup = tm.read_setup(folder / "compress_setup.txt", SETUP_KEYS)
-    freq = tm.positive(setup["freq_hz"], "freq_hz")
-    step_cycles = tm.positive(setup["step_cycles"], "step_cycles")
-    cycles = tm.whole_number(setup["measure_cycles"], "measure_cycles")
-    steps = tm.whole_number(setup["steps"], "steps")
-    pin_step = tm.positive(setup["pin_step_db"], "pin_step_db")
+    sweep = Sweep(setup)
     load = tm.positive(setup["load_ohm"], "load_ohm")
     mode = setup["mode"]
+    stress = setup["stress"]
     if mode not in (0.0, 1.0):
         raise tm.MeasureError(f"mode must be 0 or 1, not {mode:g}")
-    high_power = mode == 1.0
-    if cycles > step_cycles:
-        raise tm.MeasureError("measure_cycles exceeds step_cycles")
-    if steps < 2:
-        raise tm.MeasureError("the sweep needs at least two steps")
-    period = step_cycles / freq
-    pin = setup["pin_start_dbm"] + pin_step * np.arange(steps)
-    tm.note(f"{steps} steps of {period:.4e} s, Pin {pin[0]:.2f} to {pin[-1]:.2f} dBm, "
-            f"{'high' if high_power else 'low'} power mode")
+    if stress not in (0.0, 1.0):
+        raise tm.MeasureError(f"stress must be 0 or 1, not {stress:g}")
+    stress_cycles = tm.positive(setup["stress_step_cycles"], "stress_step_cycles")
+    tm.note(
+        f"{sweep.steps} steps of {sweep.cycles:g} cycles after {sweep.lead:g}, "
+        f"Pin {sweep.pin[0]:.2f} to {sweep.pin[-1]:.2f} dBm, {'high' if mode else 'low'} power mode"
+    )
 
-    # Read every input
-    columns = ("out",) + tm.PROBE_COLUMNS
-    waves = {"main": tm.read_data(folder / "compress_main.txt", columns)}
-    if high_power:
-        waves["lp"] = tm.read_data(folder / "compress_lp.txt", tm.PROBE_COLUMNS)
-    waves["off"] = tm.read_data(folder / "compress_off.txt", tm.PROBE_COLUMNS)
+    # Read the netlist and every input
+    devices = []
+    if stress:
+        devices = tm.read_devices(folder / DECK)
+        lv = sum(device.family == "lv" for device in devices)
+        tm.note(f"{DECK}: {lv} sg13_lv and {len(devices) - lv} sg13_hv devices")
+    nets = tuple(tn.probe_nets(devices))
+    waves = {"main": tm.read_data(folder / "compress_main.txt", MAIN_COLUMNS + nets)}
+    if stress:
+        waves["lp"] = tm.read_data(folder / "compress_lp.txt", nets)
+        waves["off"] = tm.read_data(folder / "compress_off.txt", nets)
     for label, wave in waves.items():
         tm.note(f"{label}: {wave.path.name}, {len(wave.time)} samples of {wave.step:.4e} s")
 
     # Measure the drive sweep
-    pout = measure_steps(waves["main"], freq, period, cycles, steps, load)
+    main = waves["main"]
+    pout, ends = measure_steps(main, sweep, load)
+    pin = sweep.pin
     gain = pout - pin
-    for k in range(steps):
-        tm.note(f"step {k:3d}  Pin {pin[k]:8.3f} dBm  Pout {pout[k]:8.3f} dBm  gain {gain[k]:7.3f} dB")
+    swing = drain_swings(main, sweep, ends)
+    for k in range(sweep.steps):
+        tm.note(
+            f"step {k:3d}  Pin {pin[k]:8.3f} dBm  Pout {pout[k]:8.3f} dBm  gain {gain[k]:7.3f} dB  "
+            f"drain swing {swing[k]:.4f} V"
+        )
 
     # Find the 1 dB point and check the span of the sweep
     pin1db, op1db = tm.compression_point(pin, pout)
     tm.note(f"1 dB point at Pin {pin1db:.3f} dBm, Pout {op1db:.3f} dBm")
     if pin1db - pin[0] < MARGIN_BELOW_DB:
         raise tm.MeasureError(
-            f"step 0 is only {pin1db - pin[0]:.2f} dB below the 1 dB point, "
-            f"{MARGIN_BELOW_DB:g} dB needed"
+            f"step 0 is only {pin1db - pin[0]:.2f} dB below the 1 dB point, {MARGIN_BELOW_DB:g} dB needed"
         )
     if pin[-1] - pin1db < MARGIN_ABOVE_DB:
         raise tm.MeasureError(
-            f"the last step is only {pin[-1] - pin1db:.2f} dB past the 1 dB point, "
-            f"{MARGIN_ABOVE_DB:g} dB needed"
+            f"the last step is only {pin[-1] - pin1db:.2f} dB past the 1 dB point, {MARGIN_ABOVE_DB:g} dB needed"
         )
 
+    # Read the output and the drain swing 6 dB past the 1 dB point
+    reach = pin1db + STRESS_REACH_DB
     figures = [
         ("gain_ss_db", gain[0]),
         ("op1db_dbm", op1db),
         ("pin1db_dbm", pin1db),
+        ("pout_6db_dbm", tm.interpolate(pin, pout, reach)),
+        ("drain_swing_6db_v", tm.interpolate(pin, swing, reach)),
     ]
 
     # Read the gain at 10 dBm output
     gain_level = tm.gain_at_output(pout, gain, GAIN_LEVEL_DBM)
     if gain_level is not None:
         figures.append(("gain_drop_db", gain[0] - gain_level))
-    elif high_power:
-        raise tm.MeasureError(f"the sweep peaks at {pout.max():.3f} dBm, short of {GAIN_LEVEL_DBM:g} dBm")
     else:
         tm.note(f"the sweep peaks at {pout.max():.3f} dBm, so gain_drop_db is not measured")
     figures.append(("pout_max_dbm", pout.max()))
+    if not stress:
+        tm.note("no stress runs at this supply")
+        return figures
 
     # Collect the stress peaks of every file
     # A small tolerance keeps a step that sits exactly at the limit.
-    reach = pin1db + STRESS_REACH_DB
     last_step = int(np.flatnonzero(pin <= reach + 1e-9)[-1])
     tm.note(f"stress counts steps 0 to {last_step} (Pin up to {reach:.3f} dBm) of every run")
-    peaks = {label: tm.stress_peaks(wave, stress_mask(wave, period, last_step)) for label, wave in waves.items()}
+    cycles = {"main": sweep.cycles, "lp": stress_cycles, "off": stress_cycles}
+    peaks = {
+        label: tm.stress_peaks(wave, devices, stress_mask(wave, sweep, last_step, cycles[label]))
+        for label, wave in waves.items()
+    }
 
     for stem, _, _ in tm.STRESS_KINDS:
         worst = max(peaks, key=lambda label: peaks[label][stem].value)
@@ -135,7 +211,9 @@ def measure(folder):
         for label, found in peaks.items():
             tm.note(f"{stem} {label}: {found[stem].describe()}")
             figures.append((f"{stem}_{label}_v", found[stem].value))
-
+    figures.append(("hv_drain_sub_rating_v", HV_JUNCTION_BREAKDOWN_V))
+    figures.append(("stress_lv_devices", sum(device.family == "lv" for device in devices)))
+    figures.append(("stress_hv_devices", sum(device.family == "hv" for device in devices)))
     return figures
 
 

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+import tulip_netlist
+from tulip_netlist import GROUND
+
 # Allowed wander of the time step, relative to the step
 JITTER = 1e-6
 
@@ -17,37 +20,18 @@ MIN_SAMPLES_PER_CYCLE = 8
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
-HALVES = ("p", "n")
-
-# Stress devices as (gate, drain, source)
-LV_DEVICES = tuple(
-    device
-    for half in HALVES
-    for device in (
-        (f"ga_{half}", f"ma_{half}", "vsc"),
-        (f"gb_{half}", f"mb_{half}", "vsc"),
-        (f"pg_{half}", f"pd_{half}", f"ps_{half}"),
-    )
-)
-HV_DEVICES = tuple(
-    device
-    for half in HALVES
-    for device in (
-        ("vcas", f"d_{half}", f"ma_{half}"),
-        ("vcas", f"d_{half}", f"mb_{half}"),
-    )
-)
-PROBE_COLUMNS = tuple(
-    dict.fromkeys(node for device in LV_DEVICES + HV_DEVICES for node in device)
-)
-
-# Figure stem, devices and terminal pairs of each stress kind
+# Stress kinds as (figure stem, device family, terminal pairs)
 STRESS_KINDS = (
-    ("lv_peak", LV_DEVICES, ("vgs", "vgd", "vds")),
-    ("hv_gate_peak", HV_DEVICES, ("vgs", "vgd")),
-    ("hv_vds_peak", HV_DEVICES, ("vds",)),
+    ("lv_peak", "lv", ("gs", "gd", "ds")),
+    ("hv_gate_peak", "hv", ("gs", "gd")),
+    ("hv_vds_peak", "hv", ("ds",)),
+    ("hv_drain_sub_peak", "hv", ("db",)),
 )
-TERMINALS = {"vgs": (0, 2), "vgd": (0, 1), "vds": (1, 2)}
+
+
+# Drain nets of the halves, and the core instance whose port current they carry
+DRAIN_NETS = {"p": "xdut.dp", "n": "xdut.dn"}
+CORE = "xdut.xcore"
 
 
 class MeasureError(Exception):
@@ -76,12 +60,12 @@ class Waveform:
 @dataclass
 class Peak:
     value: float
-    device: tuple
-    term: str
+    device: str
+    pair: str
     time: float
 
     def describe(self):
-        return f"{self.value:.4f} V {self.term} on ({', '.join(self.device)}) at {self.time:.4e} s"
+        return f"{self.value:.4f} V (v{self.pair}) on {self.device} at {self.time:.4e} s"
 
 
 def note(text):
@@ -136,13 +120,14 @@ def read_setup(path, keys):
     return {key: values[key] for key in keys}
 
 
-def read_data(path, columns):
+def read_table(path, scale, columns):
+    # Return (first column, {name: column}) of a file that wrdata wrote with one scale
     lines = read_lines(path)
 
     # Check the header
     header_line, header = lines[0][0], lines[0][1].split()
-    if header[0] != "time":
-        raise MeasureError(f"{path} line {header_line}: first column is '{header[0]}', not 'time'")
+    if header[0] != scale:
+        raise MeasureError(f"{path} line {header_line}: first column is '{header[0]}', not '{scale}'")
     repeated = sorted({name for name in header if header.count(name) > 1})
     if repeated:
         raise MeasureError(f"{path}: column {repeated[0]} appears twice")
@@ -170,20 +155,22 @@ def read_data(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value overflows")
 
-    time = table[:, 0]
+    axis = table[:, 0]
+    backward = np.flatnonzero(np.diff(axis) <= 0)
+    if backward.size:
+        raise MeasureError(f"{path}: {scale} does not increase after {axis[backward[0]]:.9e}")
+    return axis, {name: table[:, header.index(name)] for name in columns}
+
+
+def read_data(path, columns):
+    time, kept = read_table(path, "time", columns)
     step = check_time_axis(time, path)
-    kept = {name: table[:, header.index(name)] for name in columns}
     return Waveform(Path(path), time, step, kept)
 
 
 def check_time_axis(time, path):
     step = (time[-1] - time[0]) / (len(time) - 1)
-    if not step > 0:
-        raise MeasureError(f"{path}: time does not increase")
     deltas = np.diff(time)
-    backward = np.flatnonzero(deltas <= 0)
-    if backward.size:
-        raise MeasureError(f"{path}: time does not increase after {time[backward[0]]:.9e} s")
 
     # ngspice writes 9 digits unless numdgt is raised, which makes a long sweep's
     # time axis wander by 1e-4 of the step. Fail such a file rather than widen the tolerance.
@@ -303,29 +290,83 @@ def gain_at_output(pout_dbm, gain_db, level_dbm):
     return float(gain_db[k - 1] + fraction * (gain_db[k] - gain_db[k - 1]))
 
 
-def step_index(time, period):
-    # Keep a sample that sits on a step boundary in the later step despite rounding
-    return np.floor(time / period + 1e-9).astype(int)
+def interpolate(x, y, at):
+    # Return y at x = at, linear between samples, where x rises
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not np.all(np.diff(x) > 0):
+        raise MeasureError("interpolation needs a rising axis")
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:.3f} lies outside {x[0]:.3f} to {x[-1]:.3f}")
+    return float(np.interp(at, x, y))
 
 
-def stress_peaks(wave, keep=None):
+def drain_readings(path):
+    # Return {half: [(vector, sign)]} for the current from each drain into everything outside the core
+    try:
+        return {half: tulip_netlist.port_reading([path], net, CORE) for half, net in DRAIN_NETS.items()}
+    except tulip_netlist.NetlistError as error:
+        raise MeasureError(str(error)) from None
+
+
+def port_current(wave, reading):
+    # Return the current into the core at a drain, the negative of what the outside elements draw from it
+    return -sum(sign * wave[vector] for vector, sign in reading)
+
+
+def settle_change(wave, name, freq, stop, block_cycles, blocks):
+    # Return the largest amplitude change in dB between consecutive blocks that end at stop
+    width = block_cycles / freq
+    amplitude = [abs(phasor(wave, name, freq, stop - (blocks - k) * width, stop - (blocks - k - 1) * width)) for k in range(blocks)]
+    if not all(value > 0 for value in amplitude):
+        raise MeasureError(f"{wave.path}: {name} has no fundamental in a settling block")
+    return max(abs(ratio_db(after, before)) for before, after in zip(amplitude, amplitude[1:]))
+
+
+def read_devices(path):
+    try:
+        return tulip_netlist.kit_devices([path])
+    except tulip_netlist.NetlistError as error:
+        raise MeasureError(str(error)) from None
+
+
+def refined_peak(values, index):
+    # Take the vertex of the parabola through the highest sample and its neighbours
+    # A sine sampled 32 times a cycle reads up to 0.5 percent low at the bare sample.
+    if index == 0 or index == len(values) - 1:
+        return float(values[index])
+    before, centre, after = values[index - 1 : index + 2]
+    bend = before - 2 * centre + after
+    if not bend < 0:
+        return float(centre)
+    return float(centre - (after - before) ** 2 / (8 * bend))
+
+
+def stress_peaks(wave, devices, keep=None):
     # Return the worst Peak of every stress kind over the kept samples
     if keep is None:
         keep = np.ones(len(wave.time), dtype=bool)
     if not np.any(keep):
         raise MeasureError(f"{wave.path}: no samples left for the stress peaks")
     time = wave.time[keep]
+    zero = np.zeros(len(time))
+
+    def voltage(net):
+        return zero if net == GROUND else wave[net][keep]
 
     peaks = {}
-    for stem, devices, terms in STRESS_KINDS:
+    for stem, family, pairs in STRESS_KINDS:
         worst = None
-        for device in devices:
-            for term in terms:
-                high, low = TERMINALS[term]
-                swing = np.abs(wave[device[high]][keep] - wave[device[low]][keep])
+        chosen = [device for device in devices if device.family == family]
+        if not chosen:
+            raise MeasureError(f"no sg13_{family} device for {stem}")
+        for device in chosen:
+            for pair in pairs:
+                swing = np.abs(voltage(device.net(pair[0])) - voltage(device.net(pair[1])))
                 index = int(np.argmax(swing))
-                if worst is None or swing[index] > worst.value:
-                    worst = Peak(float(swing[index]), device, term, float(time[index]))
+                value = refined_peak(swing, index)
+                if worst is None or value > worst.value:
+                    worst = Peak(value, device.name, pair, float(time[index]))
 
         # Refuse a zero peak, which would pass any rating and can only mean dead probes
         if not worst.value > 0:
