@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test crossings clean
+.PHONY: all test crossings imbalance-check clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -75,10 +75,15 @@ doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py
 test:
 	python3 -m pytest -v tests
 
-# Run the crossing corners on the schematic
+# Run the crossing corners
 # Outside CI: about ten minutes on two cores. It rewrites doc/crossings.rst.
-crossings: build/tulip_ctrl.spice
+crossings: all
 	python3 scripts/crossings.py --jobs 2
+
+# Check the imbalance reading against the channel currents, outside CI
+# ss_hot runs beside the typical corner as a corner where the drains settle.
+imbalance-check: build/tulip_ctrl.spice
+	python3 scripts/imbalance_check.py --corners tt,ss_hot
 
 clean:
 	rm -rf build
