@@ -1,10 +1,10 @@
 * tulip_cbias: cascode gate lines
-* Each line sits one HV threshold above a tap at 0.41 of vddh. The HV diode
-* is a finger of the cascodes at about cut-off density, so when a half turns
-* off its LV drain rises to about the tap voltage at every corner. That
-* keeps the LV devices within 1.65 V and leaves the cascodes 3.6 V less the
-* tap for the drain swing. With its segment off, a switch lowers the tap to
-* 0.26 of vddh.
+* Each line sits one HV threshold above a tap at 0.37 of vddh. The HV diode
+* is a cascode finger at low density, so when a half turns off its LV drain
+* rises to the tap voltage plus about 0.2 V at every corner. That keeps the
+* LV devices within 1.65 V and leaves the cascodes 3.6 V less that voltage
+* for the drain swing. With its segment off, a switch lowers the tap to
+* about 0.25 of vddh.
 .subckt tulip_cbias vddh vcasa vcasb on_n b_on_n vss
 Xlinea vddh vcasa on_n vss tulip_cline
 Xlineb vddh vcasb b_on_n vss tulip_cline
@@ -25,20 +25,20 @@ XRt9 t8 t9 vss rppd w=1u l=12u
 XRt10 t9 t10 vss rppd w=1u l=12u
 XRt11 t10 t11 vss rppd w=1u l=12u
 XRt12 t11 t12 vss rppd w=1u l=12u
-XRt13 t12 tap vss rppd w=1u l=12u
+XRt13 t12 t13 vss rppd w=1u l=12u
+XRt14 t13 tap vss rppd w=1u l=12u
 XRb1 tap b1 vss rppd w=1u l=12u
 XRb2 b1 b2 vss rppd w=1u l=12u
 XRb3 b2 b3 vss rppd w=1u l=12u
 XRb4 b3 b4 vss rppd w=1u l=12u
 XRb5 b4 b5 vss rppd w=1u l=12u
 XRb6 b5 b6 vss rppd w=1u l=12u
-XRb7 b6 b7 vss rppd w=1u l=12u
-XRb8 b7 vss vss rppd w=1u l=12u
+XRb7 b6 vss vss rppd w=1u l=12u
 
 * threshold above the tap, 4 uA through one cascode finger
 XRf vddh vcas vss rppd w=0.5u l=300u
 XDh vcas vcas tap vss sg13_hv_nmos w=10u l=0.6u
 
 * off tap, at most 1.0 V across the switch
-XMoff b5 off vss vss sg13_lv_nmos w=4u l=0.13u
+XMoff b4 off vss vss sg13_lv_nmos w=4u l=0.13u
 .ends tulip_cline
