@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Kit devices of a simulated netlist
+# Devices and elements of a simulated netlist
 
 import re
 import sys
