@@ -10,10 +10,17 @@ XMn dn gn csn vss sg13_lv_nmos w=205.7u l=0.18u ng=121
 * and tunes out the output stage's input capacitance. A resistor alone drops
 * the pair's drains by its share of the tail current and leaves too little
 * swing at 1.08 V.
-XRlp vddl dp vss rppd w=10u l=11.5u
-XRln vddl dn vss rppd w=10u l=11.5u
-XLlp vddl dp vss tulip_coil l=20n
-XLln vddl dn vss tulip_coil l=20n
+XRlp vdp dp vss rppd w=10u l=11.5u
+XRln vdp dn vss rppd w=10u l=11.5u
+XLlp vdp dp vss tulip_coil l=20n
+XLln vdp dn vss tulip_coil l=20n
+
+* load supply, filtered
+* The loads return to their own node, 40 ohm from vddl and decoupled to vss,
+* so that the ground bounce of the common-mode trap current, which vddl does
+* not follow through its bond wire, stays off the drains as common mode.
+* Returned to vddl itself, it unbalanced the halves by 1 dB at 868 MHz.
+XRf vddl vdp vss rppd w=40u l=6u
 
 * split tail, 53 fingers a side
 * The pair is degenerated between its sources, so it stays close to linear
@@ -41,7 +48,7 @@ XN3 gt gt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 
 * supply trim of the bound
 * The cascodes can take less drain swing at high vddh, so a device steals
-* from the tail reference once 0.12 of vddh nears its threshold: little
+* from the tail reference once 0.11 of vddh nears its threshold: little
 * at ss and 3.0 V, about a half at ff and 3.6 V. Its threshold moves the
 * trim the way the output stage needs, more at ff and hot.
 XRq1 vddh q vss rppd w=0.5u l=580u
@@ -52,10 +59,10 @@ XRm sq vss vss rppd w=1u l=2u
 * off: tail gate grounded
 XMoff gt on_n vss vss sg13_lv_nmos w=4u l=0.13u
 
-* vddl decoupling, one half damped
-* Undamped, the 19 pF resonates with the vddl and vss bond wires near 1 GHz,
-* and at ff_cold large drive pumped it until the stage collapsed.
-XCd vddl vss cap_cmim w=80u l=80u
+* load and vddl decoupling, the vddl half damped
+* Undamped, 19 pF on vddl resonates with the vddl and vss bond wires near
+* 1 GHz, and at ff_cold large drive pumped it until the stage collapsed.
+XCd vdp vss cap_cmim w=80u l=80u
 XCd2 vddl vdmp cap_cmim w=80u l=80u
 XRd vdmp vss vss rppd w=40u l=1.2u
 .ends tulip_predrv

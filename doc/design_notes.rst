@@ -248,3 +248,37 @@ Layout failures met while drawing the core
 - The planted layout fault first shorted dp to the substrate, because the
   longer row ran into the side devices. The side devices now follow the
   longest row.
+
+Drive bound still spread over process and supply
+------------------------------------------------
+
+With the PTAT tail alone, the compress runs on the extracted core put the
+1 dB point at 9.0 dBm at ss_cold and 14.5 dBm at ff_hot, because the bound
+compresses softly (the output 6 dB past the 1 dB point is about 2.3 dB above
+it) and the stage's own strength differs by about 3 dB between ss at 3.0 V
+and ff at 3.6 V. Raising the tail met the function rows and put 4.0 V across
+the cascodes at ff and 3.6 V. The tail reference now loses a share to a
+device whose gate sits at 0.11 of vddh, which takes little at ss and 3.0 V
+and about half at ff and 3.6 V. A first setting at 0.12 of vddh took too
+much at ff_cold (8.9 dBm). At 0.11 of vddh every compress row was met at the
+five corners, with the 1 dB point between 10.7 and 12.9 dBm. The cascode tap
+was lowered from 0.41 to 0.37 of vddh at the same time, because the off
+half's LV drain rises about 0.2 V above the tap and reached 1.77 V.
+
+Pre-driver loads carried the ground bounce as common mode
+---------------------------------------------------------
+
+The first mismatch run on the extracted core gave -0.82 dB of imbalance at
+three sigma and a second harmonic of -39.3 dBc in one sample, against -45.4
+dBc in the first cut. With nominal models the halves differed by -1.0 dB at
+868 MHz, and the pre-driver's outputs carried common mode 22 dB below the
+signal. The common-mode trap returns the balun's common-mode current to the
+chip ground, whose bond wires bounce, and vddl does not follow that bounce
+through its own bond wire. Returned to vddl, the coil-shunted loads passed
+it to the output gates. With the vddl bond wire made ideal in a scratch copy
+the imbalance fell to +0.07 dB. More vddl decoupling (97 pF) moved the
+supply resonance below f0 but let the stage oscillate after about 70 cycles,
+so it was not kept. The loads now return to a node of their own, 40 ohm
+from vddl and decoupled to vss, which gave -0.13 dB at 868 MHz and -0.10 dB
+at 915 MHz with nominal models and a second harmonic of -49.3 and -44.4 dBc
+(scratch runs at tt, fixed drive near 7 dBm).

@@ -59,7 +59,7 @@ These are the figures of the CI run of this revision (`signoff run signoff/tulip
 | vddh | supply | 3.0 to 3.6 V | output stage, tanks, cascode bias |
 | vddl | supply | 1.08 to 1.32 V | pre-driver, bias, logic |
 | vss | ground | 0 V | common ground, four bond wires |
-| iref | in | about 0.55 V | 100 uA reference current, sunk |
+| iref | in | 0.38 to 0.47 V | 100 uA reference current, sunk |
 | en | in | vddl logic, static | 1 enables the driver |
 | hp | in | vddl logic, static | 1 selects HP mode, 0 LP mode |
 
@@ -70,10 +70,10 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | Cell | Contents |
 |---|---|
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
-| tulip_predrv | degenerated sg13_lv common-source pair with 150 ohm rppd loads on vddl, 2.6 mA a side, switched at its sources, with a diode clamp across its outputs that limits the output stage's drive past compression |
-| tulip_bias | splits iref among the replica diodes of the pre-driver and both segments, steering a disabled branch into a dump |
-| tulip_cbias | rppd divider setting vcas to 0.65 of vddh, or 0.5 of vddh while segment B is off |
-| tulip_core | both halves of segment A (2.6 mA) and segment B (7.0 mA) under sg13_hv cascodes, one replica per segment, coupling MIMs, gate bias rppd, segment B's off switch, vcas decoupling |
+| tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration and 300 ohm rppd loads shunted by 20 nH coils on vddl; its tail current, a PTAT reference trimmed down at high vddh, bounds the output stage's drive |
+| tulip_bias | iref into a wide diode, self-cascode NMOS mirrors, PMOS mirrors on vddl for the pre-driver and HV PMOS mirrors on vddh that feed the core's replicas through a 140 kohm level shift; segments are switched at their mirror gates |
+| tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.25 of vddh while its segment is off |
+| tulip_core | the drawn core: segment A (2.8 mA a half) and segment B (7.2 mA a half) as units of an LV device under its HV cascode, one replica per segment that copies the output devices' drain voltage, coupling MIMs, gate bias rppd, the segments' off switches, line decoupling |
 | tulip_omatch | drain coils tuned to 892 MHz, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
 | tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
 | tulip_ctrl | `rtl/tulip_ctrl.sv`, mapped by Yosys to the kit's standard cells (on = en, b_on = en and hp, with complements) |
@@ -81,17 +81,28 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Python 3
-with numpy and pytest, and the `signoff` command. `signoff` is the project's
-sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means
-signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
-`signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
+Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
+project's sign-off tool. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
+on the pending list, `signoff/pending`.
+
+`make` maps the control logic to kit cells, draws the core in Magic from
+`layout/tulip_core.tcl` into `build/tulip_core.gds`, extracts it and writes
+`build/tulip_core.merged.spice`, the extracted core with its fingers merged
+back into multi-finger devices and every extracted capacitor kept. Every
+transistor bench simulates that netlist for the core and the schematics for
+the other blocks.
 
 Run the main job, the sign-off at every corner, with:
 
 ```
-make && signoff run signoff/tulip.toml
+make && signoff run signoff/tulip_core.toml && signoff run signoff/tulip.toml
 ```
+
+`signoff/tulip_core.toml` checks the core's DRC, LVS and extraction and runs
+its own bench, `core_bias` (mirror ratios and the halves' balance of the
+extracted core). `signoff/tulip.toml` runs the whole circuit's benches.
 
 Run the tests of the measurement scripts with:
 
@@ -99,8 +110,15 @@ Run the tests of the measurement scripts with:
 make test
 ```
 
-`.ci/run` does both from a clean start and prints the pending list, as CI
-does. A whole run takes about 12 minutes on 8 cores.
+`.ci/run` does all of this from a clean start and prints the pending list, as
+CI does.
+
+Two longer runs stay outside CI. `make crossings` runs the shortest benches
+at the crossings of the supply, temperature and passive corners and writes
+`doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
+the mismatch bench with the cascodes' channel currents, with 2 percent more
+fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
+`make doc/tulip_core.png` draws the layout picture.
 
 The benches in `benches/` are plain ngspice decks around the fixture
 `benches/fixture.sp`, which drives the inputs from two 50 ohm sources in
@@ -110,13 +128,17 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 
 | Bench | What it measures |
 |---|---|
-| sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K over 10 MHz to 10 GHz, in both modes |
-| compress | a 915 MHz power sweep in 1 dB steps: small-signal gain, gain drop at 10 dBm, output 1 dB compression, and the peak voltages of the output stage's LV devices and cascodes and of the pre-driver pair, over the sweep up to 6 dB past compression in HP, in LP and disabled (the other LV devices sit on vddl-level nodes or below 0.9 V and are not probed) |
+| sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
+| compress | a 915 MHz power sweep from about 45 dB below to 9 dB past the HP 1 dB point: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and at 3.6 V the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, the same drive in LP and disabled, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
-| startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, and the quiescent power |
-| mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents, pin voltage ratio, second harmonic |
+| startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
+| mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
+| core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
 
 ## Documents
 
 - `doc/design_review.rst`: review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
+- `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
+- `doc/imbalance_check.rst`: the imbalance reading against the channel currents, written by `scripts/imbalance_check.py`.
+- `doc/tulip_core.png`: the core's layout, drawn by `scripts/layout_png.py` from the GDS.
