@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# Results table of the README from a sign-off run
+#
+# Reads the table that `signoff run signoff/tulip.toml` leaves in
+# build/signoff/tulip/spec/table.md and writes it with a view column. signoff
+# calls every run "the schematic" because some blocks are not drawn, but the
+# transistor benches simulate the extracted core, so rows that a transistor
+# bench measured are marked as extracted core with the other blocks as
+# schematics. Rows with no figure are marked as not measured.
+
+import sys
+from pathlib import Path
+
+VIEW = "extracted core, other blocks schematic"
+
+
+def convert(text):
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 3 or "Status" not in lines[0]:
+        raise SystemExit("results_table.py: no results table in the input")
+    out = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"results_table.py: unparsed row: {line}")
+        status = cells[7]
+        measured = not status.startswith("not measured")
+        cells[7] = status.replace(" on the schematic", "")
+        out.append("| " + " | ".join(cells + [VIEW if measured else ""]) + " |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    source = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/tulip/spec/table.md")
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise SystemExit(f"results_table.py: {error}")
+    sys.stdout.write(convert(text))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
