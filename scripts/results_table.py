@@ -8,6 +8,7 @@
 # bench measured are marked as extracted core with the other blocks as
 # schematics. Rows with no figure are marked as not measured.
 
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +22,7 @@ def convert(text):
     out = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |",
            "|---|---|---|---|---|---|---|---|---|"]
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
             raise SystemExit(f"results_table.py: unparsed row: {line}")
         status = cells[7]

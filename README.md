@@ -23,32 +23,48 @@ rfi_n --+--------+   +--------+   | LV CS, HV cascodes,   |   | tanks,  |   rfo_
 
 ## Results
 
-These are the figures of the CI run of this revision (`signoff run signoff/tulip.toml`), simulated on the schematic: every block as transistors and kit devices, with estimated wire loads, and none drawn yet. Each row shows its worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30 fixed-seed samples at tt. Rows that are not met stand in `signoff/pending` with their reasons.
+These are the figures of `signoff run signoff/tulip.toml` on this revision,
+run on 8 cores in 10.5 minutes, with the table written by
+`scripts/results_table.py` from that run. Every transistor bench simulates
+the extracted core (Magic's extraction with its fingers merged back into
+multi-finger devices and every extracted capacitor kept) and the schematics
+of the other blocks. Each row shows its worst value over the five corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
+fixed-seed samples at tt. The core's own configuration,
+`signoff/tulip_core.toml`, passes DRC and LVS and its bench rows
+(core_balance, core_ratio_a, core_ratio_b) on the extracted core. Rows that
+are not measured stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 18.555 | dB | ss_hot mode=1 | 18.555 | 22.389 | met on the schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -12.515 | dB | ff_cold mode=1 | -19.692 | -12.515 | met on the schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 59.631 |  | ff_cold mode=1 | 59.631 | 440.41 | met on the schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 1.7227 | dB | ss_hot | 0.00034786 | 1.7227 | missed on the schematic |
-| High-power output 1 dB compression point, typical corner | at least 10 | 12.178 | dBm | tt | 12.178 | 12.178 | met on the schematic |
-| High-power output 1 dB compression point | at least 10 | 8.8327 | dBm | ss_hot | 8.8327 | 14.459 | missed on the schematic |
-| Low-power output 1 dB compression point, reported | no limit | 0.8415 | dBm | tt mode=0 | -3.4538 | 3.4427 | measured on the schematic (stretch) |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5945 | V | ss_cold vdd=3.6 | 1.4512 | 1.5945 | met on the schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.9538 | V | ff_cold vdd=3.6 | 2.2456 | 2.9538 | met on the schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.8003 | V | ff_cold vdd=3.6 | 3.297 | 3.8003 | missed on the schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 |  |  |  |  |  | not measured |
-| High-power quiescent power, both supplies | at most 80 | 71.284 | mW | tt | 71.284 | 71.284 | met on the schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0636 | us | ss_cold | 0.78149 | 1.0636 | met on the schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.30042 | dB | tt, 3sigma of 30 samples | -0.15257 | 0.30042 | missed on the schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -45.447 | dBc | tt sample 3 | -46.948 | -45.447 | met on the schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -45.447 | dBc | tt sample 3 | -46.948 | -45.447 | missed on the schematic (stretch) |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 |  | dBc |  |  |  | not measured (stretch) |
-| Failed checks of the control logic bench and reset test | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 18.34 | dB | ff_hot mode=1 | 18.34 | 20.938 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.448 | dB | ff_cold mode=0 | -23.24 | -14.448 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 93.331 |  | ss_cold mode=1 | 93.331 | 231.95 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.76204 | dB | ss_hot | 0.16779 | 0.76204 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, typical corner | at least 10 | 12.608 | dBm | tt | 12.608 | 12.608 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point | at least 10 | 10.593 | dBm | ss_hot | 10.593 | 12.841 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 2.8293 | dBm | tt mode=0 | 1.0495 | 3.3183 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.6207 | V | ss_cold vdd=3.6 | 1.4915 | 1.6207 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.7416 | V | ff_hot vdd=3.6 | 2.2855 | 2.7416 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4591 | V | ff_hot vdd=3.6 | 3.0907 | 3.4591 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57678 |  | ss_hot | 0.49721 | 0.57678 | met | extracted core, other blocks schematic |
+| High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | extracted core, other blocks schematic |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.037 | us | ss_hot | 1.0007 | 1.037 | met | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.25831 | dB | tt, 3sigma of 30 samples | -0.25831 | 0.17371 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.771 | dBc | tt sample 30 | -48.316 | -46.771 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.771 | dBc | tt sample 30 | -48.316 | -46.771 | missed (stretch) | extracted core, other blocks schematic |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |  |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 |  | dBc |  |  |  | not measured (stretch) |  |
+| Failed checks of the control logic bench and reset test | at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |  |
+| Routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |  |
+
+Beside the rows, the benches print at every corner: the iref pin voltage and
+each segment's quiescent current (startup), the least stability factor mu
+(sparam), the output and the drain swing 6 dB past the 1 dB point and the
+HV drain-to-substrate peak (compress), and the settling of the mismatch
+transient (mismatch). They are in each run's log under build/signoff/tulip.
 
 ## Pins
 
