@@ -4,7 +4,7 @@
 * rises to the tap voltage plus about 0.2 V at every corner. That keeps the
 * LV devices within 1.65 V and leaves the cascodes 3.6 V less that voltage
 * for the drain swing. With its segment off, a switch lowers the tap to
-* about 0.25 of vddh.
+* about 0.21 of vddh.
 .subckt tulip_cbias vddh vcasa vcasb on_n b_on_n vss
 Xlinea vddh vcasa on_n vss tulip_cline
 Xlineb vddh vcasb b_on_n vss tulip_cline
@@ -40,5 +40,5 @@ XRf vddh vcas vss rppd w=0.5u l=300u
 XDh vcas vcas tap vss sg13_hv_nmos w=10u l=0.6u
 
 * off tap, at most 1.0 V across the switch
-XMoff b4 off vss vss sg13_lv_nmos w=4u l=0.13u
+XMoff b3 off vss vss sg13_lv_nmos w=4u l=0.13u
 .ends tulip_cline

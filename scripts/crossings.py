@@ -152,7 +152,9 @@ def parse(outcome, text):
                 outcome.figures[key] = {pair["name"]: pair["value"] for pair in pairs}
             else:
                 outcome.bench_lines[key] = bench["rest"]
-    if outcome.code != 0 and not outcome.errors:
+    # A missed row also ends signoff sim with exit 1, and is no crash
+    missed = any(row["status"].startswith("missed") for row in outcome.rows)
+    if outcome.code != 0 and not outcome.errors and not missed:
         outcome.errors.append(f"signoff sim ended with exit {outcome.code}")
 
 
