@@ -3,7 +3,7 @@
 Crossing runs
 =============
 
-This page was written by scripts/crossings.py from the run started 2026-12-23 04:40 UTC at commit 28f6ce073955. The run took 4.2 minutes on 2 workers, one ngspice thread each.
+This page was written by scripts/crossings.py from the run started 2026-12-23 04:47 UTC at commit b6835794db4c. The run took 5.8 minutes on 2 workers, one ngspice thread each.
 
 The sign-off corners pair slow transistors with low supplies and fast transistors with high supplies, and move the passives with the transistors. Before the corners count as closed, the shortest testbenches that exercise each block at risk are run once more at the crossings that the specification's ranges allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every figure here comes from the schematic, with the kit's transistor, resistor, capacitor and HBT corners. CI does not run these crossings. You run them with ``make crossings``, which uses crossings/tulip_crossings.toml, the sign-off configuration with the crossing corners added.
 
@@ -42,63 +42,50 @@ Each line is one row of the specification's limits as signoff judged it at the c
 =============  ==============================  ========  ===============  =================================  ============  ======================  ===============================
 Crossing       Settings                        Bench     Row              Figure                             Value         Limit                   Result
 =============  ==============================  ========  ===============  =================================  ============  ======================  ===============================
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  p1db_gain        gain_drop_db (mode=1.0 vdd=3.6)    0.5356918 dB  at least -1, at most 1  met
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  function_tt      op1db_dbm (mode=1.0 vdd=3.6)       11.19115 dBm  at least 10             met, row held at tt only
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  function         op1db_dbm (mode=1.0 vdd=3.6)       11.19115 dBm  at least 10             met
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  p1db_gain        gain_drop_db (mode=1.0 vdd=3.6)    0.535714 dB   at least -1, at most 1  met
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  function_tt      op1db_dbm (mode=1.0 vdd=3.6)       11.1914 dBm   at least 10             met, row held at tt only
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  function         op1db_dbm (mode=1.0 vdd=3.6)       11.1914 dBm   at least 10             met
 x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  op1db_lp         op1db_dbm                          not run       none                    left out by --at mode=1 vdd=3.6
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_lv        lv_peak_v (mode=1.0 vdd=3.6)       1.657083 V    at most 1.65            missed
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_hv_gate   hv_gate_peak_v (mode=1.0 vdd=3.6)  2.343577 V    at most 3.3             met
-x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_hv_drain  hv_vds_peak_v (mode=1.0 vdd=3.6)   3.203136 V    at most 3.6             met
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_lv        lv_peak_v (mode=1.0 vdd=3.6)       1.532897 V    at most 1.65            met
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_hv_gate   hv_gate_peak_v (mode=1.0 vdd=3.6)  2.439148 V    at most 3.3             met
+x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  compress  stress_hv_drain  hv_vds_peak_v (mode=1.0 vdd=3.6)   3.203252 V    at most 3.6             met
 x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  startup   quiescent        pq_mw                              76.4265 mW    at most 80              met, row held at tt only
 x_slow_cold    ss, -40 C, wcs, 3.6 V / 1.32 V  startup   startup          settle_us                          1.02524 us    at most 10              met
-x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  p1db_gain        gain_drop_db (mode=1.0 vdd=3.6)    0.4851127 dB  at least -1, at most 1  met
+x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  p1db_gain        gain_drop_db (mode=1.0 vdd=3.6)    0.4851115 dB  at least -1, at most 1  met
 x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  function_tt      op1db_dbm (mode=1.0 vdd=3.6)       11.43308 dBm  at least 10             met, row held at tt only
 x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  function         op1db_dbm (mode=1.0 vdd=3.6)       11.43308 dBm  at least 10             met
 x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  op1db_lp         op1db_dbm                          not run       none                    left out by --at mode=1 vdd=3.6
-x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_lv        lv_peak_v (mode=1.0 vdd=3.6)       1.544565 V    at most 1.65            met
-x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_hv_gate   hv_gate_peak_v (mode=1.0 vdd=3.6)  2.438541 V    at most 3.3             met
-x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_hv_drain  hv_vds_peak_v (mode=1.0 vdd=3.6)   3.265902 V    at most 3.6             met
+x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_lv        lv_peak_v (mode=1.0 vdd=3.6)       1.544307 V    at most 1.65            met
+x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_hv_gate   hv_gate_peak_v (mode=1.0 vdd=3.6)  2.506615 V    at most 3.3             met
+x_slow_hot     ss, 85 C, wcs, 3.6 V / 1.32 V   compress  stress_hv_drain  hv_vds_peak_v (mode=1.0 vdd=3.6)   3.266257 V    at most 3.6             met
 x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   sparam    gain             gain_db (mode=1)                   18.0647 dB    at least 15             met
-x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   sparam    s11              s11_max_db (mode=0)                -14.7021 dB   at most -10             met
+x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   sparam    s11              s11_max_db (mode=0)                -14.7026 dB   at most -10             met
 x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   sparam    stability        k_min (mode=1)                     113.2052      at least 1              met
-x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   backoff   lp_ratio         ratio                              0.522698      at most 0.6             met
+x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   backoff   lp_ratio         ratio                              0.522354      at most 0.6             met
 x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   startup   quiescent        pq_mw                              65.5287 mW    at most 80              met, row held at tt only
 x_fast_hot     ff, 85 C, bcs, 3.0 V / 1.08 V   startup   startup          settle_us                          0.668413 us   at most 10              met
 x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  sparam    gain             gain_db (mode=1)                   19.8782 dB    at least 15             met
-x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  sparam    s11              s11_max_db (mode=0)                -14.5749 dB   at most -10             met
+x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  sparam    s11              s11_max_db (mode=0)                -14.5755 dB   at most -10             met
 x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  sparam    stability        k_min (mode=1)                     95.62152      at least 1              met
 x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  startup   quiescent        pq_mw                              60.4997 mW    at most 80              met, row held at tt only
-x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  startup   startup          settle_us                          0.804981 us   at most 10              met
+x_ss_bcs_cold  ss, -40 C, bcs, 3.0 V / 1.08 V  startup   startup          settle_us                          0.80498 us    at most 10              met
 x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   sparam    gain             gain_db (mode=1)                   17.5114 dB    at least 15             met
-x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   sparam    s11              s11_max_db (mode=0)                -14.4048 dB   at most -10             met
+x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   sparam    s11              s11_max_db (mode=0)                -14.4054 dB   at most -10             met
 x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   sparam    stability        k_min (mode=1)                     125.3458      at least 1              met
-x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   backoff   lp_ratio         ratio                              0.530538      at most 0.6             met
+x_ss_bcs_hot   ss, 85 C, bcs, 3.0 V / 1.08 V   backoff   lp_ratio         ratio                              0.530611      at most 0.6             met
 x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  sparam    gain             gain_db (mode=1)                   21.4165 dB    at least 15             met
-x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  sparam    s11              s11_max_db (mode=0)                -16.5314 dB   at most -10             met
+x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  sparam    s11              s11_max_db (mode=0)                -16.536 dB    at most -10             met
 x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  sparam    stability        k_min (mode=1)                     92.99972      at least 1              met
 x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  startup   quiescent        pq_mw                              78.9587 mW    at most 80              met, row held at tt only
 x_ff_wcs_cold  ff, -40 C, wcs, 3.6 V / 1.32 V  startup   startup          settle_us                          1.02756 us    at most 10              met
 x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   sparam    gain             gain_db (mode=1)                   19.4432 dB    at least 15             met
-x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   sparam    s11              s11_max_db (mode=0)                -16.4245 dB   at most -10             met
+x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   sparam    s11              s11_max_db (mode=0)                -16.4285 dB   at most -10             met
 x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   sparam    stability        k_min (mode=1)                     114.3589      at least 1              met
 x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   startup   quiescent        pq_mw                              80.6307 mW    at most 80              missed, row held at tt only
 x_ff_wcs_hot   ff, 85 C, wcs, 3.6 V / 1.32 V   startup   startup          settle_us                          1.02226 us    at most 10              met
 =============  ==============================  ========  ===============  =================================  ============  ======================  ===============================
 
-2 of 41 lines are missed or have no value.
-
-Crashed runs
-------------
-
-These runs printed no figure. The first ngspice errors are quoted from the run log.
-
-============  ========  =============================  ===============================
-Crossing      Bench     signoff                        ngspice
-============  ========  =============================  ===============================
-x_slow_cold   compress  signoff sim ended with exit 1  no ngspice error in the run log
-x_ff_wcs_hot  sparam    signoff sim ended with exit 1  no ngspice error in the run log
-x_ff_wcs_hot  startup   signoff sim ended with exit 1  no ngspice error in the run log
-============  ========  =============================  ===============================
+1 of 41 lines are missed or have no value.
 
 Drain swing at 6 dB past compression
 ------------------------------------
@@ -106,7 +93,7 @@ Drain swing at 6 dB past compression
 ===========  ============================  =================  ======
 Crossing     Run                           Figure             Value
 ===========  ============================  =================  ======
-x_slow_cold  x_slow_cold mode=1.0 vdd=3.6  drain_swing_6db_v  1.1797
-x_slow_hot   x_slow_hot mode=1.0 vdd=3.6   drain_swing_6db_v  1.2106
+x_slow_cold  x_slow_cold mode=1.0 vdd=3.6  drain_swing_6db_v  1.1798
+x_slow_hot   x_slow_hot mode=1.0 vdd=3.6   drain_swing_6db_v  1.2101
 ===========  ============================  =================  ======
 

@@ -22,18 +22,18 @@ Results at tt
 =======  ==============================================  ===  ================  =============  ==========  =============
 Case     Planted fingers                                 MHz  Element sum (dB)  Channels (dB)  Pout (dBm)  Settling (dB)
 =======  ==============================================  ===  ================  =============  ==========  =============
-nominal  none                                            868  +0.0192           -0.0194        7.028       0.0132
-nominal  none                                            915  +0.6173           +0.5965        7.023       0.3445
-plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  +0.1794           +0.1296        7.028       0.0084
-plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.8493           +0.8052        7.020       0.5600
-plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  -0.0970           -0.1276        7.028       0.0077
-plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.5282           +0.5018        7.018       0.4947
+nominal  none                                            868  -0.1237           -0.1227        7.007       0.0000
+nominal  none                                            915  -0.0751           -0.0814        7.036       0.0000
+plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  +0.0414           +0.0336        7.007       0.0001
+plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.0896           +0.0723        7.035       0.0005
+plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  -0.2916           -0.2816        7.007       0.0000
+plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  -0.2427           -0.2379        7.034       0.0000
 =======  ==============================================  ===  ================  =============  ==========  =============
 
-- plus_p, 868 MHz: failed: element sum moved +0.1602 dB, channel currents +0.1490 dB
-- plus_p, 915 MHz: failed: element sum moved +0.2320 dB, channel currents +0.2086 dB
-- plus_n, 868 MHz: passed: element sum moved -0.1162 dB, channel currents -0.1082 dB
-- plus_n, 915 MHz: passed: element sum moved -0.0890 dB, channel currents -0.0947 dB
+- plus_p, 868 MHz: passed: element sum moved +0.1650 dB, channel currents +0.1563 dB
+- plus_p, 915 MHz: failed: element sum moved +0.1647 dB, channel currents +0.1537 dB
+- plus_n, 868 MHz: passed: element sum moved -0.1679 dB, channel currents -0.1589 dB
+- plus_n, 915 MHz: failed: element sum moved -0.1677 dB, channel currents -0.1564 dB
 
 Results at ss_hot
 -----------------
@@ -41,17 +41,17 @@ Results at ss_hot
 =======  ==============================================  ===  ================  =============  ==========  =============
 Case     Planted fingers                                 MHz  Element sum (dB)  Channels (dB)  Pout (dBm)  Settling (dB)
 =======  ==============================================  ===  ================  =============  ==========  =============
-nominal  none                                            868  -0.0315           -0.0677        7.057       0.0008
-nominal  none                                            915  +0.7298           +0.6291        7.113       0.0107
-plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  +0.1044           +0.0597        7.057       0.0015
-plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.9414           +0.8275        7.109       0.0070
-plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  -0.1668           -0.1969        7.059       0.0006
-plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.5164           +0.4248        7.109       0.0062
+nominal  none                                            868  -0.0958           -0.0869        7.009       0.0013
+nominal  none                                            915  -0.0926           -0.0863        6.982       0.0002
+plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  +0.0857           +0.0860        7.010       0.0004
+plus_p   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  +0.0782           +0.0759        7.013       0.0009
+plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  868  -0.2778           -0.2599        7.008       0.0004
+plus_n   sg13_lv_nmos +6 of 304, sg13_hv_nmos +3 of 152  915  -0.2636           -0.2486        6.971       0.0008
 =======  ==============================================  ===  ================  =============  ==========  =============
 
-- plus_p, 868 MHz: passed: element sum moved +0.1358 dB, channel currents +0.1273 dB
-- plus_p, 915 MHz: failed: element sum moved +0.2117 dB, channel currents +0.1984 dB
-- plus_n, 868 MHz: passed: element sum moved -0.1353 dB, channel currents -0.1293 dB
-- plus_n, 915 MHz: passed: element sum moved -0.2134 dB, channel currents -0.2042 dB
+- plus_p, 868 MHz: passed: element sum moved +0.1814 dB, channel currents +0.1729 dB
+- plus_p, 915 MHz: passed: element sum moved +0.1708 dB, channel currents +0.1622 dB
+- plus_n, 868 MHz: passed: element sum moved -0.1820 dB, channel currents -0.1730 dB
+- plus_n, 915 MHz: passed: element sum moved -0.1710 dB, channel currents -0.1623 dB
 
-3 of 8 items failed.
+2 of 8 items failed.

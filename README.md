@@ -24,7 +24,7 @@ rfi_n --+--------+   +--------+   | LV CS, HV cascodes,   |   | tanks,  |   rfo_
 ## Results
 
 These are the figures of `signoff run signoff/tulip.toml` on this revision,
-run on 8 cores in 10.5 minutes, with the table written by
+run on 8 cores in 10.9 minutes, with the table written by
 `scripts/results_table.py` from that run. Every transistor bench simulates
 the extracted core (Magic's extraction with its fingers merged back into
 multi-finger devices and every extracted capacitor kept) and the schematics
@@ -38,21 +38,21 @@ are not measured stand in `signoff/pending` with their reasons.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
 | High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 18.34 | dB | ff_hot mode=1 | 18.34 | 20.938 | met | extracted core, other blocks schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.448 | dB | ff_cold mode=0 | -23.24 | -14.448 | met | extracted core, other blocks schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 93.331 |  | ss_cold mode=1 | 93.331 | 231.95 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.76204 | dB | ss_hot | 0.16779 | 0.76204 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.449 | dB | ff_cold mode=0 | -23.24 | -14.449 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 93.331 |  | ss_cold mode=1 | 93.331 | 229.22 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.76195 | dB | ss_hot | 0.16738 | 0.76195 | met | extracted core, other blocks schematic |
 | High-power output 1 dB compression point, typical corner | at least 10 | 12.608 | dBm | tt | 12.608 | 12.608 | met | extracted core, other blocks schematic |
 | High-power output 1 dB compression point | at least 10 | 10.593 | dBm | ss_hot | 10.593 | 12.841 | met | extracted core, other blocks schematic |
-| Low-power output 1 dB compression point, reported | no limit | 2.8293 | dBm | tt mode=0 | 1.0495 | 3.3183 | measured (stretch) | extracted core, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.6207 | V | ss_cold vdd=3.6 | 1.4915 | 1.6207 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.7416 | V | ff_hot vdd=3.6 | 2.2855 | 2.7416 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4591 | V | ff_hot vdd=3.6 | 3.0907 | 3.4591 | met | extracted core, other blocks schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57678 |  | ss_hot | 0.49721 | 0.57678 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 2.8415 | dBm | tt mode=0 | 1.0606 | 3.2623 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5084 | V | ss_hot vdd=3.6 | 1.4498 | 1.5084 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.7418 | V | ff_hot vdd=3.6 | 2.4388 | 2.7418 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4593 | V | ff_hot vdd=3.6 | 3.0907 | 3.4593 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57673 |  | ss_cold | 0.49738 | 0.57673 | met | extracted core, other blocks schematic |
 | High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | extracted core, other blocks schematic |
 | Bias settled within 2 percent after the supply ramp | at most 10 | 1.037 | us | ss_hot | 1.0007 | 1.037 | met | extracted core, other blocks schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.25831 | dB | tt, 3sigma of 30 samples | -0.25831 | 0.17371 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.771 | dBc | tt sample 30 | -48.316 | -46.771 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.771 | dBc | tt sample 30 | -48.316 | -46.771 | missed (stretch) | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.25818 | dB | tt, 3sigma of 30 samples | -0.25818 | 0.17365 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | missed (stretch) | extracted core, other blocks schematic |
 | Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |  |
 | Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 |  | dBc |  |  |  | not measured (stretch) |  |
 | Failed checks of the control logic bench and reset test | at most 0 |  |  |  |  |  | not measured |  |
