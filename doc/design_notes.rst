@@ -282,3 +282,15 @@ so it was not kept. The loads now return to a node of their own, 40 ohm
 from vddl and decoupled to vss, which gave -0.13 dB at 868 MHz and -0.10 dB
 at 915 MHz with nominal models and a second harmonic of -49.3 and -44.4 dBc
 (scratch runs at tt, fixed drive near 7 dBm).
+
+Off segment overstressed at the slow, cold crossing
+---------------------------------------------------
+
+The crossing run at ss, -40 C, 3.6 V and vddl at 1.32 V put 1.657 V across
+the gate and drain of segment B's LV device in the LP sweep. With vddl high
+the pre-driver swings further, the off segment's gate trough goes lower, and
+its drain rests about 0.2 V above the off tap. The off tap moved from 0.25 to
+0.21 of vddh, and the rerun of the crossings gave 1.533 V there, with every
+row met at the crossings but the quiescent power at ff, 85 C and 3.6 V with
+wcs passives (80.6 mW), which the specification holds at tt alone. The case
+stays in the crossing runs (doc/crossings.rst) rather than in CI.
