@@ -1,7 +1,7 @@
 * tulip_bias: reference mirrors and replica feeds
-* iref enters a wide diode, so the pin sits at 0.39 to 0.50 V at every
-* corner. Every NMOS mirror device is built from 8 um by 4 um units at
-* 12.5 uA, so each branch is a finger count.
+* iref enters a wide diode, so the pin sits at 0.37 to 0.47 V at every
+* corner. Every NMOS mirror is a self-cascode of 8 um units (l = 1 um over
+* l = 4 um) at 12.5 uA, so each branch is a finger count.
 .subckt tulip_bias iref ipre ipk xa xb vga vgb vcasa vcasb on on_n b_on b_on_n vddh vddl vss
 
 * reference, 8 units at 100 uA

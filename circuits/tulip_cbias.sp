@@ -39,6 +39,6 @@ XRb7 b6 vss vss rppd w=1u l=12u
 XRf vddh vcas vss rppd w=0.5u l=300u
 XDh vcas vcas tap vss sg13_hv_nmos w=10u l=0.6u
 
-* off tap, at most 1.0 V across the switch
+* off tap, at most 0.6 V across the switch
 XMoff b3 off vss vss sg13_lv_nmos w=4u l=0.13u
 .ends tulip_cline
