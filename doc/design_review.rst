@@ -179,7 +179,7 @@ the table above.
      - blocks lp_ratio, overstresses the bias switches
      - iref enters a wide diode, NMOS self-cascode mirrors and HV PMOS
        mirrors feed the branches, and the segment switches act on mirror
-       gates, out of the current path. The iref pin sits at 0.38 to 0.47 V
+       gates, out of the current path. The iref pin sits at 0.37 to 0.47 V
      - startup at every corner, iref_v and each segment's current
    * - 19
      - compress at every corner: the stress figures probed the core and the
