@@ -5,7 +5,7 @@ Crossing runs
 
 This page was written by scripts/crossings.py from the run started 2026-12-23 04:47 UTC at commit b6835794db4c. The run took 5.8 minutes on 2 workers, one ngspice thread each.
 
-The sign-off corners pair slow transistors with low supplies and fast transistors with high supplies, and move the passives with the transistors. Before the corners count as closed, the shortest testbenches that exercise each block at risk are run once more at the crossings that the specification's ranges allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every figure here comes from the schematic, with the kit's transistor, resistor, capacitor and HBT corners. CI does not run these crossings. You run them with ``make crossings``, which uses crossings/tulip_crossings.toml, the sign-off configuration with the crossing corners added.
+The sign-off corners pair slow transistors with low supplies and fast transistors with high supplies, and move the passives with the transistors. Before the corners count as closed, the shortest testbenches that exercise each block at risk are run once more at the crossings that the specification's ranges allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every figure here comes from the extracted core with the other blocks as schematics, with the kit's transistor, resistor, capacitor and HBT corners. CI does not run these crossings. You run them with ``make crossings``, which uses crossings/tulip_crossings.toml, the sign-off configuration with the crossing corners added.
 
 Crossings
 ---------

@@ -306,8 +306,8 @@ def write_document(outcomes, limits, corners, started, wall, workers, revision):
         "supplies, and move the passives with the transistors. Before the corners count as closed, the "
         "shortest testbenches that exercise each block at risk are run once more at the crossings that "
         "the specification's ranges allow (vddh 3.0 to 3.6 V, vddl 1.08 to 1.32 V, -40 to 85 C). Every "
-        "figure here comes from the schematic, with the kit's transistor, resistor, capacitor and HBT "
-        "corners. CI does not run these crossings. You run them with ``make crossings``, which uses "
+        "figure here comes from the extracted core with the other blocks as schematics, with the kit's "
+        "transistor, resistor, capacitor and HBT corners. CI does not run these crossings. You run them with ``make crossings``, which uses "
         "crossings/tulip_crossings.toml, the sign-off configuration with the crossing corners added.",
         "",
         "Crossings",
