@@ -35,7 +35,7 @@ XRb5 b4 b5 vss rppd w=1u l=12u
 XRb6 b5 b6 vss rppd w=1u l=12u
 XRb7 b6 vss vss rppd w=1u l=12u
 
-* threshold above the tap, 4 uA through one cascode finger
+* threshold above the tap, about 7 uA through one cascode finger
 XRf vddh vcas vss rppd w=0.5u l=300u
 XDh vcas vcas tap vss sg13_hv_nmos w=10u l=0.6u
 
