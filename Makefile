@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test crossings imbalance-check clean
+.PHONY: all test ctrl-bench flow crossings imbalance-check clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -74,6 +74,14 @@ doc/tulip_core.png: build/tulip_core.gds scripts/layout_png.py
 
 test:
 	python3 -m pytest -v tests
+
+# Run the control logic's testbench and its flow outside signoff
+ctrl-bench:
+	mkdir -p build/ctrl_bench
+	SIGNOFF_DIR=build/ctrl_bench python3 scripts/ctrl_bench.py
+
+flow:
+	SIGNOFF_DIR=build/flow flow/run_flow.sh
 
 # Run the crossing corners
 # Outside CI: about ten minutes on two cores. It rewrites doc/crossings.rst.

@@ -21,12 +21,12 @@ LOAD = 50.0
 
 # Script runner
 
-def run_script(script, folder, environment=None):
+def run_script(script, folder, environment=None, arguments=()):
     if environment is None:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment["OPENBLAS_NUM_THREADS"] = "1"
     result = subprocess.run(
-        [sys.executable, str(SCRIPTS / script)],
+        [sys.executable, str(SCRIPTS / script), *arguments],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -50,8 +50,8 @@ def measure_ok(script, folder):
     return figures
 
 
-def expect_failure(script, folder, reason, environment=None):
-    result, figures = run_script(script, folder, environment)
+def expect_failure(script, folder, reason, environment=None, arguments=()):
+    result, figures = run_script(script, folder, environment, arguments)
     message = result.stderr.strip()
     print(f"  {script} exits {result.returncode}: {message}")
     assert result.returncode != 0

@@ -1,0 +1,17 @@
+// tulip_ctrl with segment B's complement as ~en & ~hp
+
+module tulip_ctrl (
+  input  logic en,
+  input  logic hp,
+  output logic on,
+  output logic on_n,
+  output logic b_on,
+  output logic b_on_n
+);
+
+  assign on     = en;
+  assign on_n   = ~en;
+  assign b_on   = en & hp;
+  assign b_on_n = ~en & ~hp;
+
+endmodule

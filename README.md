@@ -98,7 +98,8 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
-Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
+Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD
+and OpenSTA, Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
 project's sign-off tool. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list, `signoff/pending`.
@@ -150,6 +151,48 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
+
+## Control logic
+
+`tulip_ctrl` decodes the two static pins into the enables of the pre-driver
+and segment A (`on`, `on_n`) and of segment B (`b_on`, `b_on_n`). Each
+complement must be the exact inverse of its enable, because the enable
+closes a pass switch and the complement closes the switch that grounds the
+same node.
+
+| en | hp | on | on_n | b_on | b_on_n | Mode |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 1 | 0 | 1 | disabled |
+| 0 | 1 | 0 | 1 | 0 | 1 | disabled |
+| 1 | 0 | 1 | 0 | 0 | 1 | LP |
+| 1 | 1 | 1 | 0 | 1 | 0 | HP |
+
+Two command benches of `signoff/tulip.toml` check the logic. Neither
+depends on a transistor corner, so their rows stand at tt alone.
+
+| Bench | Rows | What it checks |
+|---|---|---|
+| ctrl_bench | logic_bench | `tb/tulip_ctrl_tb.sv` in Icarus Verilog against the table above: every input pattern reached from every other, and a reset test that releases each input from x or z in both orders. Once the inputs are known, every output must be known, match the table and stay the complement of its partner. It prints the number of failed checks. |
+| flow | logic_setup, logic_hold, logic_route | the stock OpenROAD flow on the RTL, configured in `flow/`, then OpenSTA on the routed netlist and its extracted parasitics with the slow and the fast Liberty loaded one at a time. It prints the worst setup and hold slack of the two corners and the detailed router's DRC and antenna violations. |
+
+The flow's constraints, `flow/tulip_ctrl.sdc`, time every input-to-output
+path against a 20 ns virtual clock with 30 percent of the period on each
+side, zero early budgets, a 0.1 pF load on each output and a 5 percent
+derate. The period is only a sanity bound, as the pins are static. The
+timing report must hold a path from every input and to every output at
+both corners, or the bench fails. The flow takes under a minute on two cores
+and keeps its work folder in the run folder.
+
+Run them while you work with:
+
+```
+signoff sim signoff/tulip.toml ctrl_bench --corner tt
+signoff sim signoff/tulip.toml flow --corner tt
+```
+
+`make ctrl-bench` and `make flow` run the same scripts into `build/`. The
+planted fault `tests/faults/ctrl_demorgan.patch` writes `b_on_n` as
+`~en & ~hp` and must fail logic_bench.
 
 ## Documents
 
