@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test crossings imbalance-check clean
+.PHONY: all test crossings imbalance-check datasheet-records datasheet-plots clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -84,6 +84,15 @@ crossings: all
 # ss_hot runs beside the typical corner as a corner where the drains settle.
 imbalance-check: build/tulip_ctrl.spice
 	python3 scripts/imbalance_check.py --corners tt,ss_hot
+
+# Record the datasheet's runs at tt, outside CI
+# About half an hour on two cores. It rewrites the CSV files in doc/records.
+datasheet-records: all
+	python3 scripts/datasheet_records.py
+
+# Draw the datasheet's plots from doc/records
+datasheet-plots:
+	python3 scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,331 @@
+# Known-answer tests of the datasheet records
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from helpers import CASES, LOAD, dbm_to_amplitude, write_data, write_setup
+
+import datasheet_records as dr
+import tulip_measure as tm
+from test_compress import Rapp
+
+FREQ = 915e6
+SAMPLES_PER_CYCLE = 24.37
+LEAD_CYCLES = 3
+STEP_CYCLES = 6
+MEASURE_CYCLES = 4
+PIN_START = -30.0
+COARSE_STEPS = 2
+COARSE_DB = 3.0
+STEPS = 36
+
+HIGH = Rapp(gain_db=20.0, op1db_dbm=12.0)
+LOW = Rapp(gain_db=9.0, op1db_dbm=3.0)
+
+
+def synthetic_wave(values, samples_per_cycle=SAMPLES_PER_CYCLE, cycles=10):
+    step = 1 / (FREQ * samples_per_cycle)
+    time = np.arange(int(cycles * samples_per_cycle) + 1) * step
+    return tm.Waveform(Path("synthetic"), time, step, {"x": values(time)})
+
+
+# Power sweep files
+
+def sweep_pin():
+    index = np.arange(STEPS)
+    return PIN_START + COARSE_DB * np.minimum(index, COARSE_STEPS) + np.maximum(index - COARSE_STEPS, 0)
+
+
+def supply_power(step):
+    # Watts of each supply in a step, vddh rising with the step and vddl nearly flat
+    return 0.02 + 0.002 * step, 0.0035 + 0.00001 * step
+
+
+def write_power(folder, rapp, label, drift_step=None, drift_w=0.0):
+    # drift_step ramps vddh's power by drift_w across the measured cycles of that step
+    step = 1 / (FREQ * SAMPLES_PER_CYCLE)
+    stop = (LEAD_CYCLES + STEPS * STEP_CYCLES) / FREQ
+    time = np.arange(int(stop / step) + 1) * step
+    index = np.clip(np.floor((time * FREQ - LEAD_CYCLES) / STEP_CYCLES).astype(int), 0, STEPS - 1)
+    phase = 2 * np.pi * FREQ * time
+    amplitude = rapp.output(sweep_pin())
+    pvddh, pvddl = supply_power(index)
+    pvddh = pvddh + 0.01 * np.cos(2 * phase + 0.3)
+    if drift_step is not None:
+        end = (LEAD_CYCLES + (drift_step + 1) * STEP_CYCLES) / FREQ
+        span = MEASURE_CYCLES / FREQ
+        inside = (index == drift_step) & (time >= end - span)
+        pvddh = pvddh + np.where(inside, drift_w * ((time - (end - span)) / span - 0.5), 0.0)
+    columns = {
+        "out": 0.01 + amplitude[index] * np.cos(phase + 0.4),
+        "pvddh": pvddh,
+        "pvddl": pvddl + 0.0001 * np.cos(phase),
+    }
+    write_data(folder / f"sheet_power_{label}.txt", time, columns)
+
+
+def write_power_setup(folder):
+    write_setup(folder / "sheet_power_setup.txt", {
+        "freq_hz": FREQ,
+        "lead_cycles": LEAD_CYCLES,
+        "step_cycles": STEP_CYCLES,
+        "measure_cycles": MEASURE_CYCLES,
+        "pin_start_dbm": PIN_START,
+        "coarse_steps": COARSE_STEPS,
+        "coarse_step_db": COARSE_DB,
+        "pin_step_db": 1.0,
+        "steps": STEPS,
+        "load_ohm": LOAD,
+    })
+
+
+def write_sweeps(folder, **drift):
+    write_power_setup(folder)
+    write_power(folder, HIGH, "hp", **drift)
+    write_power(folder, LOW, "lp")
+
+
+def expect_error(call, reason):
+    with pytest.raises(tm.MeasureError) as caught:
+        call()
+    print(f"  refused: {caught.value}")
+    assert reason.lower() in str(caught.value).lower()
+
+
+# Window mean
+
+@pytest.mark.parametrize("samples_per_cycle", [32, 23.37])
+def test_window_mean_of_a_ramp(samples_per_cycle):
+    print(f"Mean of 2 + 3e8*t over a window off the sample grid, {samples_per_cycle} samples a cycle")
+    wave = synthetic_wave(lambda time: 2 + 3e8 * time, samples_per_cycle)
+    start, stop = wave.start + 1.37 * wave.step, wave.stop - 2.61 * wave.step
+    found = dr.window_mean(wave, "x", start, stop)
+    expected = 2 + 3e8 * (start + stop) / 2
+    print(f"  {found:.9f}, expected {expected:.9f}")
+    assert abs(found - expected) < 1e-9
+
+
+def test_window_mean_drops_the_carrier():
+    print("Mean of 0.05 + 0.4*cos over 7 whole cycles with edges off the grid")
+    wave = synthetic_wave(lambda time: 0.05 + 0.4 * np.cos(2 * np.pi * FREQ * time + 0.8))
+    stop = wave.stop - 0.43 * wave.step
+    found = dr.window_mean(wave, "x", stop - 7 / FREQ, stop)
+    print(f"  {found:.6f}, expected 0.05")
+    assert abs(found - 0.05) < 1e-4
+
+
+@pytest.mark.parametrize("edges", [(-1.0, 5.0), (2.0, 11.0), (4.0, 4.0), (5.0, 3.0)])
+def test_window_mean_refuses_bad_windows(edges):
+    print(f"Window of cycles {edges} on a 10-cycle wave must fail")
+    wave = synthetic_wave(lambda time: np.ones(len(time)))
+    expect_error(lambda: dr.window_mean(wave, "x", edges[0] / FREQ, edges[1] / FREQ), "window")
+
+
+# Power sweeps
+
+def test_step_powers_known_answer(case):
+    print("Rapp stage of 20 dB and OP1dB 12 dBm, vddh power 20 mW plus 2 mW a step, rippling at 2f")
+    write_power_setup(case)
+    write_power(case, HIGH, "hp")
+    sweep, load = dr.sweep_setup(case / "sheet_power_setup.txt")
+    wave = tm.read_data(case / "sheet_power_hp.txt", ("out", "pvddh", "pvddl"))
+    pout, supplies = dr.step_powers(wave, sweep, load)
+    expected_pout = 10 * np.log10(HIGH.output(sweep_pin()) ** 2 / (2 * LOAD) / 1e-3)
+    expected_high, expected_low = supply_power(np.arange(STEPS))
+    print(f"  Pout error {np.max(np.abs(pout - expected_pout)):.2e} dB, "
+          f"vddh {supplies['pvddh'][0]:.4f} to {supplies['pvddh'][-1]:.4f} mW, "
+          f"vddl {supplies['pvddl'][0]:.4f} to {supplies['pvddl'][-1]:.4f} mW")
+    assert np.max(np.abs(pout - expected_pout)) < 0.01
+    assert np.max(np.abs(supplies["pvddh"] - 1e3 * expected_high)) < 0.01
+    assert np.max(np.abs(supplies["pvddl"] - 1e3 * expected_low)) < 0.001
+    assert np.max(np.abs(supplies["drift"])) < 0.01
+
+
+@pytest.mark.parametrize("drift_w", [0.004, -0.004])
+def test_step_powers_drift_sign(case, drift_w):
+    print(f"vddh power ramping {drift_w * 1e3:+g} mW across the measured cycles of step 20")
+    write_sweeps(case, drift_step=20, drift_w=drift_w)
+    steps, _ = dr.power_records(case)
+    drift = {row[1]: row[-1] for row in steps if row[0] == 1}
+    print(f"  drift at step 20: {drift[20]:+.4f} mW, largest elsewhere {max(abs(value) for step, value in drift.items() if step != 20):.4f} mW")
+
+    # Halves of a linear ramp differ by half of it
+    assert abs(drift[20] - 1e3 * drift_w / 2) < 0.05
+    assert all(abs(value) < 0.01 for step, value in drift.items() if step != 20)
+
+
+def test_power_records_modes_and_compression(case):
+    print("HP: 20 dB, OP1dB 12 dBm; LP: 9 dB, OP1dB 3 dBm")
+    write_sweeps(case)
+    steps, points = dr.power_records(case)
+    found = {mode: (gain, pin1db, op1db) for mode, gain, pin1db, op1db in points}
+    for mode, rapp in ((1, HIGH), (0, LOW)):
+        gain, pin1db, op1db = found[mode]
+        print(f"  mode {mode}: gain {gain} dB, Pin1dB {pin1db} dBm, OP1dB {op1db} dBm")
+        assert abs(gain - rapp.gain_db) < 0.01
+        assert abs(op1db - rapp.op1db_dbm) < 0.2
+        assert abs(pin1db - rapp.pin1db_dbm) < 0.2
+
+    # The total is the sum of both supplies
+    for row in steps:
+        assert abs(row[7] - (row[5] + row[6])) < 0.002
+    assert len(steps) == 2 * STEPS
+
+
+def test_power_records_refuse_a_missing_mode(case):
+    print("A sweep folder without the low-power file must fail")
+    write_power_setup(case)
+    write_power(case, HIGH, "hp")
+    expect_error(lambda: dr.power_records(case), "sheet_power_lp.txt is missing")
+
+
+def test_power_records_refuse_a_garbled_setup(case):
+    print("A setup file with a garbled step count must fail")
+    write_sweeps(case)
+    setup = case / "sheet_power_setup.txt"
+    setup.write_text(setup.read_text().replace(f"steps = {STEPS}", "steps = 3x6"))
+    expect_error(lambda: dr.power_records(case), "is not a number")
+
+
+def test_power_records_refuse_an_uncompressed_sweep(case):
+    print("A sweep that never compresses has no 1 dB point and must fail")
+    write_power_setup(case)
+    write_power(case, HIGH, "hp")
+    write_power(case, Rapp(gain_db=9.0, op1db_dbm=40.0), "lp")
+    expect_error(lambda: dr.power_records(case), "never falls")
+
+
+# S-parameter records
+
+def test_sparam_known_answer(case):
+    print("S21 of 10 at 45 degrees (20 dB) and S11 of 0.1j (-20 dB)")
+    freq = np.linspace(3e8, 3e9, 11)
+    ones = np.ones(len(freq))
+    columns = {"s11_re": 0 * ones, "s11_im": 0.1 * ones, "s21_re": 10 / np.sqrt(2) * ones,
+               "s21_im": 10 / np.sqrt(2) * ones}
+    write_data(case / "sparam.txt", freq, columns, scale="frequency")
+    found, s11, s21 = dr.read_sparam(case / "sparam.txt")
+    print(f"  S11 {s11[0]:.4f} dB, S21 {s21[0]:.4f} dB")
+    assert np.allclose(found, freq)
+    assert np.allclose(s11, -20.0, atol=1e-9)
+    assert np.allclose(s21, 20.0, atol=1e-9)
+
+
+def test_sparam_refuses_a_missing_column(case):
+    print("An S-parameter file without s21_im must fail")
+    freq = np.linspace(3e8, 3e9, 5)
+    write_data(case / "sparam.txt", freq, {"s11_re": freq * 0, "s11_im": freq * 0 + 0.1, "s21_re": freq * 0 + 1},
+               scale="frequency")
+    expect_error(lambda: dr.read_sparam(case / "sparam.txt"), "lacks column s21_im")
+
+
+# Printed figures and mismatch samples
+
+def test_figures_of_a_sample_log():
+    print("Figures of a mismatch sample's post-processor log")
+    found = dr.read_figures(CASES / "sheet_sample_post.log", ("imbalance_db_868", "hd2_dbc", "imbalance_db"))
+    print(f"  {found}")
+    assert found == {"imbalance_db_868": -0.19096794, "hd2_dbc": -47.643394, "imbalance_db": -0.14743043}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("a = 1\nb = 2\n", "lacks c"),
+    ("a = 1\nb = 2\nc = 3\nc = 4\n", "printed twice"),
+    ("a = 1\nb = 2\nc = 3,5\n", "lacks c"),
+    ("", "empty"),
+])
+def test_figures_refused(case, text, reason):
+    print(f"Figures from {text!r} must fail")
+    (case / "post.log").write_text(text)
+    expect_error(lambda: dr.read_figures(case / "post.log", ("a", "b", "c")), reason)
+
+
+def write_samples(folder, count, skip=(), seeds=None):
+    # Sample n gets imbalance 0.01*n dB and a second harmonic of -50 + 0.1*n dBc
+    for number in range(1, count + 1):
+        if number in skip:
+            continue
+        sample = folder / f"tt_sample_{number}"
+        sample.mkdir()
+        seed = number if seeds is None else seeds[number - 1]
+        (sample / "run.sp").write_text(f"* run at tt\n.option seed={seed} num_threads=1\n")
+        values = {name: 0.0 for name in dr.SAMPLE_FIGURES}
+        values["imbalance_db"] = 0.01 * number
+        values["hd2_dbc"] = -50 + 0.1 * number
+        (sample / "post.log").write_text("# note\n" + "".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_samples_in_number_order(case):
+    print("Twelve samples, read in number order although tt_sample_10 sorts before tt_sample_2")
+    write_samples(case, 12)
+    rows = dr.sample_records(case, 12)
+    imbalance = 2 + dr.SAMPLE_FIGURES.index("imbalance_db")
+    print(f"  samples {[row[0] for row in rows]}")
+    assert [row[0] for row in rows] == list(range(1, 13))
+    assert [row[1] for row in rows] == list(range(1, 13))
+    assert abs(rows[9][imbalance] - 0.10) < 1e-12
+
+
+@pytest.mark.parametrize("skip, count, reason", [((5,), 12, "missing"), ((), 11, "unexpected")])
+def test_samples_refuse_a_wrong_count(case, skip, count, reason):
+    print(f"Samples {skip} left out of 12, {count} expected, must fail")
+    write_samples(case, 12, skip=skip)
+    expect_error(lambda: dr.sample_records(case, count), reason)
+
+
+def test_samples_refuse_a_shared_seed(case):
+    print("Two samples with the same seed must fail")
+    write_samples(case, 4, seeds=[1, 2, 2, 4])
+    expect_error(lambda: dr.sample_records(case, 4), "share a seed")
+
+
+def test_samples_refuse_a_garbled_log(case):
+    print("A sample whose log lacks hd2_dbc must fail")
+    write_samples(case, 3)
+    log = case / "tt_sample_2" / "post.log"
+    log.write_text(log.read_text().replace("hd2_dbc = ", "hd2_dbc = x"))
+    expect_error(lambda: dr.sample_records(case, 3), "lacks hd2_dbc")
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_worst_sample_in_both_orders(order):
+    print(f"Highest second harmonic among three samples, {order}")
+    rows = [(1, 1, -48.0), (2, 2, -46.5), (3, 3, -49.0)]
+    if order == "falling":
+        rows = rows[::-1]
+    worst = dr.worst_sample(rows, 2)
+    print(f"  sample {worst[0]} at {worst[2]} dBc")
+    assert worst[0] == 2
+
+
+# CSV records
+
+def test_csv_round_trip(case):
+    print("A record written and read back keeps its comment and values")
+    path = case / "record.csv"
+    dr.write_csv(path, ["made here", "corner tt"], ("mode", "pout_dbm"), [(1, 12.5), (0, -3.25)])
+    comment, table = dr.read_csv(path, ("pout_dbm", "mode"))
+    print(f"  {comment} {table}")
+    assert comment == ["made here", "corner tt"]
+    assert list(table["pout_dbm"]) == [12.5, -3.25]
+    assert list(table["mode"]) == [1, 0]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("mode,pout_dbm\n1,12.5\n", "does not say where"),
+    ("# made here\nmode,pout_dbm\n1,twelve\n", "is not a number"),
+    ("# made here\nmode,gain_db\n1,12.5\n", "lacks column pout_dbm"),
+    ("# made here\nmode,pout_dbm\n1,12.5,3\n", "3 fields"),
+    ("# made here\nmode,pout_dbm\n", "no rows"),
+])
+def test_csv_refused(case, text, reason):
+    print(f"Record {text!r} must fail")
+    (case / "record.csv").write_text(text)
+    expect_error(lambda: dr.read_csv(case / "record.csv", ("mode", "pout_dbm")), reason)
+
+
+def test_csv_refuses_a_missing_file(case):
+    print("A record that does not exist must fail")
+    expect_error(lambda: dr.read_csv(case / "absent.csv", ("mode",)), "missing")

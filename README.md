@@ -129,11 +129,16 @@ make test
 `.ci/run` does all of this from a clean start and prints the pending list, as
 CI does. It took 12 minutes on 8 cores for this revision.
 
-Two longer runs stay outside CI. `make crossings` runs the shortest benches
+Three longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
 fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
+`make datasheet-records` runs the datasheet's records at tt (the decks in
+`records/` through `records/tulip_sheet.toml`, the backoff bench, the startup
+bench at every corner and 30 mismatch samples) on two cores and writes the CSV
+files in `doc/records/`, each headed by the run it came from.
+`make datasheet-plots` draws the datasheet's plots from those files, and
 `make doc/tulip_core.png` draws the layout picture.
 
 The benches in `benches/` are plain ngspice decks around the fixture
@@ -153,6 +158,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 
 ## Documents
 
+- `doc/datasheet.rst`: the integrator's datasheet, with its plots `doc/sheet_*.png` and records `doc/records/*.csv`.
 - `doc/design_review.rst`: review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
