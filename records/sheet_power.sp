@@ -15,8 +15,8 @@ tulip-drive output and DC power against drive at 915 MHz, both modes
 .csparam freq={freq} points={points} lead={lead} cycles={cycles} window={window}
 .csparam pstart={pstart} coarse={coarse} ncoarse={ncoarse} pstep={pstep} steps={steps}
 
-* two 50 ohm sources in antiphase; EMFs of sqrt(0.2*P) volts peak give P
-* of available power for the pair
+* two 50 ohm sources in antiphase, whose EMFs of sqrt(0.2*P) volts peak
+* give P of available power for the pair
 Bsp srcp 0 V = sqrt(0.2)*pow(10, drive(level())/20)*sin(2*pi*freq*time)
 Bsn srcn 0 V = -sqrt(0.2)*pow(10, drive(level())/20)*sin(2*pi*freq*time)
 Rsp srcp rfi_p 50

@@ -193,6 +193,19 @@ def sample_records(folder, samples):
     return [found[number] for number in sorted(found)]
 
 
+def imbalance_bounds(path):
+    # Return signoff's mean less and plus three sigma of the imbalance row, from its values.csv
+    path = Path(path)
+    if not path.is_file():
+        raise tm.MeasureError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row.get("row") == "imbalance"]
+    if len(rows) != 2 or not all("3sigma" in row.get("where", "") for row in rows):
+        raise tm.MeasureError(f"{path} does not hold the two 3sigma values of the imbalance row")
+    values = sorted(tm.parse_number(row["value"], path, "imbalance") for row in rows)
+    return values[0], values[1]
+
+
 def worst_sample(rows, column):
     # Return the row with the highest value in a column
     if not rows:
@@ -342,12 +355,13 @@ def collect():
 
     # Mismatch samples
     rows = sample_records(ROOT / OUT / "mismatch" / "spec" / "mismatch", SAMPLES)
+    low, high = imbalance_bounds(ROOT / OUT / "mismatch" / "spec" / "values.csv")
     column = 2 + SAMPLE_FIGURES.index("hd2_dbc")
     worst = worst_sample(rows, column)
     tm.note(f"mismatch: {len(rows)} samples, highest second harmonic {worst[column]:.2f} dBc in sample {worst[0]}")
-    write_csv(records / "sheet_mismatch.csv",
-              origin(ledger, "mismatch", f", {SAMPLES} samples with the fixed seeds in column seed"),
-              ("sample", "seed") + SAMPLE_FIGURES, rows)
+    comment = origin(ledger, "mismatch", f", {SAMPLES} samples with the fixed seeds in column seed")
+    comment.append(f"signoff's imbalance_db mean less and plus three sigma: {low:.4f} and {high:.4f} dB")
+    write_csv(records / "sheet_mismatch.csv", comment, ("sample", "seed") + SAMPLE_FIGURES, rows)
 
 
 def main():

@@ -6,7 +6,8 @@
 # calls every run "the schematic" because some blocks are not drawn, but the
 # transistor benches simulate the extracted core, so rows that a transistor
 # bench measured are marked as extracted core with the other blocks as
-# schematics. Rows with no figure are marked as not measured.
+# schematics. Rows with no figure are marked as not measured. With --rst it
+# writes the same table as a list-table for doc/datasheet.rst.
 
 import re
 import sys
@@ -32,13 +33,29 @@ def convert(text):
     return "\n".join(out) + "\n"
 
 
+def list_table(markdown):
+    # Rewrite the converted table as a reStructuredText list-table for the datasheet
+    lines = markdown.splitlines()
+    rows = [[cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+            for line in [lines[0]] + lines[2:]]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        for index, cell in enumerate(row):
+            out.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
+    return "\n".join(out) + "\n"
+
+
 def main(argv):
-    source = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/tulip/spec/table.md")
+    arguments = argv[1:]
+    rst = "--rst" in arguments
+    arguments = [argument for argument in arguments if argument != "--rst"]
+    source = Path(arguments[0]) if arguments else Path("build/signoff/tulip/spec/table.md")
     try:
         text = source.read_text()
     except OSError as error:
         raise SystemExit(f"results_table.py: {error}")
-    sys.stdout.write(convert(text))
+    table = convert(text)
+    sys.stdout.write(list_table(table) if rst else table)
 
 
 if __name__ == "__main__":

@@ -329,3 +329,39 @@ def test_csv_refused(case, text, reason):
 def test_csv_refuses_a_missing_file(case):
     print("A record that does not exist must fail")
     expect_error(lambda: dr.read_csv(case / "absent.csv", ("mode",)), "missing")
+
+
+# Imbalance statistic of signoff's table
+
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_imbalance_bounds_in_both_orders(case, order):
+    print(f"Two 3sigma values of the imbalance row, {order}, among other rows")
+    lines = ['imbalance,"tt, 3sigma of 30 samples",-0.25,dB,schematic\n',
+             'imbalance,"tt, 3sigma of 30 samples",0.17,dB,schematic\n']
+    if order == "high first":
+        lines.reverse()
+    text = VALUES_HEADER + "hd2,tt sample 1,-47.6,dBc,schematic\n" + "".join(lines)
+    (case / "values.csv").write_text(text)
+    found = dr.imbalance_bounds(case / "values.csv")
+    print(f"  {found}")
+    assert found == (-0.25, 0.17)
+
+
+@pytest.mark.parametrize("body, reason", [
+    ('imbalance,"tt, 3sigma of 30 samples",-0.25,dB,schematic\n', "two 3sigma values"),
+    ('imbalance,"tt, 3sigma of 30 samples",-0.25,dB,schematic\nimbalance,"tt, 3sigma of 30 samples",x,dB,schematic\n',
+     "is not a number"),
+    ("imbalance,tt sample 1,-0.25,dB,schematic\nimbalance,tt sample 2,0.17,dB,schematic\n", "two 3sigma values"),
+])
+def test_imbalance_bounds_refused(case, body, reason):
+    print(f"Imbalance rows {body!r} must fail")
+    (case / "values.csv").write_text(VALUES_HEADER + body)
+    expect_error(lambda: dr.imbalance_bounds(case / "values.csv"), reason)
+
+
+def test_imbalance_bounds_missing_file(case):
+    print("A missing values.csv must fail")
+    expect_error(lambda: dr.imbalance_bounds(case / "values.csv"), "missing")

@@ -1,0 +1,437 @@
+tulip-drive datasheet
+=====================
+
+tulip-drive is a two-mode differential power-amplifier driver for the 865 to
+923 MHz LoRa bands, built in IHP SG13G2 as the transmit macro of a sub-GHz
+radio. You feed it a 100 ohm differential signal and it drives a 100 ohm
+differential load, normally a balun to a 50 ohm port. In high-power (HP) mode
+both segments of the output stage run and the driver gives at least 10 dBm at
+its output 1 dB compression point at every sign-off corner. In low-power (LP)
+mode segment B is switched off together with its share of the bias, so the DC
+power falls with the output power.
+
+The signal path is an input match (imatch), a resistively loaded pre-driver on
+sg13_lv devices (predrv), the output stage with its replica bias (core) and an
+output network with the drain coils and common-mode traps (omatch). The output
+stage has sg13_lv input devices under sg13_hv cascodes on vddh. A bias block
+splits your reference current between the pre-driver and the two segments,
+and a small logic block (ctrl) decodes en and hp. Only the core is drawn as
+layout. The coils (Q of 11.2 at 892 MHz) are placed outside it.
+
+.. figure:: tulip_core.png
+   :width: 90%
+
+   Layout of the output stage with its bias mirror (tulip_core), drawn by
+   ``make doc/tulip_core.png`` from the GDS that ``make`` builds.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rfi_p, rfi_n
+     - in
+     - AC coupled
+     - Differential RF input, 100 ohm
+   * - rfo_p, rfo_n
+     - out
+     - DC blocked
+     - Differential RF output into 100 ohm
+   * - vddh
+     - supply
+     - 3.0 to 3.6 V
+     - Output stage, tanks, cascode bias
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - Pre-driver, bias, logic
+   * - vss
+     - ground
+     - 0 V
+     - Common ground, four bond wires
+   * - iref
+     - in
+     - 0.37 to 0.47 V
+     - 100 uA reference current, sunk by the pin
+   * - en
+     - in
+     - vddl logic, static
+     - 1 enables the driver
+   * - hp
+     - in
+     - vddl logic, static
+     - 1 selects HP mode, 0 LP mode
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vddh
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vddl
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 100
+     -
+     - uA
+   * - iref pin voltage at 100 uA
+     - 0.37
+     -
+     - 0.47
+     - V
+   * - Carrier frequency
+     - 865
+     -
+     - 923
+     - MHz
+   * - Available input drive, above the HP input 1 dB point
+     -
+     -
+     - 6
+     - dB
+
+You must supply the 100 uA reference as a current source that holds its value
+from 0.37 to 0.47 V at the iref pin. The pin voltage moves with process and
+temperature, from 0.375 V (ff_hot) to 0.465 V (ss_cold) in the startup
+testbench of the records (``doc/records/sheet_bias.csv``). Every figure below
+assumes exactly 100 uA, because the bias of both segments and of the
+pre-driver scales with it.
+
+Device stress was checked only up to 6 dB of drive past the HP input 1 dB
+point, so keep your drive within that range. At tt this is an available input
+power of about -0.9 dBm (records, input 1 dB point at -6.91 dBm).
+
+Modes
+-----
+
+en and hp are static vddl-level pins. The control logic decodes them as
+on = en and b_on = en and hp, and switches the segments at their bias mirror
+gates, so the RF path carries no switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 16 68
+
+   * - en
+     - hp
+     - Mode
+     - State of the driver
+   * - 0
+     - any
+     - disabled
+     - Pre-driver switched off at its sources, both segments off, both
+       cascode taps lowered to about 0.21 of vddh
+   * - 1
+     - 1
+     - HP
+     - Segments A (2.8 mA a half) and B (7.2 mA a half) on
+   * - 1
+     - 0
+     - LP
+     - Segment A on. Segment B and its bias off, and its cascode tap lowered
+       from 0.37 to about 0.21 of vddh to keep its LV device within rating
+
+Set en and hp before you apply drive. The bias settles within 1.04 us of a
+supply ramp at the worst corner (README table, startup row, ss_hot). The
+settling after a change of en or hp with the supplies up has not been
+simulated, so allow at least that time and do not switch modes under drive.
+
+Test conditions
+---------------
+
+The testbenches drive rfi_p and rfi_n from two 50 ohm sources in antiphase,
+so the input power quoted is the available power of the pair. The outputs
+reach a 50 ohm port through 1 nH bond wires and a lumped lattice balun (coils
+of Q 11.2, 100 ohm differential to 50 ohm at 892 MHz), and the output power is
+measured at that port, so it includes the balun's loss. Each supply comes in
+through 1 nH and 0.1 ohm bond wires (two on vddh, one on vddl, four on vss).
+en and hp are driven through 1 kohm, and iref from an ideal 100 uA source with
+1 Mohm in parallel. Your own balun and bond wires will shift gain and match,
+so model them in your own simulation.
+
+Where the figures come from
+---------------------------
+
+Every transistor figure here comes from ngspice runs of the extracted core
+(Magic's extraction with capacitance only, its fingers merged back into
+multi-finger devices) with the other blocks as schematics. No figure comes from
+the model, which is not built yet. Two sources are used, and each figure says
+which:
+
+- The records are the runs of ``make datasheet-records`` at the typical
+  corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C). Each of their CSV
+  files in ``doc/records/`` names the command, commit, start time and run
+  time in its header.
+- The README table is the sign-off results table of ``README.md``, from
+  ``signoff run signoff/tulip.toml`` at the five corners.
+
+``signoff`` labels its transistor runs "on the schematic" because some blocks
+are not drawn. The core in those runs is nevertheless the extracted netlist.
+
+Small-signal performance
+------------------------
+
+.. figure:: sheet_gain.png
+
+   S21 (to the balun's 50 ohm port) and S11 (100 ohm differential) from 0.3 to
+   3 GHz in both modes. Run sheet_sparam of ``make datasheet-records``, corner
+   tt, extracted core with the other blocks as schematics.
+
+At tt the HP gain peaks at 20.57 dB near 910 MHz and the LP gain at 9.68 dB
+near 920 MHz (records, 10 MHz steps). S11 stays below -23 dB in both modes at
+every point of that sweep from 870 to 920 MHz. Over the five corners the HP
+gain is at least 18.34 dB at 868 and 915 MHz, the worst S11 over 865 to
+923 MHz is -14.45 dB and Rollett K stays at 93 or more from 10 MHz to 10 GHz
+in both modes (README table).
+
+Large-signal performance
+------------------------
+
+.. figure:: sheet_power.png
+
+   Output power and gain at 915 MHz against available input power in both
+   modes, with the 1 dB compression points marked. Run sheet_power of
+   ``make datasheet-records``, a stepped drive of 16 cycles a step read over
+   its last 8 cycles, corner tt, extracted core with the other blocks as
+   schematics.
+
+.. list-table:: Large-signal figures at 915 MHz, tt (records, sheet_power and backoff runs)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - HP
+     - LP
+     - Unit
+   * - Small-signal gain
+     - 20.52
+     - 9.65
+     - dB
+   * - Input 1 dB compression point, available power
+     - -6.91
+     - -5.81
+     - dBm
+   * - Output 1 dB compression point
+     - 12.61
+     - 2.84
+     - dBm
+   * - DC power of both supplies at -42 dBm input
+     - 71.1
+     - 23.0
+     - mW
+   * - DC power of both supplies at 1 dBm output
+     - 76.9
+     - 40.3
+     - mW
+
+Over the five corners the HP output 1 dB point lies between 10.59 dBm
+(ss_hot) and 12.84 dBm, and the HP gain at 10 dBm output is at most 0.76 dB
+below its small-signal gain (README table).
+
+Low-power compression point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In LP mode the output 1 dB compression point is 2.84 dBm at tt (records), and
+1.06 to 3.26 dBm over the five corners (README table). The specification asks
+only for this figure to be reported. The pre-driver's drive bound is the same
+in both modes, and segment A alone turns that drive into about 10 dB less
+output than both segments (2.84 against 12.61 dBm at tt). If you need more
+than about 1 dBm at every corner, use HP mode.
+
+DC power and back-off
+~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: sheet_dcpower.png
+
+   DC power of both supplies (solid) and of vddh alone (dotted) against output
+   power at 915 MHz in both modes. The squares are the backoff testbench's
+   figures at 1 dBm output. Runs sheet_power and backoff of
+   ``make datasheet-records``, corner tt, extracted core with the other
+   blocks as schematics.
+
+At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
+mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
+the ratio is at most 0.577 (ss_cold) against the specification's 0.6 (README
+table). The stepped sweep agrees with the backoff testbench at 1 dBm within
+0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
+between the two halves of each step's reading (drift_mw in
+``doc/records/sheet_power.csv``). The HP quiescent power is 71.07 mW at tt
+against the specification's 80 mW (records, startup run).
+
+Device stress
+-------------
+
+The compress testbench runs at vddh = 3.6 V at every corner and takes the peak
+voltage across every sg13_lv and sg13_hv device of the netlist, logic cells
+included, over the HP sweep up to 6 dB past the 1 dB point, the same drive in
+LP mode, and the same drive with en low.
+
+.. list-table:: Peak device voltages at 3.6 V, worst of five corners (README table)
+   :header-rows: 1
+   :widths: 46 14 14 12 14
+
+   * - Device and voltage
+     - Peak (V)
+     - Rating (V)
+     - Margin (V)
+     - Where
+   * - sg13_lv, \|Vgs\|, \|Vgd\| or \|Vds\|
+     - 1.508
+     - 1.65
+     - 0.14
+     - ss_hot
+   * - sg13_hv, \|Vgs\| or \|Vgd\|
+     - 2.742
+     - 3.3
+     - 0.56
+     - ff_hot
+   * - sg13_hv, \|Vds\|
+     - 3.459
+     - 3.6
+     - 0.14
+     - ff_hot
+
+The margins on the LV devices and on the HV drains are small. Drive beyond
+6 dB past compression, a supply above 3.6 V or a load far from 100 ohm has not
+been simulated and can exceed the ratings.
+
+Balance and second harmonic
+---------------------------
+
+.. figure:: sheet_mismatch.png
+
+   Imbalance of the two halves' output currents (half p over half n) and
+   second harmonic at the balun's 50 ohm port, each mismatch sample at 868 and
+   915 MHz with the drive set for 7 dBm output. The dotted lines on the left
+   are the specification's bound on the mean plus and minus three sigma, not
+   on single samples. Run mismatch of ``make datasheet-records`` (30 samples,
+   fixed seeds 1 to 30), corner tt, extracted core with the other blocks as
+   schematics.
+
+The mismatch run draws every device's mismatch with a fixed seed a sample and
+sets the drive for 7 dBm output at each frequency. The imbalance is untrimmed.
+
+.. list-table:: Mismatch samples at tt, 7 dBm output (records, mismatch run)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Least
+     - Greatest
+     - Limit
+     - Unit
+   * - Imbalance at 868 MHz, per sample
+     - -0.223
+     - +0.067
+     -
+     - dB
+   * - Imbalance at 915 MHz, per sample
+     - -0.184
+     - +0.138
+     -
+     - dB
+   * - Imbalance at 915 MHz, mean less and plus three sigma
+     - -0.258
+     - +0.174
+     - -0.3 to +0.3
+     - dB
+   * - Second harmonic at 868 MHz
+     - -50.19
+     - -48.41
+     - -40
+     - dBc
+   * - Second harmonic at 915 MHz
+     - -48.32
+     - -46.78
+     - -40
+     - dBc
+
+The specification's imbalance row reads the 915 MHz figure, and its mean and
+three sigma are signoff's statistic of the run (recorded in the header of
+``doc/records/sheet_mismatch.csv``). Every sample meets the -40 dBc limit on
+the second harmonic, and none meets the specification's stretch goal of
+-50 dBc at 915 MHz. These figures equal those of the README table, which came
+from the same seeds.
+
+Results at every corner
+-----------------------
+
+.. This section is filled from the final sign-off run.
+
+.. note::
+
+   Not filled in yet. The table of every specification row at the five
+   corners will be written here from the final CI run with
+   ``python3 scripts/results_table.py --rst``, which reads
+   ``build/signoff/tulip/spec/table.md``. Until then the README table holds
+   the figures of the last whole run.
+
+Model figures
+-------------
+
+.. This section is filled when the model is built.
+
+.. note::
+
+   Not filled in yet. The Python model of gain, compression and imbalance is
+   not built, so its agreement with the transistors (within 0.5 dB of gain at
+   each corner) and its two-tone IM3 at 4 dBm per tone in HP mode are not
+   reported. The agreement row stands on the sign-off pending list, and the
+   IM3 row, a stretch goal, is printed as not measured.
+
+Known limits
+------------
+
+- The drive bound is not sharp. The pre-driver's tail current bounds the
+  output stage's drive, but the bound compresses softly, and 6 dB past the HP
+  1 dB point the output is still 2.2 dB above it (records, 14.80 dBm against
+  12.61 dBm at tt). The HP 1 dB point follows the stage's own strength and
+  lies between 10.59 and 12.84 dBm over the corners (README table).
+- The segment currents follow the corners. In the records' startup runs
+  segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
+  halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5
+  percent. The quiescent power reaches 81.6 mW at ff_hot (records). The
+  specification holds the 80 mW at tt only.
+- The second harmonic misses the specification's stretch goal of -50 dBc.
+  Every sample meets -40 dBc, but the worst is -46.78 dBc at 915 MHz
+  (records, mismatch run, sample 30).
+- The imbalance uses most of its budget. Its mean less three sigma is
+  -0.258 dB against the 0.3 dB bound (records, mismatch run). The reading of
+  each half's current was checked against the cascodes' channel currents,
+  and at 915 MHz and tt the two readings of a planted 2 percent offset differ
+  by 0.011 dB, just outside the 0.01 dB that the check allows (see the
+  imbalance reading check).
+- The mode-switching transient, the disabled supply current, noise and
+  harmonics above the second have not been simulated.
+- The balun, the bond wires and the coils are lumped models. The core's
+  extraction carries capacitance only, so wiring inductance and resistance
+  inside the core are not included.
+- The control logic's testbench, reset test and routed flow are not built
+  yet, so the logic is checked only as mapped cells inside the transistor
+  runs.

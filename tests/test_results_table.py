@@ -1,0 +1,57 @@
+# Tests of the results table writer
+
+import subprocess
+import sys
+
+import pytest
+
+from helpers import CASES, SCRIPTS
+
+import results_table
+
+VIEW = "extracted core, other blocks schematic"
+
+
+def test_markdown_rows():
+    print("Three rows: two measured, one not, with escaped bars kept")
+    lines = results_table.convert((CASES / "sheet_table.md").read_text()).splitlines()
+    for line in lines:
+        print(f"  {line}")
+    assert lines[2] == f"| High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | {VIEW} |"
+    assert lines[3].startswith("| Peak \\|Vgs\\| of any sg13_lv device | at most 1.65 | 1.5084 |")
+    assert lines[4].endswith("| not measured (stretch) |  |")
+
+
+def test_list_table_rows():
+    print("The same rows as a list-table, nine cells a row")
+    text = results_table.list_table(results_table.convert((CASES / "sheet_table.md").read_text()))
+    print(text)
+    lines = text.splitlines()
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    starts = [index for index, line in enumerate(lines) if line.startswith("   * -")]
+    assert len(starts) == 4
+    assert all(later - earlier == 9 for earlier, later in zip(starts, starts[1:]))
+    assert lines[starts[1]] == "   * - High-power quiescent power, both supplies"
+    assert lines[starts[1] + 2] == "     - 71.067"
+    assert lines[starts[1] + 8] == f"     - {VIEW}"
+    assert lines[starts[2]] == "   * - Peak \\|Vgs\\| of any sg13_lv device"
+    assert lines[starts[3] + 2] == "     -"
+
+
+def test_garbled_row_fails():
+    print("A row with a missing cell must fail")
+    text = (CASES / "sheet_table.md").read_text().replace("| mW | tt |", "| mW |")
+    with pytest.raises(SystemExit) as caught:
+        results_table.convert(text)
+    print(f"  refused: {caught.value}")
+    assert "unparsed row" in str(caught.value)
+
+
+def test_missing_file_fails(case):
+    print("A table file that does not exist must fail")
+    done = subprocess.run([sys.executable, str(SCRIPTS / "results_table.py"), "--rst", str(case / "absent.md")],
+                          capture_output=True, text=True)
+    print(f"  exit {done.returncode}: {done.stderr.strip()}")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "absent.md" in done.stderr

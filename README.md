@@ -88,7 +88,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
 | tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration and 300 ohm rppd loads shunted by 20 nH coils on vddl; its tail current, a PTAT reference trimmed down at high vddh, bounds the output stage's drive |
 | tulip_bias | iref into a wide diode, self-cascode NMOS mirrors, PMOS mirrors on vddl for the pre-driver and HV PMOS mirrors on vddh that feed the core's replicas through a 140 kohm level shift; segments are switched at their mirror gates |
-| tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.25 of vddh while its segment is off |
+| tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.21 of vddh while its segment is off |
 | tulip_core | the drawn core: segment A (2.8 mA a half) and segment B (7.2 mA a half) as units of an LV device under its HV cascode, one replica per segment that copies the output devices' drain voltage, coupling MIMs, gate bias rppd, the segments' off switches, line decoupling |
 | tulip_omatch | drain coils tuned to 892 MHz, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
 | tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
@@ -98,10 +98,11 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
-Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
-project's sign-off tool. Its last line is the verdict, and only
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
-on the pending list, `signoff/pending`.
+Python 3 with numpy and pytest (and matplotlib for the datasheet's plots),
+and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+line is the verdict, and only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list,
+`signoff/pending`.
 
 `make` maps the control logic to kit cells, draws the core in Magic from
 `layout/tulip_core.tcl` into `build/tulip_core.gds`, extracts it and writes
