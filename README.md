@@ -88,7 +88,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
 | tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration and 300 ohm rppd loads shunted by 20 nH coils on vddl; its tail current, a PTAT reference trimmed down at high vddh, bounds the output stage's drive |
 | tulip_bias | iref into a wide diode, self-cascode NMOS mirrors, PMOS mirrors on vddl for the pre-driver and HV PMOS mirrors on vddh that feed the core's replicas through a 140 kohm level shift; segments are switched at their mirror gates |
-| tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.25 of vddh while its segment is off |
+| tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.21 of vddh while its segment is off |
 | tulip_core | the drawn core: segment A (2.8 mA a half) and segment B (7.2 mA a half) as units of an LV device under its HV cascode, one replica per segment that copies the output devices' drain voltage, coupling MIMs, gate bias rppd, the segments' off switches, line decoupling |
 | tulip_omatch | drain coils tuned to 892 MHz, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
 | tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
@@ -99,10 +99,11 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
 Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD
-and OpenSTA, Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
-project's sign-off tool. Its last line is the verdict, and only
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
-on the pending list, `signoff/pending`.
+and OpenSTA, Python 3 with numpy and pytest (and matplotlib for the
+datasheet's plots), and the `signoff` command. `signoff` is the project's
+sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
+`signoff/pending`.
 
 `make` maps the control logic to kit cells, draws the core in Magic from
 `layout/tulip_core.tcl` into `build/tulip_core.gds`, extracts it and writes
@@ -130,11 +131,16 @@ make test
 `.ci/run` does all of this from a clean start and prints the pending list, as
 CI does. It took 12 minutes on 8 cores for this revision.
 
-Two longer runs stay outside CI. `make crossings` runs the shortest benches
+Three longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
 fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
+`make datasheet-records` runs the datasheet's records at tt (the decks in
+`records/` through `records/tulip_sheet.toml`, the backoff bench, the startup
+bench at every corner and 30 mismatch samples) on two cores and writes the CSV
+files in `doc/records/`, each headed by the run it came from.
+`make datasheet-plots` draws the datasheet's plots from those files, and
 `make doc/tulip_core.png` draws the layout picture.
 
 The benches in `benches/` are plain ngspice decks around the fixture
@@ -196,6 +202,7 @@ planted fault `tests/faults/ctrl_demorgan.patch` writes `b_on_n` as
 
 ## Documents
 
+- `doc/datasheet.rst`: the integrator's datasheet, with its plots `doc/sheet_*.png` and records `doc/records/*.csv`.
 - `doc/design_review.rst`: review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
