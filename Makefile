@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test crossings imbalance-check clean
+.PHONY: all test crossings imbalance-check model-records clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -84,6 +84,11 @@ crossings: all
 # ss_hot runs beside the typical corner as a corner where the drains settle.
 imbalance-check: build/tulip_ctrl.spice
 	python3 scripts/imbalance_check.py --corners tt,ss_hot
+
+# Record the model's curves, IM3 and imbalance draws at tt, outside CI
+# It rewrites doc/records/*.csv and doc/model_records.rst.
+model-records: all
+	signoff sim records/tulip_model.toml model_records --corner tt --out build/model_records
 
 clean:
 	rm -rf build

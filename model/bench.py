@@ -204,7 +204,7 @@ def figures(model):
         modelled = model.gain_db("hp", freq)
         values += [(f"transistor_gain_{mhz}_db", transistor), (f"model_gain_{mhz}_db", modelled)]
         errors.append(modelled - transistor)
-    values.insert(0, ("gain_error_db", max(errors, key=abs)))
+    values.insert(0, ("gain_error_db", worst_error(errors)))
     values.append(("model_gain_lp_915_db", model.gain_db("lp", CURVE_FREQ_HZ)))
 
     # Compression, saturation and IM3 at 915 MHz
@@ -224,9 +224,13 @@ def figures(model):
     return values
 
 
+def worst_error(errors):
+    return max(errors, key=abs)
+
+
 def three_sigma(mean, sigma):
     # Return mean plus or minus three sigma, whichever lies further from zero
-    return max(mean - 3 * sigma, mean + 3 * sigma, key=abs)
+    return mean + math.copysign(3 * sigma, mean)
 
 
 def describe(model):

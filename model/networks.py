@@ -10,7 +10,11 @@ BALUN_OHM = 50.0
 
 
 def two_port(freq_hz, s, z0, name):
-    frequency = rf.Frequency.from_f(np.asarray(freq_hz, dtype=float), unit="hz")
+    # z0 is given for each port and spread over the frequencies here, because
+    # scikit-rf reads a list of two as one value a frequency when there are two frequencies
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    frequency = rf.Frequency.from_f(freq_hz, unit="hz")
+    z0 = np.broadcast_to(np.asarray(z0, dtype=complex), (len(freq_hz), 2)).copy()
     return rf.Network(frequency=frequency, s=np.asarray(s, dtype=complex), z0=z0, name=name)
 
 
