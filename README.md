@@ -98,7 +98,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
-Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the
+Python 3 with numpy, scipy, scikit-rf and pytest, and the `signoff` command. `signoff` is the
 project's sign-off tool. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list, `signoff/pending`.
@@ -120,7 +120,7 @@ make && signoff run signoff/tulip_core.toml && signoff run signoff/tulip.toml
 its own bench, `core_bias` (mirror ratios and the halves' balance of the
 extracted core). `signoff/tulip.toml` runs the whole circuit's benches.
 
-Run the tests of the measurement scripts with:
+Run the tests of the measurement scripts and the model with:
 
 ```
 make test
@@ -129,11 +129,13 @@ make test
 `.ci/run` does all of this from a clean start and prints the pending list, as
 CI does. It took 12 minutes on 8 cores for this revision.
 
-Two longer runs stay outside CI. `make crossings` runs the shortest benches
+Three longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
 fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
+`make model-records` runs the model across the band at tt and writes
+`doc/model_records.rst` and `doc/records/*.csv` (see Model below).
 `make doc/tulip_core.png` draws the layout picture.
 
 The benches in `benches/` are plain ngspice decks around the fixture
@@ -150,6 +152,95 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
+| model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, saturation, IM3 and imbalance (see Model below) |
+
+## Model
+
+The behavioural model in `model/` describes the driver by the equations of
+its blocks, with every parameter simulated by its own command bench at the
+corner that it runs (`signoff sim signoff/tulip.toml model --corner tt`). It
+needs numpy, scipy and scikit-rf.
+
+| File | Contents |
+|---|---|
+| `model/networks.py` | two-port algebra: cascade, voltage gains in place, input impedance |
+| `model/nonlinear.py` | transfer curves, power sweep, 1 dB compression, two-tone IM3 |
+| `model/blocks.py` | the block decks, their runs on two ngspice processes, and strict readers of their results |
+| `model/bench.py` | the command bench |
+| `model/records.py` | the long records of `make model-records` |
+
+The small-signal gain is the cascade of each block's S-parameters between
+differential 100 ohm ports (the balun's port is 50 ohm):
+
+```
+S = imatch * predrv * core * omatch
+```
+
+Here omatch contains the output bond wires and the lattice balun of
+`benches/fixture.sp`, and the pre-driver and the core are simulated at their
+operating point with tulip_bias, tulip_cbias and tulip_ctrl. Their block
+decks wire the blocks themselves and never use tulip_top. The bench
+simulates the whole circuit's S-parameters as well (tulip_top in the
+fixture), and `gain_error_db` is the model's S21 less the transistors' at
+868 and 915 MHz, the larger error of the two with its sign.
+
+At one frequency the large-signal model is
+
+```
+v_g   = H_in e
+v_pd  = H_pre  c_pre(|v_g|)  v_g
+v_out = H_core c_core(|v_pd|) v_pd
+```
+
+where e is the source EMF, the H are the blocks' voltage gains in place
+(from the chain's ABCD matrices, loaded by 50 ohm), and the c are the complex
+transfer curves (AM-AM and AM-PM), normalised to 1 at small drive. Both
+curves come from one transient of the pre-driver and the core in series,
+with the output network and the balun as load, driven at the pre-driver's
+gates at 915 MHz in 21 steps from 10 mV to 2.5 V of differential amplitude.
+c_pre is the pre-driver's output over its input, c_core the balun's voltage
+over the pre-driver's output. Each curve must be read with the other block
+in place, because the core's gain depends on the harmonics that the
+pre-driver leaves on its gates. With each block driven alone (the
+pre-driver into an R and C for the core's input, the core from a pure sine)
+the model put the high-power 1 dB point at tt 1.1 dB above the transistors.
+
+Two equal tones of amplitude A form the envelope 2A cos(theta). IM3 is the
+ratio of the third to the first Fourier coefficient of the chain's output
+over theta, with A set so that each tone reaches 4 dBm at the balun port.
+
+The imbalance of the drains' currents is
+
+```
+r = r_core + t_core (r_pre + t_pre r_imatch)
+```
+
+where r is a block's ratio of its halves in dB (the input network's gate
+voltages, the pre-driver's output voltages, the core's drain currents), each
+simulated with the kit's mismatch libraries at 16 fixed seeds a block, and t
+is the share of an input imbalance that a block passes on, from a drive
+tilted by 1 percent without mismatch. The blocks are independent, so the
+means add and the variances add with the weights squared. `imbalance_db` is
+the mean plus or minus three sigma at 915 MHz, whichever lies further from
+zero. It is a small-signal figure, while the mismatch bench reads its row at
+7 dBm output.
+
+The bench printed these figures on this revision, each run on two ngspice
+processes, on the extracted core and the other blocks' schematics.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+TABLE
+Two rows are judged: `gain_error_db` within 0.5 dB at every corner
+(model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
+planted fault `tests/faults/predrv_supply_pin.patch` wires the pre-driver's
+vddh pin to vddl in tulip_top, which the block decks do not use. FAULTLINE
+
+`make model-records` runs the model at tt across the band (865, 892, 915
+and 923 MHz), with 100 seeds a block and 1000 imbalance draws, and writes
+`doc/model_records.rst` and its curves, power sweeps, IM3 against tone
+level and draws in `doc/records/`. It took RECORDTIME minutes on two
+processes.
 
 ## Documents
 
@@ -157,4 +248,5 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
 - `doc/imbalance_check.rst`: the imbalance reading against the channel currents, written by `scripts/imbalance_check.py`.
+- `doc/model_records.rst`: the model's records across the band, written by `model/records.py`.
 - `doc/tulip_core.png`: the core's layout, drawn by `scripts/layout_png.py` from the GDS.
