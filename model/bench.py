@@ -36,11 +36,12 @@ def ratio_db(ratio):
 class Model:
     """The blocks' networks, transfer curves and halves, cascaded"""
 
-    def __init__(self, networks_, curves, halves, seeds):
-        self.networks = networks_
-        self.curves = curves
-        self.halves = halves
-        self.seeds = seeds
+    def __init__(self, nets, seeds):
+        self.networks = nets
+        self.seeds = list(range(1, seeds + 1))
+        self.curves = {}
+        self.halves = {}
+        self.tilts = {}
 
     # Small signal
 
@@ -95,11 +96,11 @@ class Model:
 
     def transmission(self, block, freq):
         # Output imbalance over input imbalance, from the nominal runs with a tilted drive
-        balanced, tilted = self.halves[(block, None)]
+        balanced, tilted = self.tilts[block]
         return float((ratio_db(tilted[freq]) - ratio_db(balanced[freq])) / ratio_db(1 + blocks.TILT))
 
     def block_imbalance(self, block, freq):
-        return np.array([ratio_db(self.halves[(block, seed)][0][freq]) for seed in self.seeds])
+        return np.array([ratio_db(self.halves[(block, seed)][freq]) for seed in self.seeds])
 
     def imbalance_terms(self, freq):
         # Return each block's samples and its weight at the drains
@@ -129,7 +130,7 @@ def simulate(folder, header, netlist, freqs=(CURVE_FREQ_HZ,), seeds=SEEDS, repor
         sparams = runner.submit([writer.whole(), writer.imatch(), writer.predrv(), writer.core(), writer.omatch()])
         sweeps = runner.submit([writer.chain_sweep(mode, freq) for freq in freqs for mode in MODES.values()])
         runner.wait(sparams)
-        model = Model(read_networks(folder), {}, {}, list(range(1, seeds + 1)))
+        model = Model(read_networks(folder), seeds)
 
         # The halves, loaded by what follows them in the cascade
         imatch_load = model.imatch_load(CURVE_FREQ_HZ)
@@ -151,20 +152,20 @@ def simulate(folder, header, netlist, freqs=(CURVE_FREQ_HZ,), seeds=SEEDS, repor
 def read_model(folder, freqs=(CURVE_FREQ_HZ,), seeds=SEEDS):
     # Build the model from the results of a run folder
     folder = Path(folder)
-    model = Model(read_networks(folder), {}, {}, list(range(1, seeds + 1)))
+    model = Model(read_networks(folder), seeds)
     for freq in freqs:
         for mode, number in MODES.items():
             steps = blocks.read_sweep(folder / f"{blocks.sweep_stem(number, freq)}.txt", freq)
             model.curves[("predrv", mode, freq)] = nonlinear.Curve.from_phasors(steps["vin"], steps["vmid"])
             model.curves[("core", mode, freq)] = nonlinear.Curve.from_phasors(*rising(steps["vmid"], steps["vout"]))
     for block in ("predrv", "core"):
-        model.halves[(block, None)] = (
+        model.tilts[block] = (
             blocks.read_halves(folder / f"{block}_halves.txt"),
             blocks.read_halves(folder / f"{block}_halves_tilt.txt"),
         )
     for offset, block in ((1000, "imatch"), (2000, "predrv"), (3000, "core")):
         for seed in model.seeds:
-            model.halves[(block, seed)] = (blocks.read_halves(folder / f"{block}_halves_seed{offset + seed}.txt"),)
+            model.halves[(block, seed)] = blocks.read_halves(folder / f"{block}_halves_seed{offset + seed}.txt")
     return model
 
 
