@@ -58,6 +58,7 @@ class Stage:
         self.gain = complex(gain)
         self.curve = curve
 
+    @property
     def top(self):
         return np.inf if self.curve is None else self.curve.top
 
@@ -86,7 +87,7 @@ class Lineup:
         envelope = np.asarray(emf, dtype=complex)
         inside = np.ones(envelope.shape, dtype=bool)
         for stage in self.stages:
-            inside &= np.abs(envelope) <= stage.top() * (1 + 1e-9)
+            inside &= np.abs(envelope) <= stage.top * (1 + 1e-9)
             envelope = stage(np.where(inside, envelope, 0))
         return inside
 

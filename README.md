@@ -33,7 +33,10 @@ of the other blocks. Each row shows its worst value over the five corners
 fixed-seed samples at tt. The core's own configuration,
 `signoff/tulip_core.toml`, passes DRC and LVS and its bench rows
 (core_balance, core_ratio_a, core_ratio_b) on the extracted core. Rows that
-are not measured stand in `signoff/pending` with their reasons.
+are not measured stand in `signoff/pending` with their reasons. The run
+predates the model bench, so the model's two rows read not measured here.
+Their figures at every corner, from single-bench runs of this revision, are
+under Model below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -127,7 +130,9 @@ make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. It took 12 minutes on 8 cores for this revision.
+CI does. It took 12 minutes on 8 cores before the model bench was added. The
+model adds five runs of about a minute on two processes each, and five more
+under its planted fault.
 
 Three longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
@@ -225,22 +230,54 @@ the mean plus or minus three sigma at 915 MHz, whichever lies further from
 zero. It is a small-signal figure, while the mismatch bench reads its row at
 7 dBm output.
 
-The bench printed these figures on this revision, each run on two ngspice
-processes, on the extracted core and the other blocks' schematics.
+The bench printed these figures on this revision, each corner run alone on
+two ngspice processes, on the extracted core and the other blocks'
+schematics. The bench's own time is printed in its log, and `signoff sim`
+adds the netlisting and the core's extraction.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-TABLE
+| `gain_error_db` | +0.0009 | +0.0018 | +0.0019 | -0.0011 | +0.0002 | dB |
+| `transistor_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| `model_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| `transistor_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| `model_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| `model_gain_lp_915_db` | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
+| `op1db_hp_dbm` | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
+| `psat_hp_dbm` | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
+| `op1db_lp_dbm` | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
+| `psat_lp_dbm` | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
+| `im3_dbc` | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
+| `imbalance_db` | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
+| `imbalance_mean_db` | +0.011 | +0.011 | +0.001 | +0.015 | +0.004 | dB |
+| `imbalance_sigma_db` | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
+| `imbalance_868_db` | +0.165 | +0.209 | +0.144 | +0.195 | -0.131 | dB |
+| bench run time | 56 | 69 | 62 | 55 | 57 | s |
+| `signoff sim` run time | 61 | 75 | 68 | 63 | 62 | s |
+
 Two rows are judged: `gain_error_db` within 0.5 dB at every corner
 (model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
 planted fault `tests/faults/predrv_supply_pin.patch` wires the pre-driver's
-vddh pin to vddl in tulip_top, which the block decks do not use. FAULTLINE
+vddh pin to vddl in tulip_top, which the block decks do not use. The drive
+bound's supply trim then stops stealing tail current, and under the patch
+`gain_error_db` read -0.66 dB at tt, -0.16 dB at ss_cold, -0.37 dB at
+ss_hot, -1.32 dB at ff_cold and -1.07 dB at ff_hot, so model_agreement
+fails at three corners.
+
+Against the transistor benches of the results table, the model's high-power
+1 dB point is 12.62 dBm at tt (compress: 12.61 dBm) and 10.62 dBm at ss_hot
+(10.59 dBm), and its low-power 1 dB point at tt is 2.96 dBm (2.84 dBm). The
+model's imbalance at tt (1000 draws of `make model-records`) has a sigma of
+0.053 dB and a mean of -0.004 dB, while the 30 samples of the mismatch bench
+span -0.258 to +0.174 dB as mean and three sigma, which is a sigma of about
+0.072 dB. The model's sigma is therefore about a quarter lower. It leaves
+out phase imbalance and the drive level, and which of them makes the
+difference was not run down.
 
 `make model-records` runs the model at tt across the band (865, 892, 915
 and 923 MHz), with 100 seeds a block and 1000 imbalance draws, and writes
 `doc/model_records.rst` and its curves, power sweeps, IM3 against tone
-level and draws in `doc/records/`. It took RECORDTIME minutes on two
-processes.
+level and draws in `doc/records/`. It took 4.4 minutes on two processes.
 
 ## Documents
 
