@@ -20,7 +20,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test ctrl-bench flow crossings imbalance-check datasheet-records datasheet-plots clean
+.PHONY: all test ctrl-bench flow crossings imbalance-check model-records datasheet-records datasheet-plots clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -101,6 +101,11 @@ datasheet-records: all
 # Draw the datasheet's plots from doc/records
 datasheet-plots:
 	python3 scripts/datasheet_plots.py
+
+# Record the model's curves, IM3 and imbalance draws at tt, outside CI
+# It rewrites doc/records/*.csv and doc/model_records.rst.
+model-records: all
+	signoff sim records/tulip_model.toml model_records --corner tt --out build/model_records
 
 clean:
 	rm -rf build

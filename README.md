@@ -33,7 +33,10 @@ of the other blocks. Each row shows its worst value over the five corners
 fixed-seed samples at tt. The core's own configuration,
 `signoff/tulip_core.toml`, passes DRC and LVS and its bench rows
 (core_balance, core_ratio_a, core_ratio_b) on the extracted core. Rows that
-are not measured stand in `signoff/pending` with their reasons.
+are not measured stand in `signoff/pending` with their reasons. The run
+predates the model bench, so the model's two rows read not measured here.
+Their figures at every corner, from single-bench runs of this revision, are
+under Model below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -99,11 +102,11 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic,
 Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD
-and OpenSTA, Python 3 with numpy and pytest (and matplotlib for the
-datasheet's plots), and the `signoff` command. `signoff` is the project's
-sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means
-signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
-`signoff/pending`.
+and OpenSTA, Python 3 with numpy, scipy, scikit-rf and pytest (and
+matplotlib for the datasheet's plots), and the `signoff` command. `signoff`
+is the project's sign-off tool. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
+on the pending list, `signoff/pending`.
 
 `make` maps the control logic to kit cells, draws the core in Magic from
 `layout/tulip_core.tcl` into `build/tulip_core.gds`, extracts it and writes
@@ -122,20 +125,24 @@ make && signoff run signoff/tulip_core.toml && signoff run signoff/tulip.toml
 its own bench, `core_bias` (mirror ratios and the halves' balance of the
 extracted core). `signoff/tulip.toml` runs the whole circuit's benches.
 
-Run the tests of the measurement scripts with:
+Run the tests of the measurement scripts and the model with:
 
 ```
 make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. It took 12 minutes on 8 cores for this revision.
+CI does. It took 12 minutes on 8 cores before the model bench was added. The
+model adds five runs of about a minute on two processes each, and five more
+under its planted fault.
 
-Three longer runs stay outside CI. `make crossings` runs the shortest benches
+Four longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
 fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
+`make model-records` runs the model across the band at tt and writes
+`doc/model_records.rst` and `doc/records/*.csv` (see Model below).
 `make datasheet-records` runs the datasheet's records at tt (the decks in
 `records/` through `records/tulip_sheet.toml`, the backoff bench, the startup
 bench at every corner and 30 mismatch samples) on two cores and writes the CSV
@@ -157,6 +164,127 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
+| model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, saturation, IM3 and imbalance (see Model below) |
+
+## Model
+
+The behavioural model in `model/` describes the driver by the equations of
+its blocks, with every parameter simulated by its own command bench at the
+corner that it runs (`signoff sim signoff/tulip.toml model --corner tt`). It
+needs numpy, scipy and scikit-rf.
+
+| File | Contents |
+|---|---|
+| `model/networks.py` | two-port algebra: cascade, voltage gains in place, input impedance |
+| `model/nonlinear.py` | transfer curves, power sweep, 1 dB compression, two-tone IM3 |
+| `model/blocks.py` | the block decks, their runs on two ngspice processes, and strict readers of their results |
+| `model/bench.py` | the command bench |
+| `model/records.py` | the long records of `make model-records` |
+
+The small-signal gain is the cascade of each block's S-parameters between
+differential 100 ohm ports (the balun's port is 50 ohm):
+
+```
+S = imatch * predrv * core * omatch
+```
+
+Here omatch contains the output bond wires and the lattice balun of
+`benches/fixture.sp`, and the pre-driver and the core are simulated at their
+operating point with tulip_bias, tulip_cbias and tulip_ctrl. Their block
+decks wire the blocks themselves and never use tulip_top. The bench
+simulates the whole circuit's S-parameters as well (tulip_top in the
+fixture), and `gain_error_db` is the model's S21 less the transistors' at
+868 and 915 MHz, the larger error of the two with its sign.
+
+At one frequency the large-signal model is
+
+```
+v_g   = H_in e
+v_pd  = H_pre  c_pre(|v_g|)  v_g
+v_out = H_core c_core(|v_pd|) v_pd
+```
+
+where e is the source EMF, the H are the blocks' voltage gains in place
+(from the chain's ABCD matrices, loaded by 50 ohm), and the c are the complex
+transfer curves (AM-AM and AM-PM), normalised to 1 at small drive. Both
+curves come from one transient of the pre-driver and the core in series,
+with the output network and the balun as load, driven at the pre-driver's
+gates at 915 MHz in 21 steps from 10 mV to 2.5 V of differential amplitude.
+c_pre is the pre-driver's output over its input, c_core the balun's voltage
+over the pre-driver's output. Each curve must be read with the other block
+in place, because the core's gain depends on the harmonics that the
+pre-driver leaves on its gates. With each block driven alone (the
+pre-driver into an R and C for the core's input, the core from a pure sine)
+the model put the high-power 1 dB point at tt 1.1 dB above the transistors.
+
+Two equal tones of amplitude A form the envelope 2A cos(theta). IM3 is the
+ratio of the third to the first Fourier coefficient of the chain's output
+over theta, with A set so that each tone reaches 4 dBm at the balun port.
+
+The imbalance of the drains' currents is
+
+```
+r = r_core + t_core (r_pre + t_pre r_imatch)
+```
+
+where r is a block's ratio of its halves in dB (the input network's gate
+voltages, the pre-driver's output voltages, the core's drain currents), each
+simulated with the kit's mismatch libraries at 16 fixed seeds a block, and t
+is the share of an input imbalance that a block passes on, from a drive
+tilted by 1 percent without mismatch. The blocks are independent, so the
+means add and the variances add with the weights squared. `imbalance_db` is
+the mean plus or minus three sigma at 915 MHz, whichever lies further from
+zero. It is a small-signal figure, while the mismatch bench reads its row at
+7 dBm output.
+
+The bench printed these figures on this revision, each corner run alone on
+two ngspice processes, on the extracted core and the other blocks'
+schematics. The bench's own time is printed in its log, and `signoff sim`
+adds the netlisting and the core's extraction.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| `gain_error_db` | +0.0009 | +0.0018 | +0.0019 | -0.0011 | +0.0002 | dB |
+| `transistor_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| `model_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| `transistor_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| `model_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| `model_gain_lp_915_db` | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
+| `op1db_hp_dbm` | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
+| `psat_hp_dbm` | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
+| `op1db_lp_dbm` | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
+| `psat_lp_dbm` | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
+| `im3_dbc` | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
+| `imbalance_db` | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
+| `imbalance_mean_db` | +0.011 | +0.011 | +0.001 | +0.015 | +0.004 | dB |
+| `imbalance_sigma_db` | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
+| `imbalance_868_db` | +0.165 | +0.209 | +0.144 | +0.195 | -0.131 | dB |
+| bench run time | 56 | 69 | 62 | 55 | 57 | s |
+| `signoff sim` run time | 61 | 75 | 68 | 63 | 62 | s |
+
+Two rows are judged: `gain_error_db` within 0.5 dB at every corner
+(model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
+planted fault `tests/faults/predrv_supply_pin.patch` wires the pre-driver's
+vddh pin to vddl in tulip_top, which the block decks do not use. The drive
+bound's supply trim then stops stealing tail current, and under the patch
+`gain_error_db` read -0.66 dB at tt, -0.16 dB at ss_cold, -0.37 dB at
+ss_hot, -1.32 dB at ff_cold and -1.07 dB at ff_hot, so model_agreement
+fails at three corners.
+
+Against the transistor benches of the results table, the model's high-power
+1 dB point is 12.62 dBm at tt (compress: 12.61 dBm) and 10.62 dBm at ss_hot
+(10.59 dBm), and its low-power 1 dB point at tt is 2.96 dBm (2.84 dBm). The
+model's imbalance at tt (1000 draws of `make model-records`) has a sigma of
+0.053 dB and a mean of -0.004 dB, while the 30 samples of the mismatch bench
+span -0.258 to +0.174 dB as mean and three sigma, which is a sigma of about
+0.072 dB. The model's sigma is therefore about a quarter lower. It leaves
+out phase imbalance and the drive level, and which of them makes the
+difference was not run down.
+
+`make model-records` runs the model at tt across the band (865, 892, 915
+and 923 MHz), with 100 seeds a block and 1000 imbalance draws, and writes
+`doc/model_records.rst` and its curves, power sweeps, IM3 against tone
+level and draws in `doc/records/`. It took 4.4 minutes on two processes.
 
 ## Control logic
 
@@ -207,4 +335,5 @@ planted fault `tests/faults/ctrl_demorgan.patch` writes `b_on_n` as
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
 - `doc/imbalance_check.rst`: the imbalance reading against the channel currents, written by `scripts/imbalance_check.py`.
+- `doc/model_records.rst`: the model's records across the band, written by `model/records.py`.
 - `doc/tulip_core.png`: the core's layout, drawn by `scripts/layout_png.py` from the GDS.
