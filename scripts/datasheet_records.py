@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Datasheet records at the typical corner
+# Datasheet records
 
 import argparse
 import csv
@@ -45,6 +45,16 @@ BIAS_POST_FIGURES = ("iref_v", "seg_a_ma", "seg_b_ma")
 BIAS_DECK_FIGURES = ("pq_mw",)
 LIMITS = Path("signoff/tulip.limits.toml")
 
+# Supply figures of the idle deck at every corner, and the drift of each reading with its power
+IDLE_FIGURES = ("ivddh_hp_ma", "ivddl_hp_ma", "p_hp_mw", "ivddh_lp_ma", "ivddl_lp_ma", "p_lp_mw",
+                "ivddh_off_ua", "ivddl_off_ua", "p_off_uw", "ivddh_off_ref_ua", "ivddl_off_ref_ua", "p_off_ref_uw",
+                "iref_off_v", "drift_hp_uw", "drift_lp_uw", "drift_off_nw", "drift_noref_nw")
+IDLE_DRIFTS = (("drift_hp_uw", "p_hp_mw"), ("drift_lp_uw", "p_lp_mw"), ("drift_off_nw", "p_off_uw"),
+               ("drift_noref_nw", "p_noref_uw"))
+
+# Largest change of a power between the two windows, as a share of it
+SETTLED = 1e-3
+
 # Figures of each mismatch sample, at the two frequencies
 SAMPLE_FIGURES = ("imbalance_db_868", "imbalance_db_915", "hd2_dbc_868", "hd2_dbc_915",
                   "pout_dbm_868", "pout_dbm_915", "imbalance_db", "hd2_dbc")
@@ -73,9 +83,11 @@ class Run:
 # The short records share the cores, then the mismatch run takes both
 RUNS = (
     (Run("sheet_sparam", "records/tulip_sheet.toml", 1), Run("sheet_power", "records/tulip_sheet.toml", 1),
-     Run("backoff", "signoff/tulip.toml", 1), Run("startup", "signoff/tulip.toml", 1, every_corner=True)),
+     Run("backoff", "signoff/tulip.toml", 1), Run("startup", "signoff/tulip.toml", 1, every_corner=True),
+     Run("sheet_idle", "records/tulip_sheet.toml", 1, every_corner=True)),
     (Run("mismatch", "signoff/tulip.toml", 2, ("--samples", str(SAMPLES))),),
 )
+RUN_NAMES = tuple(run.name for group in RUNS for run in group)
 
 
 # Readers
@@ -206,6 +218,31 @@ def imbalance_bounds(path):
     return values[0], values[1]
 
 
+def idle_records(folders):
+    # Return one row a corner of the idle deck's figures, each reading settled
+    rows = []
+    for corner, folder in folders.items():
+        figures = read_figures(Path(folder) / "run.log", IDLE_FIGURES)
+        powers = {
+            "p_hp_mw": figures["p_hp_mw"] * 1e-3,
+            "p_lp_mw": figures["p_lp_mw"] * 1e-3,
+            "p_off_uw": figures["p_off_uw"] * 1e-6,
+            "p_noref_uw": (figures["p_off_uw"] - figures["p_off_ref_uw"]) * 1e-6,
+        }
+        for drift, power in IDLE_DRIFTS:
+            scale = 1e-6 if drift.endswith("_uw") else 1e-9
+            change = figures[drift] * scale
+            if not powers[power] > 0:
+                raise tm.MeasureError(f"{corner}: {power} is {powers[power]:g} W")
+            if abs(change) > SETTLED * powers[power]:
+                raise tm.MeasureError(f"{corner}: {drift} is {figures[drift]:g}, more than "
+                                      f"{SETTLED * 100:g} percent of {power}, so the reading has not settled")
+        tm.note(f"sheet_idle {corner}: HP {figures['p_hp_mw']:.3f} mW, LP {figures['p_lp_mw']:.3f} mW, "
+                f"disabled {figures['p_off_uw']:.2f} uW of which the reference draws {figures['p_off_ref_uw']:.2f} uW")
+        rows.append((corner, *(figures[name] for name in IDLE_FIGURES)))
+    return rows
+
+
 def worst_sample(rows, column):
     # Return the row with the highest value in a column
     if not rows:
@@ -280,14 +317,41 @@ def run_one(run):
     }
 
 
-def run_all():
+def chosen_runs(only=None):
+    # Return the groups of runs, less those not named in only
+    if not only:
+        return [list(group) for group in RUNS]
+    unknown = sorted(set(only) - set(RUN_NAMES))
+    if unknown:
+        raise tm.MeasureError(f"no run {', '.join(unknown)}, the runs are {', '.join(RUN_NAMES)}")
+    groups = [[run for run in group if run.name in only] for group in RUNS]
+    return [group for group in groups if group]
+
+
+def merged_ledger(old, entries):
+    # Return the ledger with the new entries in place of the old ones
+    # Ledgers written before runs could be repeated alone hold one commit for all runs, which each
+    # old entry takes as its own.
+    runs = {}
+    for name, entry in (old or {}).get("runs", {}).items():
+        runs[name] = dict(entry)
+        runs[name].setdefault("commit", old.get("commit", "unknown"))
+    runs.update(entries)
+    return {"runs": runs}
+
+
+def run_all(only=None):
+    groups = chosen_runs(only)
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-    ledger = {"commit": commit(), "runs": {}}
-    for group in RUNS:
+    ledger_path = ROOT / LEDGER
+    old = json.loads(ledger_path.read_text()) if only and ledger_path.is_file() else None
+    revision = commit()
+    entries = {}
+    for group in groups:
         with ThreadPoolExecutor(max_workers=CORES) as pool:
             for name, entry in pool.map(run_one, group):
-                ledger["runs"][name] = entry
-    (ROOT / LEDGER).write_text(json.dumps(ledger, indent=1) + "\n")
+                entries[name] = dict(entry, commit=revision)
+    ledger_path.write_text(json.dumps(merged_ledger(old, entries), indent=1) + "\n")
     print(f"# wrote {LEDGER}", flush=True)
 
 
@@ -297,12 +361,13 @@ def origin(ledger, name, extra="", corners=CORNER):
     entry = ledger["runs"].get(name)
     if entry is None:
         raise tm.MeasureError(f"{LEDGER} has no run {name}")
+    revision = entry.get("commit", ledger.get("commit", "unknown"))
     if entry["exit"] != 0:
         tm.note(f"{name} ended with exit {entry['exit']}, see {OUT / (name + '.log')}")
     minutes = entry["seconds"] / 60
     return [
         f"Written by scripts/datasheet_records.py ({TARGET}) from `{entry['command']}`{extra}",
-        f"at commit {ledger['commit']}, started {entry['started']}, {minutes:.1f} min on {entry['cores']} "
+        f"at commit {revision}, started {entry['started']}, {minutes:.1f} min on {entry['cores']} "
         f"core{'s' if entry['cores'] > 1 else ''}, exit {entry['exit']}",
         f"Corner{'s' if ',' in corners else ''} {corners}. View: {VIEW}.",
     ]
@@ -344,14 +409,20 @@ def collect():
 
     # Bias at every corner
     corners = [corner["name"] for corner in tomllib.loads((ROOT / LIMITS).read_text())["corner"]]
+    corner_list = ", ".join(corners)
     rows = []
     for corner in corners:
         folder = run_folder("startup", corner)
         figures = read_figures(folder / "post.log", BIAS_POST_FIGURES)
         figures.update(read_figures(folder / "run.log", BIAS_DECK_FIGURES))
         rows.append((corner, *(figures[name] for name in BIAS_POST_FIGURES + BIAS_DECK_FIGURES)))
-    write_csv(records / "sheet_bias.csv", origin(ledger, "startup", corners=", ".join(corners)),
+    write_csv(records / "sheet_bias.csv", origin(ledger, "startup", corners=corner_list),
               ("corner",) + BIAS_POST_FIGURES + BIAS_DECK_FIGURES, rows)
+
+    # Supply current in each mode and disabled, at every corner
+    rows = idle_records({corner: run_folder("sheet_idle", corner) for corner in corners})
+    write_csv(records / "sheet_idle.csv", origin(ledger, "sheet_idle", corners=corner_list),
+              ("corner",) + IDLE_FIGURES, rows)
 
     # Mismatch samples
     rows = sample_records(ROOT / OUT / "mismatch" / "spec" / "mismatch", SAMPLES)
@@ -365,17 +436,20 @@ def collect():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="datasheet records at the typical corner")
+    parser = argparse.ArgumentParser(description="datasheet records")
     parser.add_argument("step", choices=("run", "collect", "all"), nargs="?", default="all")
-    step = parser.parse_args().step
-    if step in ("run", "all"):
-        run_all()
-    if step in ("collect", "all"):
-        try:
+    parser.add_argument("--only", action="append", choices=RUN_NAMES, metavar="NAME",
+                        help="run only this record (repeatable) and keep the others' runs; "
+                             f"one of {', '.join(RUN_NAMES)}")
+    arguments = parser.parse_args()
+    try:
+        if arguments.step in ("run", "all"):
+            run_all(arguments.only)
+        if arguments.step in ("collect", "all"):
             collect()
-        except (tm.MeasureError, OSError, KeyError, json.JSONDecodeError) as error:
-            print(f"datasheet_records.py: {error}", file=sys.stderr)
-            return 1
+    except (tm.MeasureError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"datasheet_records.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -365,3 +365,122 @@ def test_imbalance_bounds_refused(case, body, reason):
 def test_imbalance_bounds_missing_file(case):
     print("A missing values.csv must fail")
     expect_error(lambda: dr.imbalance_bounds(case / "values.csv"), "missing")
+
+
+# Supply current in each mode and disabled
+
+IDLE = {
+    "ivddh_hp_ma": 20.4645, "ivddl_hp_ma": 2.94485, "p_hp_mw": 71.0666,
+    "ivddh_lp_ma": 5.89981, "ivddl_lp_ma": 2.94456, "p_lp_mw": 23.0028,
+    "ivddh_off_ua": 160.897, "ivddl_off_ua": 211.678, "p_off_uw": 784.974,
+    "ivddh_off_ref_ua": 0.0003, "ivddl_off_ref_ua": 204.871, "p_off_ref_uw": 245.846,
+    "iref_off_v": 0.418561, "drift_hp_uw": 0, "drift_lp_uw": -1.5, "drift_off_nw": 12, "drift_noref_nw": 2.7,
+}
+IDLE_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def write_idle(folder, corners=IDLE_CORNERS, changes=None):
+    # Corner n scales every current and power by 1 + 0.1*n, and changes replace lines of one corner's log
+    folders = {}
+    for number, corner in enumerate(corners):
+        run = folder / corner
+        run.mkdir()
+        lines = ["ihq                 =  1.608969e-04 from=  1.800000e-05 to=  2.000000e-05"]
+        for name, value in IDLE.items():
+            scale = 1 if name.startswith(("drift", "iref")) else 1 + 0.1 * number
+            lines.append(f"{name} = {value * scale:g}")
+        text = "\n".join(lines) + "\nNote: Simulation executed from .control section\n"
+        for old, new in (changes or {}).get(corner, {}).items():
+            text = text.replace(old, new)
+        (run / "run.log").write_text(text)
+        folders[corner] = run
+    return folders
+
+
+def test_idle_records_known_answer(case):
+    print("Three corners of the idle deck, read in the order given")
+    rows = dr.idle_records(write_idle(case))
+    for row in rows:
+        print(f"  {row[0]}: HP {row[3]} mW, disabled {row[9]} uW")
+    assert [row[0] for row in rows] == list(IDLE_CORNERS)
+    assert all(len(row) == 1 + len(dr.IDLE_FIGURES) for row in rows)
+    column = 1 + dr.IDLE_FIGURES.index("p_off_uw")
+    assert abs(rows[2][column] - 784.974 * 1.2) < 1e-3
+    column = 1 + dr.IDLE_FIGURES.index("ivddl_off_ref_ua")
+    assert abs(rows[0][column] - 204.871) < 1e-9
+
+
+@pytest.mark.parametrize("old, new", [
+    ("drift_hp_uw = 0", "drift_hp_uw = 80"),
+    ("drift_lp_uw = -1.5", "drift_lp_uw = -30"),
+    ("drift_off_nw = 12", "drift_off_nw = 900"),
+    ("drift_noref_nw = 2.7", "drift_noref_nw = -700"),
+])
+def test_idle_records_refuse_an_unsettled_reading(case, old, new):
+    print(f"ss_cold with '{new}' must fail")
+    folders = write_idle(case, changes={"ss_cold": {old: new}})
+    expect_error(lambda: dr.idle_records(folders), "not settled")
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("p_off_uw = ", "p_off_uw = x", "lacks p_off_uw"),
+    ("iref_off_v = ", "iref_off_v = nan#", "lacks iref_off_v"),
+    ("p_hp_mw = ", "p_hp_mw = 1\np_hp_mw = ", "printed twice"),
+])
+def test_idle_records_refuse_a_garbled_log(case, old, new, reason):
+    print(f"ff_hot's log with {new!r} in place of {old!r} must fail")
+    folders = write_idle(case, changes={"ff_hot": {old: new}})
+    expect_error(lambda: dr.idle_records(folders), reason)
+
+
+def test_idle_records_refuse_a_missing_log(case):
+    print("A corner whose run left no log must fail")
+    folders = write_idle(case)
+    (folders["ss_cold"] / "run.log").unlink()
+    expect_error(lambda: dr.idle_records(folders), "run.log is missing")
+
+
+def test_idle_records_refuse_a_dead_supply(case):
+    print("A disabled power of zero cannot carry a drift and must fail")
+    folders = write_idle(case, changes={"tt": {"p_off_uw = 784.974": "p_off_uw = 0"}})
+    expect_error(lambda: dr.idle_records(folders), "p_off_uw is")
+
+
+# Runs repeated alone
+
+def test_chosen_runs_all_and_one():
+    print("Every run without --only, and sheet_idle alone with it")
+    every = [run.name for group in dr.chosen_runs() for run in group]
+    alone = dr.chosen_runs(["sheet_idle"])
+    print(f"  {every}, alone {[[run.name for run in group] for group in alone]}")
+    assert sorted(every) == sorted(dr.RUN_NAMES)
+    assert [[run.name for run in group] for group in alone] == [["sheet_idle"]]
+    assert alone[0][0].every_corner
+
+
+def test_chosen_runs_refuse_an_unknown_name():
+    print("--only with a name that is no run must fail")
+    expect_error(lambda: dr.chosen_runs(["sheet_idle", "sheet_noise"]), "no run sheet_noise")
+
+
+def test_merged_ledger_keeps_old_runs():
+    print("A ledger with one commit for all runs, sheet_idle repeated at another")
+    old = {"commit": "aaaa", "runs": {"startup": {"seconds": 49, "exit": 0},
+                                      "sheet_idle": {"seconds": 30, "exit": 1}}}
+    new = dr.merged_ledger(old, {"sheet_idle": {"seconds": 31, "exit": 0, "commit": "bbbb"}})
+    print(f"  {new}")
+    assert new["runs"]["startup"] == {"seconds": 49, "exit": 0, "commit": "aaaa"}
+    assert new["runs"]["sheet_idle"] == {"seconds": 31, "exit": 0, "commit": "bbbb"}
+    assert "commit" not in old["runs"]["startup"]
+
+
+def test_origin_names_each_run_commit():
+    print("The header of a record names the commit of its own run")
+    ledger = dr.merged_ledger({"commit": "aaaa", "runs": {"startup": {
+        "command": "signoff sim signoff/tulip.toml startup", "started": "x", "seconds": 60, "cores": 1,
+        "exit": 0}}}, {"sheet_idle": {"command": "signoff sim records/tulip_sheet.toml sheet_idle",
+                                      "started": "y", "seconds": 30, "cores": 1, "exit": 0, "commit": "bbbb"}})
+    assert "at commit aaaa," in dr.origin(ledger, "startup")[1]
+    assert "at commit bbbb," in dr.origin(ledger, "sheet_idle", corners="tt, ss_cold")[1]
+    assert dr.origin(ledger, "sheet_idle", corners="tt, ss_cold")[2].startswith("Corners tt, ss_cold.")
+    expect_error(lambda: dr.origin(ledger, "mismatch"), "has no run mismatch")
