@@ -93,7 +93,7 @@ crossings: all
 imbalance-check: build/tulip_ctrl.spice
 	python3 scripts/imbalance_check.py --corners tt,ss_hot
 
-# Record the datasheet's runs at tt, outside CI
+# Record the datasheet's runs, outside CI
 # About half an hour on two cores. It rewrites the CSV files in doc/records.
 datasheet-records: all
 	python3 scripts/datasheet_records.py

@@ -184,10 +184,10 @@ multi-finger devices) with the other blocks as schematics. No figure comes from
 the model, which is not built yet. Two sources are used, and each figure says
 which:
 
-- The records are the runs of ``make datasheet-records`` at the typical
-  corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C). Each of their CSV
-  files in ``doc/records/`` names the command, commit, start time and run
-  time in its header.
+- The records are the runs of ``make datasheet-records``, at the typical
+  corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C) unless a figure
+  names the corners. Each of their CSV files in ``doc/records/`` names the
+  command, commit, start time, run time and corners in its header.
 - The README table is the sign-off results table of ``README.md``, from
   ``signoff run signoff/tulip.toml`` at the five corners.
 
@@ -283,6 +283,135 @@ table). The stepped sweep agrees with the backoff testbench at 1 dBm within
 between the two halves of each step's reading (drift_mw in
 ``doc/records/sheet_power.csv``). The HP quiescent power is 71.07 mW at tt
 against the specification's 80 mW (records, startup run).
+
+Supply current
+--------------
+
+The supply currents below are read with no drive and the RF ports terminated
+in 50 ohm, after the supplies, the reference and the logic have ramped up
+together in 2 us. Each figure is the average from 18 to 20 us. In every mode
+the power agrees with its average from 16 to 18 us within 1 nW, and in the
+run without the reference (below) within 0.12 uW (drift columns of
+``doc/records/sheet_idle.csv``). The HP power equals the quiescent power of
+the startup testbench at every corner (``doc/records/sheet_bias.csv``).
+
+.. list-table:: Supply current in each mode and disabled, every corner (records, sheet_idle run, extracted core with the other blocks as schematics)
+   :header-rows: 1
+   :widths: 40 9 9 9 9 9 7
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - HP, vddh current
+     - 20.46
+     - 18.91
+     - 19.37
+     - 21.30
+     - 21.43
+     - mA
+   * - HP, vddl current
+     - 2.945
+     - 2.445
+     - 3.081
+     - 2.390
+     - 3.406
+     - mA
+   * - HP, power of both supplies
+     - 71.07
+     - 59.36
+     - 61.43
+     - 79.82
+     - 81.64
+     - mW
+   * - LP, vddh current
+     - 5.900
+     - 5.436
+     - 5.593
+     - 6.165
+     - 6.209
+     - mA
+   * - LP, vddl current
+     - 2.945
+     - 2.445
+     - 3.081
+     - 2.390
+     - 3.405
+     - mA
+   * - LP, power of both supplies
+     - 23.00
+     - 18.95
+     - 20.11
+     - 25.35
+     - 26.85
+     - mW
+   * - Disabled, vddh current
+     - 160.9
+     - 133.1
+     - 130.8
+     - 197.8
+     - 198.8
+     - uA
+   * - Disabled, vddl current
+     - 211.7
+     - 168.6
+     - 204.3
+     - 211.7
+     - 272.3
+     - uA
+   * - Disabled, power of both supplies
+     - 785.0
+     - 581.3
+     - 613.0
+     - 991.7
+     - 1075.1
+     - uW
+   * - Disabled, part of the vddl current drawn by the reference
+     - 204.9
+     - 168.1
+     - 187.8
+     - 210.3
+     - 177.6
+     - uA
+   * - Disabled, part of the power drawn by the reference
+     - 245.8
+     - 181.6
+     - 202.8
+     - 277.6
+     - 234.4
+     - uW
+   * - Disabled, iref pin voltage
+     - 0.419
+     - 0.465
+     - 0.456
+     - 0.385
+     - 0.374
+     - V
+
+In LP mode only the vddh current falls. The pre-driver and the bias mirrors on
+vddl run in both modes, and their current changes by less than 1 uA with hp.
+
+Disabling the driver does not remove its whole supply current. The resistive
+dividers on vddh stay connected, chiefly the two cascode line dividers, whose
+taps are lowered but not opened, so the vddh current follows vddh and reaches
+199 uA at 3.6 V. The reference keeps flowing as well. Your 100 uA into iref
+still feeds the bias block's vddl mirrors and the pre-driver's tail reference.
+The pre-driver's off switch grounds its tail gate but does not stop the
+current that the tail reference sends into it. The table gives this part as the difference from a run with the
+reference current taken back out of the pin. It lies on vddl alone (under
+0.01 uA on vddh) and is 22 to 33 percent of the disabled power. The rest of
+the vddl current grows with temperature, from under 2 uA at the cold corners
+to 95 uA at ff_hot. The figures leave out the reference current itself,
+which your source supplies at the pin voltage in the table (about 37 to
+47 uW).
+
+You can save the reference's part by stopping the reference current while en
+is low. The device voltages in that state have not been checked, and the
+start of the reference with the supplies already up has not been simulated,
+so allow at least the settling time under Modes after you restart it.
 
 Device stress
 -------------
@@ -427,8 +556,8 @@ Known limits
   and at 915 MHz and tt the two readings of a planted 2 percent offset differ
   by 0.011 dB, just outside the 0.01 dB that the check allows (see the
   imbalance reading check).
-- The mode-switching transient, the disabled supply current, noise and
-  harmonics above the second have not been simulated.
+- The mode-switching transient, noise and harmonics above the second have
+  not been simulated.
 - The balun, the bond wires and the coils are lumped models. The core's
   extraction carries capacitance only, so wiring inductance and resistance
   inside the core are not included.

@@ -143,10 +143,14 @@ the mismatch bench with the cascodes' channel currents, with 2 percent more
 fingers in one half and then in the other, and writes `doc/imbalance_check.rst`.
 `make model-records` runs the model across the band at tt and writes
 `doc/model_records.rst` and `doc/records/*.csv` (see Model below).
-`make datasheet-records` runs the datasheet's records at tt (the decks in
-`records/` through `records/tulip_sheet.toml`, the backoff bench, the startup
-bench at every corner and 30 mismatch samples) on two cores and writes the CSV
-files in `doc/records/`, each headed by the run it came from.
+`make datasheet-records` runs the datasheet's records on two cores and writes
+the CSV files in `doc/records/`, each headed by the run it came from. The
+startup bench and the supply current deck `records/sheet_idle.sp` run at
+every corner, and the other decks in `records/` (through
+`records/tulip_sheet.toml`), the backoff bench and 30 mismatch samples at tt.
+To repeat one record, run `python3 scripts/datasheet_records.py --only
+sheet_idle` (or another run's name). It keeps the other runs in
+`build/records/` and collects every file again.
 `make datasheet-plots` draws the datasheet's plots from those files, and
 `make doc/tulip_core.png` draws the layout picture.
 
