@@ -5,8 +5,9 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY = $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Buffer every output with buf_8
-# Each port needs a driver of its own, because a subcircuit cannot alias ports. buf_4 edges
-# into the 0.5 pF switch gates reach 1.1 ns at mos_ss and 1.08 V, buf_8 stays under 0.6 ns.
+# Each port needs a driver of its own, because a subcircuit cannot alias ports. The size was
+# set for the 0.5 pF of switch gates of an earlier revision. on_n, the heaviest output, now
+# drives 11 um of gate, so buf_8 is larger than needed.
 OUTPUT_BUFFER = sg13g2_buf_8
 
 # Map the logic to kit cells
