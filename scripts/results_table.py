@@ -6,17 +6,38 @@
 # calls every run "the schematic" because some blocks are not drawn, but the
 # transistor benches simulate the extracted core, so rows that a transistor
 # bench measured are marked as extracted core with the other blocks as
-# schematics. Rows with no figure are marked as not measured. With --rst it
-# writes the same table as a list-table for doc/datasheet.rst.
+# schematics. The model's and the logic's rows get their own views, found by
+# each row's text in the limits file. Rows with no figure are marked as not
+# measured. With --rst it writes the same table as a list-table for
+# doc/datasheet.rst.
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 VIEW = "extracted core, other blocks schematic"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "tulip.limits.toml"
+
+# Views of the figures that no transistor bench makes
+VIEWS = {
+    "model.gain_error_db": "model against the extracted core, other blocks schematic",
+    "model.im3_dbc": "model",
+    "ctrl_bench.failures": "RTL in Icarus",
+    "flow.setup_slack_ns": "routed layout of the stock flow",
+    "flow.hold_slack_ns": "routed layout of the stock flow",
+    "flow.route_violations": "routed layout of the stock flow",
+}
 
 
-def convert(text):
+def views(limits=LIMITS):
+    # Map each row's text to its view
+    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    return {row["about"]: VIEWS.get(row["figure"], VIEW) for row in rows}
+
+
+def convert(text, limits=LIMITS):
+    by_text = views(limits)
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 3 or "Status" not in lines[0]:
         raise SystemExit("results_table.py: no results table in the input")
@@ -29,7 +50,10 @@ def convert(text):
         status = cells[7]
         measured = not status.startswith("not measured")
         cells[7] = status.replace(" on the schematic", "")
-        out.append("| " + " | ".join(cells + [VIEW if measured else ""]) + " |")
+        about = cells[0].replace("\\|", "|")
+        if about not in by_text:
+            raise SystemExit(f"results_table.py: no row of {limits} reads: {about}")
+        out.append("| " + " | ".join(cells + [by_text[about] if measured else ""]) + " |")
     return "\n".join(out) + "\n"
 
 

@@ -18,7 +18,7 @@ def test_markdown_rows():
     for line in lines:
         print(f"  {line}")
     assert lines[2] == f"| High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | {VIEW} |"
-    assert lines[3].startswith("| Peak \\|Vgs\\| of any sg13_lv device | at most 1.65 | 1.5084 |")
+    assert lines[3].startswith("| Peak \\|Vgs\\|, \\|Vgd\\| or \\|Vds\\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5084 |")
     assert lines[4].endswith("| not measured (stretch) |  |")
 
 
@@ -34,8 +34,35 @@ def test_list_table_rows():
     assert lines[starts[1]] == "   * - High-power quiescent power, both supplies"
     assert lines[starts[1] + 2] == "     - 71.067"
     assert lines[starts[1] + 8] == f"     - {VIEW}"
-    assert lines[starts[2]] == "   * - Peak \\|Vgs\\| of any sg13_lv device"
+    assert lines[starts[2]].startswith("   * - Peak \\|Vgs\\|, \\|Vgd\\| or \\|Vds\\| of any sg13_lv device")
     assert lines[starts[3] + 2] == "     -"
+
+
+def test_views_of_model_and_logic_rows():
+    print("The model's and the logic's rows get their own views, the transistor rows the extracted core")
+    rows = [
+        ("Model small-signal gain less transistor gain, larger error of 868 and 915 MHz", "dB",
+         "model against the extracted core, other blocks schematic"),
+        ("Model two-tone IM3 at 4 dBm per tone, high-power mode", "dBc", "model"),
+        ("Failed checks of the control logic bench and reset test", "", "RTL in Icarus"),
+        ("Worst hold slack of the routed control logic", "ns", "routed layout of the stock flow"),
+        ("Rollett K, least over 10 MHz to 10 GHz, both modes", "", VIEW),
+    ]
+    text = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    text += "".join(f"| {about} | at most 1 | 0.5 | {unit} | tt | 0.5 | 0.5 | met on the schematic |\n" for about, unit, _ in rows)
+    lines = results_table.convert(text).splitlines()[2:]
+    for line, (_, _, view) in zip(lines, rows):
+        print(f"  {line}")
+        assert line.endswith(f"| met | {view} |")
+
+
+def test_unknown_row_fails():
+    print("A row that the limits file does not hold must fail")
+    text = (CASES / "sheet_table.md").read_text().replace("High-power quiescent power", "High-power idle power")
+    with pytest.raises(SystemExit) as caught:
+        results_table.convert(text)
+    print(f"  refused: {caught.value}")
+    assert "High-power idle power" in str(caught.value)
 
 
 def test_garbled_row_fails():
