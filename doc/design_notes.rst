@@ -294,3 +294,38 @@ its drain rests about 0.2 V above the off tap. The off tap moved from 0.25 to
 row met at the crossings but the quiescent power at ff, 85 C and 3.6 V with
 wcs passives (80.6 mW), which the specification holds at tt alone. The case
 stays in the crossing runs (doc/crossings.rst) rather than in CI.
+
+Model curves taken with each block alone
+----------------------------------------
+
+The model's first transfer curves drove each block alone: the pre-driver into
+a resistor and capacitor standing for the core's input, and the core from a
+pure sine. With them the model put the high-power 1 dB point at tt 1.1 dB
+above the transistors. The core's gain depends on the harmonics that the
+pre-driver leaves on its gates, which a pure sine does not carry. Both curves
+now come from one transient of the pre-driver and the core in series, loaded
+by the output network and the balun, and the model's 1 dB point at tt is
+12.62 dBm against 12.61 dBm from the compress bench.
+
+Control logic core too narrow for the power straps
+--------------------------------------------------
+
+The first floorplan of tulip_ctrl gave the decoder a core sized to its few
+cells, and the stock flow stopped in the power grid (PDN-0185) because the
+platform's TopMetal straps need a core at least 54 um wide. The core is now
+60 by 56.7 um, so the decoder and its port buffers fill about 2 percent of
+it.
+
+Reference current kept running while disabled
+---------------------------------------------
+
+With en low the driver still draws 0.58 to 1.08 mW over the corners
+(datasheet record sheet_idle). On vddh the cascode line dividers, which hold
+the cascode gates at the off tap to protect the devices, take about 140 uA
+and cannot be removed. On vddl most of the current is the reference: the
+pre-driver's off switch grounds the tail gate, but the mirror that feeds that
+gate keeps running into the switch (about 143 uA of 212 uA at tt, from an
+operating-point probe that was not kept). It was not changed in this
+revision. Gating the pre-driver's feed mirror with on, as the segments'
+mirrors are gated, would remove it. The datasheet gives the reference's share
+of the disabled power.
