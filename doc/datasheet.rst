@@ -158,7 +158,7 @@ gates, so the RF path carries no switch.
        from 0.37 to about 0.21 of vddh to keep its LV device within rating
 
 Set en and hp before you apply drive. The bias settles within 1.04 us of a
-supply ramp at the worst corner (README table, startup row, ss_hot). The
+supply ramp at the worst corner (results table, startup row, ss_hot). The
 settling after a change of en or hp with the supplies up has not been
 simulated, so allow at least that time and do not switch modes under drive.
 
@@ -180,16 +180,20 @@ Where the figures come from
 
 Every transistor figure here comes from ngspice runs of the extracted core
 (Magic's extraction with capacitance only, its fingers merged back into
-multi-finger devices) with the other blocks as schematics. No figure comes from
-the model, which is not built yet. Two sources are used, and each figure says
-which:
+multi-finger devices) with the other blocks as schematics. Three sources are
+used, and each figure says which:
 
+- The sign-off run is ``signoff run signoff/tulip.toml`` as ``.ci/run`` runs
+  it, at the five corners with 30 fixed-seed mismatch samples at tt. Its
+  table is under Results at every corner, and the model's figures of the same
+  run are under Model.
 - The records are the runs of ``make datasheet-records``, at the typical
   corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C) unless a figure
   names the corners. Each of their CSV files in ``doc/records/`` names the
   command, commit, start time, run time and corners in its header.
-- The README table is the sign-off results table of ``README.md``, from
-  ``signoff run signoff/tulip.toml`` at the five corners.
+- The model is the Python package in ``model/``. Its figures come from the
+  model bench of the sign-off run, which simulates the blocks at each corner
+  and cascades them.
 
 ``signoff`` labels its transistor runs "on the schematic" because some blocks
 are not drawn. The core in those runs is nevertheless the extracted netlist.
@@ -208,7 +212,7 @@ near 920 MHz (records, 10 MHz steps). S11 stays below -23 dB in both modes at
 every point of that sweep from 870 to 920 MHz. Over the five corners the HP
 gain is at least 18.34 dB at 868 and 915 MHz, the worst S11 over 865 to
 923 MHz is -14.45 dB and Rollett K stays at 93 or more from 10 MHz to 10 GHz
-in both modes (README table).
+in both modes (results table).
 
 Large-signal performance
 ------------------------
@@ -252,13 +256,13 @@ Large-signal performance
 
 Over the five corners the HP output 1 dB point lies between 10.59 dBm
 (ss_hot) and 12.84 dBm, and the HP gain at 10 dBm output is at most 0.76 dB
-below its small-signal gain (README table).
+below its small-signal gain (results table).
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In LP mode the output 1 dB compression point is 2.84 dBm at tt (records), and
-1.06 to 3.26 dBm over the five corners (README table). The specification asks
+1.06 to 3.26 dBm over the five corners (results table). The specification asks
 only for this figure to be reported. The pre-driver's drive bound is the same
 in both modes, and segment A alone turns that drive into about 10 dB less
 output than both segments (2.84 against 12.61 dBm at tt). If you need more
@@ -277,7 +281,7 @@ DC power and back-off
 
 At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
 mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
-the ratio is at most 0.577 (ss_cold) against the specification's 0.6 (README
+the ratio is at most 0.577 (ss_cold) against the specification's 0.6 (results
 table). The stepped sweep agrees with the backoff testbench at 1 dBm within
 0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
 between the two halves of each step's reading (drift_mw in
@@ -421,7 +425,7 @@ voltage across every sg13_lv and sg13_hv device of the netlist, logic cells
 included, over the HP sweep up to 6 dB past the 1 dB point, the same drive in
 LP mode, and the same drive with en low.
 
-.. list-table:: Peak device voltages at 3.6 V, worst of five corners (README table)
+.. list-table:: Peak device voltages at 3.6 V, worst of five corners (results table)
    :header-rows: 1
    :widths: 46 14 14 12 14
 
@@ -505,34 +509,362 @@ The specification's imbalance row reads the 915 MHz figure, and its mean and
 three sigma are signoff's statistic of the run (recorded in the header of
 ``doc/records/sheet_mismatch.csv``). Every sample meets the -40 dBc limit on
 the second harmonic, and none meets the specification's stretch goal of
--50 dBc at 915 MHz. These figures equal those of the README table, which came
+-50 dBc at 915 MHz. These figures equal those of the results table, which came
 from the same seeds.
 
 Results at every corner
 -----------------------
 
-.. This section is filled from the final sign-off run.
+The table below holds every row of the specification from the sign-off run,
+with its worst value over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) and the corner where it lies. The mismatch rows come from 30
+fixed-seed samples at tt. Stretch rows are printed and gate nothing. ``scripts/results_table.py --rst`` wrote the table
+from that run's ``build/signoff/tulip/spec/table.md``, and the last column
+gives each figure's view.
 
-.. note::
+.. list-table:: Every row of the specification, worst of five corners (sign-off run of .ci/run)
+   :header-rows: 1
 
-   Not filled in yet. The table of every specification row at the five
-   corners will be written here from the final CI run with
-   ``python3 scripts/results_table.py --rst``, which reads
-   ``build/signoff/tulip/spec/table.md``. Until then the README table holds
-   the figures of the last whole run.
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+     - View
+   * - High-power small-signal gain, lower of 868 and 915 MHz
+     - at least 15
+     - 18.34
+     - dB
+     - ff_hot mode=1
+     - 18.34
+     - 20.938
+     - met
+     - extracted core, other blocks schematic
+   * - Input reflection, worst over 865 to 923 MHz, both modes
+     - at most -10
+     - -14.449
+     - dB
+     - ff_cold mode=0
+     - -23.24
+     - -14.449
+     - met
+     - extracted core, other blocks schematic
+   * - Rollett K, least over 10 MHz to 10 GHz, both modes
+     - at least 1
+     - 93.331
+     -
+     - ss_cold mode=1
+     - 93.331
+     - 229.22
+     - met
+     - extracted core, other blocks schematic
+   * - High-power gain at 10 dBm output, below small-signal gain
+     - at least -1, at most 1
+     - 0.76195
+     - dB
+     - ss_hot
+     - 0.16738
+     - 0.76195
+     - met
+     - extracted core, other blocks schematic
+   * - High-power output 1 dB compression point, typical corner
+     - at least 10
+     - 12.608
+     - dBm
+     - tt
+     - 12.608
+     - 12.608
+     - met
+     - extracted core, other blocks schematic
+   * - High-power output 1 dB compression point
+     - at least 10
+     - 10.593
+     - dBm
+     - ss_hot
+     - 10.593
+     - 12.841
+     - met
+     - extracted core, other blocks schematic
+   * - Low-power output 1 dB compression point, reported
+     - no limit
+     - 2.8415
+     - dBm
+     - tt mode=0
+     - 1.0606
+     - 3.2623
+     - measured (stretch)
+     - extracted core, other blocks schematic
+   * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled
+     - at most 1.65
+     - 1.5084
+     - V
+     - ss_hot vdd=3.6
+     - 1.4498
+     - 1.5084
+     - met
+     - extracted core, other blocks schematic
+   * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
+     - at most 3.3
+     - 2.7418
+     - V
+     - ff_hot vdd=3.6
+     - 2.4388
+     - 2.7418
+     - met
+     - extracted core, other blocks schematic
+   * - Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
+     - at most 3.6
+     - 3.4593
+     - V
+     - ff_hot vdd=3.6
+     - 3.0907
+     - 3.4593
+     - met
+     - extracted core, other blocks schematic
+   * - Low-power over high-power total DC power, each at 1 dBm output
+     - at most 0.6
+     - 0.57673
+     -
+     - ss_cold
+     - 0.49738
+     - 0.57673
+     - met
+     - extracted core, other blocks schematic
+   * - High-power quiescent power, both supplies
+     - at most 80
+     - 71.067
+     - mW
+     - tt
+     - 71.067
+     - 71.067
+     - met
+     - extracted core, other blocks schematic
+   * - Bias settled within 2 percent after the supply ramp
+     - at most 10
+     - 1.037
+     - us
+     - ss_hot
+     - 1.0007
+     - 1.037
+     - met
+     - extracted core, other blocks schematic
+   * - Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma
+     - at least -0.3, at most 0.3
+     - -0.25818
+     - dB
+     - tt, 3sigma of 30 samples
+     - -0.25818
+     - 0.17365
+     - met
+     - extracted core, other blocks schematic
+   * - Second harmonic at the balun 50 ohm port, every sample
+     - at most -40
+     - -46.776
+     - dBc
+     - tt sample 30
+     - -48.318
+     - -46.776
+     - met
+     - extracted core, other blocks schematic
+   * - Second harmonic at the balun 50 ohm port, every sample
+     - at most -50
+     - -46.776
+     - dBc
+     - tt sample 30
+     - -48.318
+     - -46.776
+     - missed (stretch)
+     - extracted core, other blocks schematic
+   * - Model small-signal gain less transistor gain, larger error of 868 and 915 MHz
+     - at least -0.5, at most 0.5
+     - 0.0019068
+     - dB
+     - ss_hot
+     - -0.0011034
+     - 0.0019068
+     - met
+     - model against the extracted core, other blocks schematic
+   * - Model two-tone IM3 at 4 dBm per tone, high-power mode
+     - at most -30
+     - -32.645
+     - dBc
+     - ss_hot
+     - -43.166
+     - -32.645
+     - met (stretch)
+     - model
+   * - Failed checks of the control logic bench and reset test
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - RTL in Icarus
+   * - Worst setup slack of the routed control logic
+     - at least 0
+     - 7.08
+     - ns
+     - tt
+     - 7.08
+     - 7.08
+     - met
+     - routed layout of the stock flow
+   * - Worst hold slack of the routed control logic
+     - at least 0
+     - 0.25361
+     - ns
+     - tt
+     - 0.25361
+     - 0.25361
+     - met
+     - routed layout of the stock flow
+   * - Routing violations of the control logic
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - routed layout of the stock flow
 
-Model figures
--------------
+The control logic rows come from its own benches. Its testbench runs the RTL
+in Icarus over every input pattern and a reset test from unknown inputs, and
+its flow routes tulip_ctrl through the stock OpenROAD flow and times it at
+the kit's slow and fast corners with a 5 percent derate.
 
-.. This section is filled when the model is built.
+Model
+-----
 
-.. note::
+The model describes the driver by its blocks' equations. The input network,
+the output network with the bond wires and the balun, the pre-driver and the
+output stage are each simulated at the corner as S-parameters between
+differential ports, and cascaded into the small-signal gain. The pre-driver
+and the output stage also carry complex transfer curves (AM-AM and AM-PM at
+915 MHz) that set the compression, the saturation and the two-tone IM3. The
+imbalance is each block's mismatch spread, weighted by how much of an input
+imbalance the following blocks pass on. The model bench simulates the whole
+circuit's gain as well, and the specification holds the model's gain within
+0.5 dB of it at every corner.
 
-   Not filled in yet. The Python model of gain, compression and imbalance is
-   not built, so its agreement with the transistors (within 0.5 dB of gain at
-   each corner) and its two-tone IM3 at 4 dBm per tone in HP mode are not
-   reported. The agreement row stands on the sign-off pending list, and the
-   IM3 row, a stretch goal, is printed as not measured.
+.. list-table:: Model figures at every corner (sign-off run, model bench; transistor gains from the same bench, extracted core with the other blocks as schematics)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+   * - Model gain less transistor gain, larger error of 868 and 915 MHz
+     - +0.0009
+     - +0.0018
+     - +0.0019
+     - -0.0011
+     - +0.0002
+     - dB
+   * - Transistor gain, HP, 868 MHz
+     - 20.10
+     - 21.19
+     - 18.72
+     - 20.28
+     - 18.34
+     - dB
+   * - Model gain, HP, 868 MHz
+     - 20.10
+     - 21.19
+     - 18.72
+     - 20.28
+     - 18.34
+     - dB
+   * - Transistor gain, HP, 915 MHz
+     - 20.56
+     - 20.94
+     - 18.51
+     - 21.47
+     - 19.54
+     - dB
+   * - Model gain, HP, 915 MHz
+     - 20.56
+     - 20.94
+     - 18.51
+     - 21.47
+     - 19.54
+     - dB
+   * - Model gain, LP, 915 MHz
+     - 9.67
+     - 10.02
+     - 7.64
+     - 10.65
+     - 8.78
+     - dB
+   * - Model output 1 dB compression point, HP
+     - 12.62
+     - 10.78
+     - 10.62
+     - 11.43
+     - 12.84
+     - dBm
+   * - Model saturated output, HP
+     - 16.38
+     - 15.02
+     - 14.06
+     - 16.74
+     - 16.66
+     - dBm
+   * - Model output 1 dB compression point, LP
+     - 2.96
+     - 1.22
+     - 1.45
+     - 1.18
+     - 3.38
+     - dBm
+   * - Model saturated output, LP
+     - 6.99
+     - 5.66
+     - 4.85
+     - 6.94
+     - 7.79
+     - dBm
+   * - Model two-tone IM3, HP, 4 dBm a tone
+     - -41.76
+     - -33.27
+     - -32.65
+     - -37.07
+     - -43.17
+     - dBc
+   * - Model imbalance, mean and three sigma, 915 MHz
+     - +0.178
+     - +0.222
+     - +0.154
+     - +0.206
+     - +0.138
+     - dB
+   * - Model imbalance, sigma, 915 MHz
+     - 0.056
+     - 0.070
+     - 0.051
+     - 0.064
+     - 0.045
+     - dB
+
+The model's HP 1 dB point lies within 0.03 dB of the compress testbench's at
+every corner of the sign-off run (12.61, 10.77, 10.59, 11.43 and 12.84 dBm),
+and its LP 1 dB point 0.10 to 0.15 dB above the testbench's. Its imbalance is
+a small-signal figure with a sigma of 0.045 to 0.070 dB, about a quarter below
+the spread of the mismatch run at 7 dBm (a sigma of about 0.072 dB at tt).
+The model leaves out the phase imbalance and the drive level.
+
+``make model-records`` runs the model at tt for the records that are too long
+for the sign-off run (AM-AM and AM-PM curves at 865, 892, 915 and 923 MHz,
+IM3 against tone power and 1000 imbalance draws). It writes
+``doc/model_records.rst`` and its CSV files in ``doc/records/``.
 
 Known limits
 ------------
@@ -541,7 +873,7 @@ Known limits
   output stage's drive, but the bound compresses softly, and 6 dB past the HP
   1 dB point the output is still 2.2 dB above it (records, 14.80 dBm against
   12.61 dBm at tt). The HP 1 dB point follows the stage's own strength and
-  lies between 10.59 and 12.84 dBm over the corners (README table).
+  lies between 10.59 and 12.84 dBm over the corners (results table).
 - The segment currents follow the corners. In the records' startup runs
   segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
   halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5
@@ -561,6 +893,7 @@ Known limits
 - The balun, the bond wires and the coils are lumped models. The core's
   extraction carries capacitance only, so wiring inductance and resistance
   inside the core are not included.
-- The control logic's testbench, reset test and routed flow are not built
-  yet, so the logic is checked only as mapped cells inside the transistor
-  runs.
+- Disabled, the driver still draws 0.58 to 1.08 mW (Supply current). The
+  cascode line dividers must stay on to protect the devices, but the
+  reference's part could be removed by gating the pre-driver's feed mirror,
+  which this revision does not do.

@@ -23,20 +23,21 @@ rfi_n --+--------+   +--------+   | LV CS, HV cascodes,   |   | tanks,  |   rfo_
 
 ## Results
 
-These are the figures of `signoff run signoff/tulip.toml` on this revision,
-run on 8 cores in 10.9 minutes, with the table written by
+These are the figures of `signoff run signoff/tulip.toml` as `.ci/run` runs
+it, on a clean clone of this revision, with the table written by
 `scripts/results_table.py` from that run. Every transistor bench simulates
 the extracted core (Magic's extraction with its fingers merged back into
 multi-finger devices and every extracted capacitor kept) and the schematics
 of the other blocks. Each row shows its worst value over the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
-fixed-seed samples at tt. The core's own configuration,
-`signoff/tulip_core.toml`, passes DRC and LVS and its bench rows
-(core_balance, core_ratio_a, core_ratio_b) on the extracted core. Rows that
-are not measured stand in `signoff/pending` with their reasons. The run
-predates the model bench, so the model's two rows read not measured here.
-Their figures at every corner, from single-bench runs of this revision, are
-under Model below.
+fixed-seed samples at tt. The model's rows compare the model with the
+transistors that the model bench simulates itself, and the logic's rows come
+from the RTL and the routed control logic. The run ends in SIGNOFF PASS, with
+its three planted faults caught, and the core's own configuration,
+`signoff/tulip_core.toml`, passes DRC, LVS, its bench rows (core_balance,
+core_ratio_a, core_ratio_b) and its planted layout fault. Stretch rows are
+printed and gate nothing. The second harmonic's stretch goal of -50 dBc is
+missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -56,18 +57,19 @@ under Model below.
 | Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.25818 | dB | tt, 3sigma of 30 samples | -0.25818 | 0.17365 | met | extracted core, other blocks schematic |
 | Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | met | extracted core, other blocks schematic |
 | Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | missed (stretch) | extracted core, other blocks schematic |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |  |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 |  | dBc |  |  |  | not measured (stretch) |  |
-| Failed checks of the control logic bench and reset test | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack of the routed control logic | at least 0 |  | ns |  |  |  | not measured |  |
-| Routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |  |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.0019068 | dB | ss_hot | -0.0011034 | 0.0019068 | met | model against the extracted core, other blocks schematic |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -32.645 | dBc | ss_hot | -43.166 | -32.645 | met (stretch) | model |
+| Failed checks of the control logic bench and reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack of the routed control logic | at least 0 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
+| Worst hold slack of the routed control logic | at least 0 | 0.25361 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
+| Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
 (sparam), the output and the drain swing 6 dB past the 1 dB point and the
-HV drain-to-substrate peak (compress), and the settling of the mismatch
-transient (mismatch). They are in each run's log under build/signoff/tulip.
+HV drain-to-substrate peak (compress), the settling of the mismatch
+transient (mismatch), and the model's compression, saturation and imbalance
+(model, below). They are in each run's log under build/signoff/tulip.
 
 ## Pins
 
@@ -241,30 +243,26 @@ the mean plus or minus three sigma at 915 MHz, whichever lies further from
 zero. It is a small-signal figure, while the mismatch bench reads its row at
 7 dBm output.
 
-The bench printed these figures on this revision, each corner run alone on
-two ngspice processes, on the extracted core and the other blocks'
-schematics. The bench's own time is printed in its log, and `signoff sim`
-adds the netlisting and the core's extraction.
+The model bench printed these figures in the same sign-off run, on the
+extracted core and the other blocks' schematics, and `scripts/model_table.py`
+wrote the table from its logs. One corner's run of the bench took about a
+minute on two ngspice processes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| `gain_error_db` | +0.0009 | +0.0018 | +0.0019 | -0.0011 | +0.0002 | dB |
-| `transistor_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
-| `model_gain_868_db` | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
-| `transistor_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
-| `model_gain_915_db` | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
-| `model_gain_lp_915_db` | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
-| `op1db_hp_dbm` | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
-| `psat_hp_dbm` | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
-| `op1db_lp_dbm` | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
-| `psat_lp_dbm` | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
-| `im3_dbc` | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
-| `imbalance_db` | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
-| `imbalance_mean_db` | +0.011 | +0.011 | +0.001 | +0.015 | +0.004 | dB |
-| `imbalance_sigma_db` | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
-| `imbalance_868_db` | +0.165 | +0.209 | +0.144 | +0.195 | -0.131 | dB |
-| bench run time | 56 | 69 | 62 | 55 | 57 | s |
-| `signoff sim` run time | 61 | 75 | 68 | 63 | 62 | s |
+| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.0009 | +0.0018 | +0.0019 | -0.0011 | +0.0002 | dB |
+| Transistor gain, HP, 868 MHz | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| Model gain, HP, 868 MHz | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
+| Transistor gain, HP, 915 MHz | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| Model gain, HP, 915 MHz | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
+| Model gain, LP, 915 MHz | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
+| Model output 1 dB compression point, HP | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
+| Model saturated output, HP | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
+| Model output 1 dB compression point, LP | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
+| Model saturated output, LP | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
+| Model two-tone IM3, HP, 4 dBm a tone | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
+| Model imbalance, mean and three sigma, 915 MHz | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
+| Model imbalance, sigma, 915 MHz | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
 
 Two rows are judged: `gain_error_db` within 0.5 dB at every corner
 (model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
