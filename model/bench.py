@@ -248,15 +248,21 @@ def describe(model):
         note(f"{block} halves: mean {samples.mean():+.4f} dB, sigma {samples.std(ddof=1):.4f} dB, weight {weight:.3f}")
 
 
+def run_paths(program):
+    # Return the run folder, header and netlist that signoff sets
+    try:
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        print(f"{program}: {error.args[0]} is not set", file=sys.stderr)
+        return None
+
+
 def main():
     started = time.monotonic()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"model.bench: {error.args[0]} is not set", file=sys.stderr)
+    paths = run_paths("model.bench")
+    if paths is None:
         return 1
+    folder, header, netlist = paths
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, runs in {folder}")
     try:
         model = simulate(folder, header, netlist)

@@ -4,12 +4,11 @@ import csv
 import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from model import blocks, nonlinear
-from model.bench import CURVE_FREQ_HZ, MODES, TONE_DBM, note, simulate, three_sigma
+from model.bench import CURVE_FREQ_HZ, MODES, TONE_DBM, note, run_paths, simulate, three_sigma
 from model.blocks import GAIN_FREQS_HZ, BlockError
 from model.nonlinear import CurveError
 
@@ -126,7 +125,7 @@ def write_document(summary, im3, draws, model, failures, seconds):
         ]
     lines += ["", "IM3", "---", ""]
     lines += [
-        f"Two equal tones in high-power mode, set by their level at the output. The",
+        "Two equal tones in high-power mode, set by their level at the output. The",
         f"specification's stretch row asks for at most {IM3_LIMIT_DBC:g} dBc at {TONE_DBM:g} dBm a tone.",
         "",
         ".. list-table::",
@@ -187,13 +186,10 @@ def write_document(summary, im3, draws, model, failures, seconds):
 
 def main():
     started = time.monotonic()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"model.records: {error.args[0]} is not set", file=sys.stderr)
+    paths = run_paths("model.records")
+    if paths is None:
         return 1
+    folder, header, netlist = paths
     if os.environ.get("SIGNOFF_CORNER") != "tt":
         print("model.records: the records are taken at tt only", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import CASES, LOAD, dbm_to_amplitude, write_data, write_setup
+from helpers import CASES, LOAD, write_data, write_setup
 
 import datasheet_records as dr
 import tulip_measure as tm
