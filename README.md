@@ -135,7 +135,7 @@ make test
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
 CI does. On clean clones of this revision it took 15 to 16 minutes on 8 cores.
-Of these, the benches of `signoff/tulip.toml` took 12 minutes and its three
+Of these, the benches of `signoff/tulip.toml` took 11 to 12 minutes and its three
 planted faults under 3 minutes, and 309 tests passed. The pending list is
 empty.
 
