@@ -746,7 +746,7 @@ the output network with the bond wires and the balun, the pre-driver and the
 output stage are each simulated at the corner as S-parameters between
 differential ports, and cascaded into the small-signal gain. The pre-driver
 and the output stage also carry complex transfer curves (AM-AM and AM-PM at
-915 MHz) that set the compression, the saturation and the two-tone IM3. The
+915 MHz) that set the compression and the two-tone IM3. The
 imbalance is each block's mismatch spread, weighted by how much of an input
 imbalance the following blocks pass on. The model bench simulates the whole
 circuit's gain as well, and the specification holds the model's gain within
@@ -811,7 +811,7 @@ circuit's gain as well, and the specification holds the model's gain within
      - 11.43
      - 12.84
      - dBm
-   * - Model saturated output, HP
+   * - Model output at the curves' top drive (2.5 V), HP
      - 16.38
      - 15.02
      - 14.06
@@ -825,7 +825,7 @@ circuit's gain as well, and the specification holds the model's gain within
      - 1.18
      - 3.38
      - dBm
-   * - Model saturated output, LP
+   * - Model output at the curves' top drive (2.5 V), LP
      - 6.99
      - 5.66
      - 4.85
@@ -860,6 +860,9 @@ and its LP 1 dB point 0.10 to 0.15 dB above the testbench's. Its imbalance is
 a small-signal figure with a sigma of 0.045 to 0.070 dB, about a quarter below
 the spread of the mismatch run at 7 dBm (a sigma of about 0.072 dB at tt).
 The model leaves out the phase imbalance and the drive level.
+The curves end at 2.5 V of differential drive on the pre-driver's gates, so
+the output at that drive is the highest that the model reaches, not a true
+saturated power.
 
 ``make model-records`` runs the model at tt for the records that are too long
 for the sign-off run (AM-AM and AM-PM curves at 865, 892, 915 and 923 MHz,

@@ -68,7 +68,7 @@ Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
 (sparam), the output and the drain swing 6 dB past the 1 dB point and the
 HV drain-to-substrate peak (compress), the settling of the mismatch
-transient (mismatch), and the model's compression, saturation and imbalance
+transient (mismatch), and the model's compression, top-drive output and imbalance
 (model, below). They are in each run's log under build/signoff/tulip.
 
 ## Pins
@@ -171,7 +171,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
-| model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, saturation, IM3 and imbalance (see Model below) |
+| model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, output at the curves' top drive, IM3 and imbalance (see Model below) |
 
 ## Model
 
@@ -258,9 +258,9 @@ minute on two ngspice processes.
 | Model gain, HP, 915 MHz | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
 | Model gain, LP, 915 MHz | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
 | Model output 1 dB compression point, HP | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
-| Model saturated output, HP | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
+| Model output at the curves' top drive (2.5 V), HP | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
 | Model output 1 dB compression point, LP | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
-| Model saturated output, LP | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
+| Model output at the curves' top drive (2.5 V), LP | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
 | Model two-tone IM3, HP, 4 dBm a tone | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
 | Model imbalance, mean and three sigma, 915 MHz | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
 | Model imbalance, sigma, 915 MHz | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
