@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+import results_table
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FOLDER = Path("build/signoff/tulip/spec/model")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -80,11 +82,7 @@ def markdown(run, corners=CORNERS):
 
 
 def list_table(run, corners=CORNERS):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [["Figure", *corners, "Unit"]] + table(run, corners):
-        for index, cell in enumerate(row):
-            lines.append(f"   {'* -' if index == 0 else '  -'} {cell}")
-    return "\n".join(lines) + "\n"
+    return results_table.list_table(markdown(run, corners))
 
 
 def main(argv):
