@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-# Merge parallel MOS fingers of an extracted netlist
+# Merge identical MOS fingers of an extracted netlist
 #
 # Magic extracts every finger of a multi-finger device as a device of its own,
 # which makes the extracted core ten times slower to simulate than its
-# schematic. Fingers of one kind and size on the same gate, bulk and pair of
-# diffusion nets are written back as one device with ng fingers. Junction
-# areas and perimeters are summed net by net, so a finger whose drain and
-# source are swapped adds its areas to the right side. Every other line,
-# capacitors included, is copied unchanged.
+# schematic. Fingers that are identical in model, nets and every instance
+# parameter are written back as one single-finger device with m copies. The
+# kit's MOS wrappers scale fringe capacitance, gate resistance and body
+# resistance with ng, so a merge into ng would change the device; m only
+# multiplies the finger. A finger whose drain and source are swapped is
+# turned round, junction areas included. Every other line, capacitors
+# included, is copied unchanged.
 
 import re
 import sys
@@ -48,27 +50,33 @@ def parse_mos(fields, line_number):
             raise MergeError(f"line {line_number}: {name} has no {key}")
     if "ng" in params or "m" in params:
         raise MergeError(f"line {line_number}: {name} is already a multi-finger device")
+    for key in JUNCTION + ("w", "l"):
+        if key in params:
+            si_value(params[key])
     return name, drain, gate, source, bulk, model, params
 
 
+def finger_key(drain, gate, source, bulk, model, params):
+    # Describe a finger the same way whichever diffusion is called its drain
+    others = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTION))
+    side_d = (drain, params.get("ad", "0"), params.get("pd", "0"))
+    side_s = (source, params.get("as", "0"), params.get("ps", "0"))
+    return (model, gate, bulk, frozenset((side_d, side_s)), others)
+
+
 def merge(lines):
-    # Group fingers, keep the first finger's place and orientation
+    # Count identical fingers, keep the first finger's place and orientation
     output = []
     groups = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if fields and fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in MOS_MODELS:
             name, drain, gate, source, bulk, model, params = parse_mos(fields, number)
-            key = (model, gate, bulk, frozenset((drain, source)), params["w"], params["l"])
+            key = finger_key(drain, gate, source, bulk, model, params)
             if key not in groups:
-                groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
-                               "area": {}, "perimeter": {}, "extra": params}
+                groups[key] = {"fields": fields[:6], "params": params, "count": 0}
                 output.append(key)
-            group = groups[key]
-            group["count"] += 1
-            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                group["area"][net] = group["area"].get(net, 0.0) + si_value(params.get(area, "0"))
-                group["perimeter"][net] = group["perimeter"].get(net, 0.0) + si_value(params.get(perimeter, "0"))
+            groups[key]["count"] += 1
         else:
             output.append(line.rstrip("\n"))
 
@@ -78,19 +86,10 @@ def merge(lines):
             text.append(item)
             continue
         group = groups[item]
-        model, gate, bulk, _, width, length = item[:6]
-        drain, source, count = group["drain"], group["source"], group["count"]
-        total_width = si_value(width) * count
-        others = " ".join(f"{key}={value}" for key, value in group["extra"].items()
-                          if key not in JUNCTION + ("w", "l"))
-        line = (f"{group['name']} {drain} {gate} {source} {bulk} {model}"
-                f" ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g}"
-                f" as={group['area'][source]:.6g} ps={group['perimeter'][source]:.6g}"
-                f" w={total_width:.6g} l={length}")
-        if count > 1:
-            line += f" ng={count}"
-        if others:
-            line += " " + others
+        line = " ".join(group["fields"]) + " " + " ".join(
+            f"{key}={value}" for key, value in group["params"].items())
+        if group["count"] > 1:
+            line += f" m={group['count']}"
         text.append(line)
     return text
 
