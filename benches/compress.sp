@@ -17,10 +17,11 @@ tulip-drive compression sweep at 915 MHz
 .func level() {min(floor(max(time*freq - lead, 0)/stepcycles), steps - 1)}
 
 * stress: LP and disabled sweeps with short steps, only at the top supply
-.param vstress=3.6 stresscycles=4
+* Jobs of the operating-range rows set stressjob=0 and run the main sweep alone.
+.param vstress=3.6 stresscycles=4 stressjob=1
 .csparam freq={freq} points={points} lead={lead} cycles={cycles} window={window}
 .csparam pstart={pstart} coarse={coarse} ncoarse={ncoarse} pstep={pstep} steps={steps}
-.csparam stresscycles={stresscycles} mode={mode} stress={vdd > vstress - 1m ? mode : 0}
+.csparam stresscycles={stresscycles} mode={mode} stress={vdd > vstress - 1m ? mode*stressjob : 0}
 
 * two 50 ohm sources in antiphase; EMFs of sqrt(0.2*P) volts peak give P
 * of available power for the pair
