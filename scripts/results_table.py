@@ -6,8 +6,9 @@
 # calls every run "the schematic" because some blocks are not drawn, but the
 # transistor benches simulate the extracted core, so rows that a transistor
 # bench measured are marked as extracted core with the other blocks as
-# schematics. The model's and the logic's rows get their own views, found by
-# each row's text in the limits file. Rows with no figure are marked as not
+# schematics. The model's, the logic's and the view check's rows get their own
+# views, found by each row's text in the limits file or in the configuration,
+# which holds the project's own rows. Rows with no figure are marked as not
 # measured. With --rst it writes the same table as a list-table for
 # doc/datasheet.rst.
 
@@ -17,12 +18,14 @@ import tomllib
 from pathlib import Path
 
 VIEW = "extracted core, other blocks schematic"
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "tulip.limits.toml"
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
+ROW_FILES = (SIGNOFF / "tulip.limits.toml", SIGNOFF / "tulip.toml")
 
-# Views of the figures that no transistor bench makes
+# Figures with views of their own
 VIEWS = {
     "model.gain_error_db": "model against the extracted core, other blocks schematic",
     "model.im3_dbc": "model",
+    "view.gain_delta_db": "extracted core, merged against per finger, other blocks schematic",
     "ctrl_bench.failures": "RTL in Icarus",
     "flow.setup_slack_ns": "routed layout of the stock flow",
     "flow.hold_slack_ns": "routed layout of the stock flow",
@@ -30,14 +33,14 @@ VIEWS = {
 }
 
 
-def views(limits=LIMITS):
+def views(files=ROW_FILES):
     # Map each row's text to its view
-    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    rows = [row for path in files for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
     return {row["about"]: VIEWS.get(row["figure"], VIEW) for row in rows}
 
 
-def convert(text, limits=LIMITS):
-    by_text = views(limits)
+def convert(text, files=ROW_FILES):
+    by_text = views(files)
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 3 or "Status" not in lines[0]:
         raise SystemExit("results_table.py: no results table in the input")
@@ -52,7 +55,7 @@ def convert(text, limits=LIMITS):
         cells[7] = status.replace(" on the schematic", "")
         about = cells[0].replace("\\|", "|")
         if about not in by_text:
-            raise SystemExit(f"results_table.py: no row of {limits} reads: {about}")
+            raise SystemExit(f"results_table.py: no row of {' or '.join(str(path) for path in files)} reads: {about}")
         out.append("| " + " | ".join(cells + [by_text[about] if measured else ""]) + " |")
     return "\n".join(out) + "\n"
 

@@ -38,14 +38,16 @@ def test_list_table_rows():
     assert lines[starts[3] + 2] == "     -"
 
 
-def test_views_of_model_and_logic_rows():
-    print("The model's and the logic's rows get their own views, the transistor rows the extracted core")
+def test_views_of_model_logic_and_view_rows():
+    print("The model's, the logic's and the view check's rows get their own views, the transistor rows the extracted core")
     rows = [
         ("Model small-signal gain less transistor gain, larger error of 868 and 915 MHz", "dB",
          "model against the extracted core, other blocks schematic"),
         ("Model two-tone IM3 at 4 dBm per tone, high-power mode", "dBc", "model"),
         ("Failed checks of the control logic bench and reset test", "", "RTL in Icarus"),
         ("Worst hold slack of the routed control logic", "ns", "routed layout of the stock flow"),
+        ("Simulated extracted core's HP gain less the per-finger extraction's", "dB",
+         "extracted core, merged against per finger, other blocks schematic"),
         ("Rollett K, least over 10 MHz to 10 GHz, both modes", "", VIEW),
     ]
     text = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -57,7 +59,7 @@ def test_views_of_model_and_logic_rows():
 
 
 def test_unknown_row_fails():
-    print("A row that the limits file does not hold must fail")
+    print("A row that neither the limits file nor the configuration holds must fail")
     text = (CASES / "sheet_table.md").read_text().replace("High-power quiescent power", "High-power idle power")
     with pytest.raises(SystemExit) as caught:
         results_table.convert(text)
