@@ -172,6 +172,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
 | model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, output at the curves' top drive, IM3 and imbalance (see Model below) |
+| view | a command bench, `python3 scripts/view_check.py`: the whole circuit's HP gain at 868 and 915 MHz with the merged core that the other benches simulate and with the per-finger extraction `build/extracted/tulip_core.spice` in its place, and the larger difference (row view_gain, within 0.1 dB at tt and ss_hot, with the planted fault `tests/faults/merge_ng.patch`) |
 
 ## Model
 
