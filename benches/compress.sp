@@ -21,7 +21,8 @@ tulip-drive compression sweep at 915 MHz
 .param vstress=3.6 stresscycles=4 stressjob=1
 .csparam freq={freq} points={points} lead={lead} cycles={cycles} window={window}
 .csparam pstart={pstart} coarse={coarse} ncoarse={ncoarse} pstep={pstep} steps={steps}
-.csparam stresscycles={stresscycles} mode={mode} stress={vdd > vstress - 1m ? mode*stressjob : 0}
+.csparam stresscycles={stresscycles} mode={mode} stressjob={stressjob}
+.csparam stress={vdd > vstress - 1m ? mode*stressjob : 0}
 
 * two 50 ohm sources in antiphase; EMFs of sqrt(0.2*P) volts peak give P
 * of available power for the pair
