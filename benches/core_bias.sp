@@ -20,7 +20,10 @@ Vsn vddh sn 0
 Rln sn dn 50
 
 * cascode gates at 0.65 of vddh
-* The gates draw no DC, so ideal resistors in the 7 to 13 ratio of the rppd divider set the same voltage.
+* The core's own configuration holds the core alone, so ideal resistors stand
+* in for tulip_cbias. The gates draw no DC, and 0.65 of vddh is the product's
+* line at tt (2.16 V at 3.3 V), inside the 0.63 to 0.70 of vddh that the lines
+* take over the corners.
 Rca1 vddh vcasa 70k
 Rca2 vcasa 0 130k
 Rcb1 vddh vcasb 70k

@@ -39,6 +39,8 @@ def parse_mos(fields, line_number):
     if len(fields) < 6:
         raise MergeError(f"line {line_number}: MOS instance with too few fields")
     name, drain, gate, source, bulk, model = fields[:6]
+    if model not in MOS_MODELS:
+        raise MergeError(f"line {line_number}: {name} names its model out of place")
     params = {}
     for item in fields[6:]:
         if "=" not in item:
@@ -70,7 +72,7 @@ def merge(lines):
     groups = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if fields and fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in MOS_MODELS:
+        if fields and fields[0][0] in "Xx" and any(field in MOS_MODELS for field in fields[1:]):
             name, drain, gate, source, bulk, model, params = parse_mos(fields, number)
             key = finger_key(drain, gate, source, bulk, model, params)
             if key not in groups:

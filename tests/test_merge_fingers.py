@@ -104,3 +104,8 @@ def test_garbled_file_fails(tmp_path):
     assert result.returncode != 0
     assert "3.4x" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_mos_line_with_too_few_fields_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(["X0 d g s sg13_lv_nmos w=1.7u l=0.18u\n"])
