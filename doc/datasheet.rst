@@ -10,8 +10,8 @@ its output 1 dB compression point at every sign-off corner. In low-power (LP)
 mode segment B is switched off together with its share of the bias, so the DC
 power falls with the output power.
 
-The signal path is an input match (imatch), a resistively loaded pre-driver on
-sg13_lv devices (predrv), the output stage with its replica bias (core) and an
+The signal path is an input match (imatch), a pre-driver on sg13_lv devices
+whose rppd loads are still shunted by coils (predrv), the output stage with its replica bias (core) and an
 output network with the drain coils and common-mode traps (omatch). The output
 stage has sg13_lv input devices under sg13_hv cascodes on vddh. A bias block
 splits your reference current between the pre-driver and the two segments,
@@ -145,8 +145,8 @@ gates, so the RF path carries no switch.
    * - 0
      - any
      - disabled
-     - Pre-driver switched off at its sources, both segments off, both
-       cascode taps lowered to about 0.21 of vddh
+     - Pre-driver's tail gate grounded, both segments off, both cascode
+       taps lowered to about 0.21 of vddh
    * - 1
      - 1
      - HP
@@ -179,8 +179,9 @@ Where the figures come from
 ---------------------------
 
 Every transistor figure here comes from ngspice runs of the extracted core
-(Magic's extraction with capacitance only, its fingers merged back into
-multi-finger devices) with the other blocks as schematics. Three sources are
+(Magic's extraction with capacitance only, each group of identical fingers
+written as one single-finger device with m copies) with the other blocks as
+schematics. Three sources are
 used, and each figure says which:
 
 - The sign-off run is ``signoff run signoff/tulip.toml`` as ``.ci/run`` runs
@@ -536,164 +537,164 @@ gives each figure's view.
      - View
    * - High-power small-signal gain, lower of 868 and 915 MHz
      - at least 15
-     - 18.34
+     - 17.664
      - dB
-     - ff_hot mode=1
-     - 18.34
-     - 20.938
+     - ss_hot mode=1
+     - 17.664
+     - 19.94
      - met
      - extracted core, other blocks schematic
    * - Input reflection, worst over 865 to 923 MHz, both modes
      - at most -10
-     - -14.449
+     - -14.028
      - dB
-     - ff_cold mode=0
-     - -23.24
-     - -14.449
+     - ff_cold mode=1
+     - -22.98
+     - -14.028
      - met
      - extracted core, other blocks schematic
    * - Rollett K, least over 10 MHz to 10 GHz, both modes
      - at least 1
-     - 93.331
+     - 133.32
      -
-     - ss_cold mode=1
-     - 93.331
-     - 229.22
+     - ff_cold mode=0
+     - 133.32
+     - 252.7
      - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output, below small-signal gain
      - at least -1, at most 1
-     - 0.76195
+     - 0.83762
      - dB
-     - ss_hot
-     - 0.16738
-     - 0.76195
+     - ss_cold
+     - 0.23688
+     - 0.83762
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, typical corner
      - at least 10
-     - 12.608
+     - 12.032
      - dBm
      - tt
-     - 12.608
-     - 12.608
+     - 12.032
+     - 12.032
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point
      - at least 10
-     - 10.593
+     - 10.263
      - dBm
-     - ss_hot
-     - 10.593
-     - 12.841
+     - ss_cold
+     - 10.263
+     - 12.244
      - met
      - extracted core, other blocks schematic
    * - Low-power output 1 dB compression point, reported
      - no limit
-     - 2.8415
+     - 2.9982
      - dBm
      - tt mode=0
-     - 1.0606
-     - 3.2623
+     - 1.1228
+     - 3.1182
      - measured (stretch)
      - extracted core, other blocks schematic
    * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled
      - at most 1.65
-     - 1.5084
+     - 1.4624
      - V
      - ss_hot vdd=3.6
-     - 1.4498
-     - 1.5084
+     - 1.422
+     - 1.4624
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.3
-     - 2.7418
+     - 2.627
      - V
      - ff_hot vdd=3.6
-     - 2.4388
-     - 2.7418
+     - 2.4362
+     - 2.627
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.6
-     - 3.4593
+     - 3.4162
      - V
      - ff_hot vdd=3.6
-     - 3.0907
-     - 3.4593
+     - 3.0218
+     - 3.4162
      - met
      - extracted core, other blocks schematic
    * - Low-power over high-power total DC power, each at 1 dBm output
      - at most 0.6
-     - 0.57673
+     - 0.57886
      -
      - ss_cold
-     - 0.49738
-     - 0.57673
+     - 0.49798
+     - 0.57886
      - met
      - extracted core, other blocks schematic
    * - High-power quiescent power, both supplies
      - at most 80
-     - 71.067
+     - 71.066
      - mW
      - tt
-     - 71.067
-     - 71.067
+     - 71.066
+     - 71.066
      - met
      - extracted core, other blocks schematic
    * - Bias settled within 2 percent after the supply ramp
      - at most 10
-     - 1.037
+     - 1.0404
      - us
      - ss_hot
-     - 1.0007
-     - 1.037
+     - 1.0006
+     - 1.0404
      - met
      - extracted core, other blocks schematic
    * - Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma
      - at least -0.3, at most 0.3
-     - -0.25818
+     - -0.24069
      - dB
      - tt, 3sigma of 30 samples
-     - -0.25818
-     - 0.17365
+     - -0.24069
+     - 0.12921
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -40
-     - -46.776
+     - -46.943
      - dBc
-     - tt sample 30
-     - -48.318
-     - -46.776
+     - tt sample 8
+     - -48.364
+     - -46.943
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -50
-     - -46.776
+     - -46.943
      - dBc
-     - tt sample 30
-     - -48.318
-     - -46.776
+     - tt sample 8
+     - -48.364
+     - -46.943
      - missed (stretch)
      - extracted core, other blocks schematic
    * - Model small-signal gain less transistor gain, larger error of 868 and 915 MHz
      - at least -0.5, at most 0.5
-     - 0.0019068
+     - 0.0017454
      - dB
-     - ss_hot
-     - -0.0011034
-     - 0.0019068
+     - ss_cold
+     - -0.00093468
+     - 0.0017454
      - met
      - model against the extracted core, other blocks schematic
    * - Model two-tone IM3 at 4 dBm per tone, high-power mode
      - at most -30
-     - -32.645
+     - -30.645
      - dBc
-     - ss_hot
-     - -43.166
-     - -32.645
+     - ss_cold
+     - -38.703
+     - -30.645
      - met (stretch)
      - model
    * - Failed checks of the control logic bench and reset test
@@ -732,6 +733,42 @@ gives each figure's view.
      - 0
      - met
      - routed layout of the stock flow
+   * - Simulated extracted core's HP gain less the per-finger extraction's
+     - at least -0.1, at most 0.1
+     - 0.0005802
+     - dB
+     - tt
+     - 0.00037874
+     - 0.0005802
+     - met
+     - extracted core, merged against per finger, other blocks schematic
+   * - High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V
+     - at least 10
+     - 8.8486
+     - dBm
+     - ff_cold stressjob=0 vdd=3.6 vddl=1.08
+     - 8.8486
+     - 12.24
+     - missed
+     - extracted core, other blocks schematic
+   * - High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V
+     - at least -1, at most 1
+     - 2.1584
+     - dB
+     - ff_cold stressjob=0 vdd=3.6 vddl=1.08
+     - 0.27888
+     - 2.1584
+     - missed
+     - extracted core, other blocks schematic
+   * - High-power output 1 dB compression point at the band edges, 865 and 923 MHz
+     - at least 10
+     - 9.7391
+     - dBm
+     - ff_cold freq=865000000.0 stressjob=0
+     - 9.7391
+     - 12.292
+     - missed
+     - extracted core, other blocks schematic
 
 The control logic rows come from its own benches. Its testbench runs the RTL
 in Icarus over every input pattern and a reset test from unknown inputs, and
@@ -763,95 +800,95 @@ circuit's gain as well, and the specification holds the model's gain within
      - ff_hot
      - Unit
    * - Model gain less transistor gain, larger error of 868 and 915 MHz
-     - +0.0009
-     - +0.0018
-     - +0.0019
-     - -0.0011
-     - +0.0002
+     - +0.0003
+     - +0.0017
+     - +0.0014
+     - -0.0009
+     - -0.0001
      - dB
    * - Transistor gain, HP, 868 MHz
-     - 20.10
-     - 21.19
-     - 18.72
-     - 20.28
-     - 18.34
+     - 19.59
+     - 20.62
+     - 18.28
+     - 19.71
+     - 17.86
      - dB
    * - Model gain, HP, 868 MHz
-     - 20.10
-     - 21.19
-     - 18.72
-     - 20.28
-     - 18.34
+     - 19.59
+     - 20.63
+     - 18.28
+     - 19.71
+     - 17.86
      - dB
    * - Transistor gain, HP, 915 MHz
-     - 20.56
-     - 20.94
-     - 18.51
-     - 21.47
-     - 19.54
+     - 19.67
+     - 19.94
+     - 17.66
+     - 20.53
+     - 18.72
      - dB
    * - Model gain, HP, 915 MHz
-     - 20.56
-     - 20.94
-     - 18.51
-     - 21.47
-     - 19.54
+     - 19.67
+     - 19.94
+     - 17.67
+     - 20.53
+     - 18.72
      - dB
    * - Model gain, LP, 915 MHz
-     - 9.67
-     - 10.02
-     - 7.64
-     - 10.65
-     - 8.78
+     - 9.64
+     - 10.01
+     - 7.68
+     - 10.56
+     - 8.71
      - dB
    * - Model output 1 dB compression point, HP
-     - 12.62
-     - 10.78
-     - 10.62
-     - 11.43
-     - 12.84
+     - 11.90
+     - 10.14
+     - 10.24
+     - 10.52
+     - 12.09
      - dBm
    * - Model output at the curves' top drive (2.5 V), HP
-     - 16.38
-     - 15.02
-     - 14.06
-     - 16.74
-     - 16.66
+     - 15.58
+     - 14.14
+     - 13.44
+     - 15.72
+     - 15.85
      - dBm
    * - Model output 1 dB compression point, LP
-     - 2.96
-     - 1.22
-     - 1.45
-     - 1.18
-     - 3.38
+     - 3.02
+     - 1.40
+     - 1.61
+     - 1.16
+     - 3.10
      - dBm
    * - Model output at the curves' top drive (2.5 V), LP
-     - 6.99
-     - 5.66
-     - 4.85
-     - 6.94
-     - 7.79
+     - 6.59
+     - 5.38
+     - 4.54
+     - 6.54
+     - 7.18
      - dBm
    * - Model two-tone IM3, HP, 4 dBm a tone
-     - -41.76
-     - -33.27
-     - -32.65
-     - -37.07
-     - -43.17
+     - -37.79
+     - -30.64
+     - -30.90
+     - -32.69
+     - -38.70
      - dBc
    * - Model imbalance, mean and three sigma, 915 MHz
      - +0.178
-     - +0.222
-     - +0.154
-     - +0.206
-     - +0.138
+     - -0.225
+     - -0.170
+     - +0.207
+     - -0.144
      - dB
    * - Model imbalance, sigma, 915 MHz
-     - 0.056
-     - 0.070
-     - 0.051
-     - 0.064
-     - 0.045
+     - 0.059
+     - 0.075
+     - 0.054
+     - 0.067
+     - 0.046
      - dB
 
 The model's HP 1 dB point lies within 0.03 dB of the compress testbench's at
@@ -868,6 +905,54 @@ saturated power.
 for the sign-off run (AM-AM and AM-PM curves at 865, 892, 915 and 923 MHz,
 IM3 against tone power and 1000 imbalance draws). It writes
 ``doc/model_records.rst`` and its CSV files in ``doc/records/``.
+
+Coils
+-----
+
+Every coil is modelled with a Q of 11.2 at 892 MHz and placed outside the
+drawn core. The areas are estimates, scaled linearly with inductance from the
+7 nH coil of Q 11.2 at 892 MHz that takes 0.21 mm2 in "Multiband CMOS Power
+Amplifier with Integrated High-Q Compact Inductor for LoRa Application"
+(abstract). No coil is drawn, so treat them as a budget.
+
+.. list-table:: Coils of the macro (estimated areas)
+   :header-rows: 1
+
+   * - Coil
+     - Block
+     - Inductance (nH)
+     - Count
+     - Area each, estimate (mm2)
+   * - Input shunt coils
+     - tulip_imatch
+     - 14.6
+     - 2
+     - 0.44
+   * - Pre-driver load coils
+     - tulip_predrv
+     - 20
+     - 2
+     - 0.60
+   * - Drain coils
+     - tulip_omatch
+     - 2.26
+     - 2
+     - 0.068
+   * - Common-mode trap at 892 MHz
+     - tulip_omatch
+     - 5.3
+     - 1
+     - 0.16
+   * - Second-harmonic trap
+     - tulip_omatch
+     - 0.4
+     - 1
+     - 0.012
+
+The eight coils hold 79 nH and about 2.4 mm2 by this estimate, against
+0.063 mm2 for the drawn core. The two pre-driver coils take half of it. The
+specification names a resistively loaded pre-driver, so they are to go (see
+Known limits).
 
 Known limits
 ------------

@@ -329,3 +329,60 @@ operating-point probe that was not kept). It was not changed in this
 revision. Gating the pre-driver's feed mirror with on, as the segments'
 mirrors are gated, would remove it. The datasheet gives the reference's share
 of the disabled power.
+
+Merged core simulated stronger than drawn
+-----------------------------------------
+
+The benches simulated the extracted core with each half's fingers merged into
+one device with the summed width and ng up to 192. The kit's MOS wrappers
+scale instance parameters with ng (the sg13_lv outer fringe capacitance is
+divided by ng, the sg13_hv gate and body resistances grow with it), so the
+merged core had less gate capacitance and more cascode gate resistance than
+its fingers in parallel, and its HP gain was 0.5 to 0.85 dB above the
+per-finger extraction. scripts/merge_fingers.py now writes each group of
+identical fingers as one single-finger device with m copies. The view bench
+compares the two views on the band S-parameters: the gain differs by
+0.0006 dB at tt and 0.0004 dB at ss_hot, and the old merge, applied as the
+planted fault merge_ng, differs by 0.815 and 0.780 dB.
+
+Resistive pre-driver short of swing at vddl 1.08 V
+--------------------------------------------------
+
+With the pre-driver's coils removed and rppd loads with PMOS current sources
+beside them, the 1 dB point at ss_hot stayed between 7.3 and 9.2 dBm in three
+attempts. A resistively loaded pair on vddl cannot lift its drain above vddl,
+so at 1.08 V it swings about 0.4 V peak, and the core needs 0.35 V at its
+gates for 10 dBm at ss_hot. The signed-off pre-driver with its coils stays in
+place until the pre-driver gets more swing or the core more gain. The
+attempts, their figures and the analysis are recorded in "Resistive
+pre-driver and drain-swing bound" under doc/attempts.
+
+Drain-swing limiter overshot the cascode rating
+-----------------------------------------------
+
+A limiter that reads each drain's trough against a replica of the cascode's
+source at cut-off and lowers the pre-driver's tail held the drain swing near
+1.3 V at 3.6 V in steady state, but it reacted one or two drive steps late in
+the compress sweep, and the overshoot put 3.68 to 4.08 V across the cascodes.
+A faster loop oscillated, because the pre-driver's tail has to fall by about a
+third before its window-limited swing moves. It is not part of the product yet
+(same record as above).
+
+Output network retuned for the extracted drain capacitance, not kept
+--------------------------------------------------------------------
+
+Smaller DC-block MIMs (52 um) and 1.9 nH drain coils centre the drain tanks on
+the band with the extracted capacitance, and raised the 1 dB point at ss_hot
+from 10.39 to 11.29 dBm with the signed-off pre-driver. The vddh trim of the
+drive bound was fitted to the old tuning, so the stronger stage put 3.83 V
+across the cascodes at ff_hot and 3.68 V at tt and 3.6 V. The retune waits for
+a bound that follows the stage, and it was not kept.
+
+Compress rows at the supply ends refused by the sign-off
+--------------------------------------------------------
+
+The operating-range rows set a deck parameter, stressjob, that removes the LP
+and disabled sweeps from their jobs at 3.6 V. The first deck used it only
+inside another parameter's expression, and the sign-off refused the rows
+because the deck never named {stressjob} itself. It is now handed to the
+control block as a parameter of its own.

@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reading it against the
 specification and working concrete cases through it by hand. A second reading
 of the plan followed later. Each finding that held is kept here with the fix
 and the run that now covers it. Findings of the second reading were checked by
-simulation in this project, as the last column says.
+simulation in this project, as the last column says. A third reading ran
+the signed-off revision off its five corners, at the supply ends, band
+edges, a mismatched load and disabled. Its findings are cases 22 to 30, and
+those marked open are left to later revisions.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +210,48 @@ the table above.
        1 dB aimed at, so the bound's level has to track the corners more
        closely, which the vddh trim of case 13 provides
      - compress at every corner, pout_6db_dbm
+   * - 22
+     - compress at 915 MHz with vddh 3.6 V and vddl 1.08 V: the vddh trim of the drive bound takes away drive that the slow corners need, so the 1 dB point falls to 9.65 dBm at ss and -40 C and the cascodes see only about 3.1 V
+     - blocks function and p1db_gain inside the supply range
+     - Open. The trim stays until a bound that follows the stage replaces it. Three attempts at a resistive pre-driver with a drain-swing limiter are recorded, none kept
+     - function_supply and p1db_gain_supply at every corner; pending
+   * - 23
+     - sparam, HP: the merged core simulated 0.5 to 0.85 dB stronger than its per-finger extraction, because the kit's wrappers scale fringe capacitance and gate and body resistance with ng
+     - every row judged on the extracted core was optimistic
+     - Identical fingers are merged into one single-finger device with m copies. The retune of the output network for the extracted capacitance is open
+     - view_gain at tt and ss_hot within 0.1 dB, planted fault merge_ng
+   * - 24
+     - the pre-driver's loads carry 20 nH coils, which the specification's block list does not allow, and the sign-off rested on their Q
+     - breaks the block list
+     - Open. Resistive loads leave about 0.4 V of swing at vddl 1.08 V against the 0.35 V that 10 dBm needs at ss_hot
+     - pending item predriver_resistive; attempts record
+   * - 25
+     - en low at every corner: 0.58 to 1.08 mW from the cascode line dividers, the trim divider, the tail mirror and the reference legs
+     - product fault
+     - Open, for the next revision (off state)
+     - none yet
+   * - 26
+     - compress at ff, -40 C, 3.6 V into a 2:1 load: 3.87 V across a cascode at 25 ohm
+     - reliability in the field
+     - Open, for the next revision (rugged output)
+     - none yet
+   * - 27
+     - sparam through ideal baluns: doubling every bond wire moves K by under 1 percent, so common-mode loops are never excited
+     - a common-mode oscillation would pass
+     - Open, for the next revision (mixed-mode stability)
+     - none yet
+   * - 28
+     - en raised with drive applied at ff_hot and 3.6 V: 3.601 V across a cascode for about 0.5 us while its line charges
+     - at the limit, in an untested transition
+     - Open, for the next revision (transitions)
+     - none yet
+   * - 29
+     - compress at ff_cold and 868 MHz: 1 dB point 10.21 dBm with no margin, and the row is judged at 915 MHz only
+     - risks function at the band edges
+     - Rows added at 865 and 923 MHz. The retune that would add margin is open
+     - function_band at every corner
+   * - 30
+     - eight coils of 79 nH in all with no area budget, against 0.21 mm2 for one 7 nH coil of Q 11.2 in the reference thesis
+     - area and credibility of the coil Q
+     - The datasheet lists each coil with its inductance, Q and an area estimate. The pre-driver's two coils go with item 24
+     - datasheet, coils table

@@ -26,8 +26,9 @@ rfi_n --+--------+   +--------+   | LV CS, HV cascodes,   |   | tanks,  |   rfo_
 These are the figures of `signoff run signoff/tulip.toml` as `.ci/run` runs
 it, on a clean clone of this revision, with the table written by
 `scripts/results_table.py` from that run. Every transistor bench simulates
-the extracted core (Magic's extraction with its fingers merged back into
-multi-finger devices and every extracted capacitor kept) and the schematics
+the extracted core (Magic's extraction with each group of identical fingers
+written as one single-finger device with m copies and every extracted
+capacitor kept) and the schematics
 of the other blocks. Each row shows its worst value over the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
 fixed-seed samples at tt. The model's rows compare the model with the
@@ -41,28 +42,32 @@ missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 18.34 | dB | ff_hot mode=1 | 18.34 | 20.938 | met | extracted core, other blocks schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.449 | dB | ff_cold mode=0 | -23.24 | -14.449 | met | extracted core, other blocks schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 93.331 |  | ss_cold mode=1 | 93.331 | 229.22 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.76195 | dB | ss_hot | 0.16738 | 0.76195 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point, typical corner | at least 10 | 12.608 | dBm | tt | 12.608 | 12.608 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point | at least 10 | 10.593 | dBm | ss_hot | 10.593 | 12.841 | met | extracted core, other blocks schematic |
-| Low-power output 1 dB compression point, reported | no limit | 2.8415 | dBm | tt mode=0 | 1.0606 | 3.2623 | measured (stretch) | extracted core, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5084 | V | ss_hot vdd=3.6 | 1.4498 | 1.5084 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.7418 | V | ff_hot vdd=3.6 | 2.4388 | 2.7418 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4593 | V | ff_hot vdd=3.6 | 3.0907 | 3.4593 | met | extracted core, other blocks schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57673 |  | ss_cold | 0.49738 | 0.57673 | met | extracted core, other blocks schematic |
-| High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | extracted core, other blocks schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.037 | us | ss_hot | 1.0007 | 1.037 | met | extracted core, other blocks schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.25818 | dB | tt, 3sigma of 30 samples | -0.25818 | 0.17365 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.776 | dBc | tt sample 30 | -48.318 | -46.776 | missed (stretch) | extracted core, other blocks schematic |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.0019068 | dB | ss_hot | -0.0011034 | 0.0019068 | met | model against the extracted core, other blocks schematic |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -32.645 | dBc | ss_hot | -43.166 | -32.645 | met (stretch) | model |
+| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.664 | dB | ss_hot mode=1 | 17.664 | 19.94 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.028 | dB | ff_cold mode=1 | -22.98 | -14.028 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 133.32 |  | ff_cold mode=0 | 133.32 | 252.7 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.83762 | dB | ss_cold | 0.23688 | 0.83762 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, typical corner | at least 10 | 12.032 | dBm | tt | 12.032 | 12.032 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point | at least 10 | 10.263 | dBm | ss_cold | 10.263 | 12.244 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 2.9982 | dBm | tt mode=0 | 1.1228 | 3.1182 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.4624 | V | ss_hot vdd=3.6 | 1.422 | 1.4624 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.627 | V | ff_hot vdd=3.6 | 2.4362 | 2.627 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4162 | V | ff_hot vdd=3.6 | 3.0218 | 3.4162 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57886 |  | ss_cold | 0.49798 | 0.57886 | met | extracted core, other blocks schematic |
+| High-power quiescent power, both supplies | at most 80 | 71.066 | mW | tt | 71.066 | 71.066 | met | extracted core, other blocks schematic |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0404 | us | ss_hot | 1.0006 | 1.0404 | met | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.24069 | dB | tt, 3sigma of 30 samples | -0.24069 | 0.12921 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.943 | dBc | tt sample 8 | -48.364 | -46.943 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.943 | dBc | tt sample 8 | -48.364 | -46.943 | missed (stretch) | extracted core, other blocks schematic |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.0017454 | dB | ss_cold | -0.00093468 | 0.0017454 | met | model against the extracted core, other blocks schematic |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -30.645 | dBc | ss_cold | -38.703 | -30.645 | met (stretch) | model |
 | Failed checks of the control logic bench and reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed control logic | at least 0 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
 | Worst hold slack of the routed control logic | at least 0 | 0.25361 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
+| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | 0.0005802 | dB | tt | 0.00037874 | 0.0005802 | met | extracted core, merged against per finger, other blocks schematic |
+| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 8.8486 | dBm | ff_cold stressjob=0 vdd=3.6 vddl=1.08 | 8.8486 | 12.24 | missed | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 2.1584 | dB | ff_cold stressjob=0 vdd=3.6 vddl=1.08 | 0.27888 | 2.1584 | missed | extracted core, other blocks schematic |
+| High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 9.7391 | dBm | ff_cold freq=865000000.0 stressjob=0 | 9.7391 | 12.292 | missed | extracted core, other blocks schematic |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -112,8 +117,12 @@ on the pending list, `signoff/pending`.
 
 `make` maps the control logic to kit cells, draws the core in Magic from
 `layout/tulip_core.tcl` into `build/tulip_core.gds`, extracts it and writes
-`build/tulip_core.merged.spice`, the extracted core with its fingers merged
-back into multi-finger devices and every extracted capacitor kept. Every
+`build/tulip_core.merged.spice`, the extracted core with each group of
+identical fingers written as one single-finger device with m copies and every
+extracted capacitor kept. The kit's MOS wrappers scale fringe capacitance and
+gate and body resistance with ng, so a merge into ng would simulate a
+different device, while m copies keep each finger as drawn. The view bench
+checks that netlist against the per-finger extraction. Every
 transistor bench simulates that netlist for the core and the schematics for
 the other blocks.
 
@@ -252,19 +261,19 @@ minute on two ngspice processes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.0009 | +0.0018 | +0.0019 | -0.0011 | +0.0002 | dB |
-| Transistor gain, HP, 868 MHz | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
-| Model gain, HP, 868 MHz | 20.10 | 21.19 | 18.72 | 20.28 | 18.34 | dB |
-| Transistor gain, HP, 915 MHz | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
-| Model gain, HP, 915 MHz | 20.56 | 20.94 | 18.51 | 21.47 | 19.54 | dB |
-| Model gain, LP, 915 MHz | 9.67 | 10.02 | 7.64 | 10.65 | 8.78 | dB |
-| Model output 1 dB compression point, HP | 12.62 | 10.78 | 10.62 | 11.43 | 12.84 | dBm |
-| Model output at the curves' top drive (2.5 V), HP | 16.38 | 15.02 | 14.06 | 16.74 | 16.66 | dBm |
-| Model output 1 dB compression point, LP | 2.96 | 1.22 | 1.45 | 1.18 | 3.38 | dBm |
-| Model output at the curves' top drive (2.5 V), LP | 6.99 | 5.66 | 4.85 | 6.94 | 7.79 | dBm |
-| Model two-tone IM3, HP, 4 dBm a tone | -41.76 | -33.27 | -32.65 | -37.07 | -43.17 | dBc |
-| Model imbalance, mean and three sigma, 915 MHz | +0.178 | +0.222 | +0.154 | +0.206 | +0.138 | dB |
-| Model imbalance, sigma, 915 MHz | 0.056 | 0.070 | 0.051 | 0.064 | 0.045 | dB |
+| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.0003 | +0.0017 | +0.0014 | -0.0009 | -0.0001 | dB |
+| Transistor gain, HP, 868 MHz | 19.59 | 20.62 | 18.28 | 19.71 | 17.86 | dB |
+| Model gain, HP, 868 MHz | 19.59 | 20.63 | 18.28 | 19.71 | 17.86 | dB |
+| Transistor gain, HP, 915 MHz | 19.67 | 19.94 | 17.66 | 20.53 | 18.72 | dB |
+| Model gain, HP, 915 MHz | 19.67 | 19.94 | 17.67 | 20.53 | 18.72 | dB |
+| Model gain, LP, 915 MHz | 9.64 | 10.01 | 7.68 | 10.56 | 8.71 | dB |
+| Model output 1 dB compression point, HP | 11.90 | 10.14 | 10.24 | 10.52 | 12.09 | dBm |
+| Model output at the curves' top drive (2.5 V), HP | 15.58 | 14.14 | 13.44 | 15.72 | 15.85 | dBm |
+| Model output 1 dB compression point, LP | 3.02 | 1.40 | 1.61 | 1.16 | 3.10 | dBm |
+| Model output at the curves' top drive (2.5 V), LP | 6.59 | 5.38 | 4.54 | 6.54 | 7.18 | dBm |
+| Model two-tone IM3, HP, 4 dBm a tone | -37.79 | -30.64 | -30.90 | -32.69 | -38.70 | dBc |
+| Model imbalance, mean and three sigma, 915 MHz | +0.178 | -0.225 | -0.170 | +0.207 | -0.144 | dB |
+| Model imbalance, sigma, 915 MHz | 0.059 | 0.075 | 0.054 | 0.067 | 0.046 | dB |
 
 Two rows are judged: `gain_error_db` within 0.5 dB at every corner
 (model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
