@@ -211,8 +211,8 @@ Small-signal performance
 At tt the HP gain peaks at 20.57 dB near 910 MHz and the LP gain at 9.68 dB
 near 920 MHz (records, 10 MHz steps). S11 stays below -23 dB in both modes at
 every point of that sweep from 870 to 920 MHz. Over the five corners the HP
-gain is at least 18.34 dB at 868 and 915 MHz, the worst S11 over 865 to
-923 MHz is -14.45 dB and Rollett K stays at 93 or more from 10 MHz to 10 GHz
+gain is at least 17.66 dB at 868 and 915 MHz, the worst S11 over 865 to
+923 MHz is -14.03 dB and Rollett K stays at 133 or more from 10 MHz to 10 GHz
 in both modes (results table).
 
 Large-signal performance
@@ -255,15 +255,64 @@ Large-signal performance
      - 40.3
      - mW
 
-Over the five corners the HP output 1 dB point lies between 10.59 dBm
-(ss_hot) and 12.84 dBm, and the HP gain at 10 dBm output is at most 0.76 dB
+Over the five corners the HP output 1 dB point lies between 10.26 dBm
+(ss_cold) and 12.24 dBm, and the HP gain at 10 dBm output is at most 0.84 dB
 below its small-signal gain (results table).
+
+Operating range
+~~~~~~~~~~~~~~~
+
+The table gives the HP output 1 dB point at each corner with vddh at both
+ends of its range and vddl at 1.08 V, and at both band edges with the
+corner's own supplies (sign-off run, compress runs of the main sweep). The
+1 dB point falls below 10 dBm with vddh at 3.6 V and vddl at 1.08 V at
+ss_cold, ss_hot and ff_cold, and at 865 MHz at ff_cold. The drive bound's
+vddh trim removes drive at 3.6 V that the stage needs when vddl is low. These
+three rows are open (signoff/pending).
+
+.. list-table:: HP output 1 dB point over the operating range, dBm (sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - vddh 3.0 V, vddl 1.08 V
+     - vddh 3.6 V, vddl 1.08 V
+     - 865 MHz
+     - 923 MHz
+   * - tt
+     - 11.86
+     - 10.19
+     - 11.86
+     - 11.95
+   * - ss_cold
+     - 10.26
+     - 9.01
+     - 10.79
+     - 10.09
+   * - ss_hot
+     - 10.39
+     - 9.55
+     - 10.83
+     - 10.24
+   * - ff_cold
+     - 11.76
+     - 8.85
+     - 9.74
+     - 10.66
+   * - ff_hot
+     - 12.24
+     - 10.71
+     - 11.30
+     - 12.29
+
+At the corners' own supplies, 6 dB of drive past the 1 dB point gives 12.46
+to 14.39 dBm of output, with a drain swing of 1.04 to 1.32 V peak at each
+drain (sign-off run, compress runs at 915 MHz).
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In LP mode the output 1 dB compression point is 2.84 dBm at tt (records), and
-1.06 to 3.26 dBm over the five corners (results table). The specification asks
+1.12 to 3.12 dBm over the five corners (results table). The specification asks
 only for this figure to be reported. The pre-driver's drive bound is the same
 in both modes, and segment A alone turns that drive into about 10 dB less
 output than both segments (2.84 against 12.61 dBm at tt). If you need more
@@ -282,7 +331,7 @@ DC power and back-off
 
 At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
 mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
-the ratio is at most 0.577 (ss_cold) against the specification's 0.6 (results
+the ratio is at most 0.579 (ss_cold) against the specification's 0.6 (results
 table). The stepped sweep agrees with the backoff testbench at 1 dBm within
 0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
 between the two halves of each step's reading (drift_mw in
@@ -891,9 +940,9 @@ circuit's gain as well, and the specification holds the model's gain within
      - 0.046
      - dB
 
-The model's HP 1 dB point lies within 0.03 dB of the compress testbench's at
-every corner of the sign-off run (12.61, 10.77, 10.59, 11.43 and 12.84 dBm),
-and its LP 1 dB point 0.10 to 0.15 dB above the testbench's. Its imbalance is
+The model's HP 1 dB point lies 0.10 to 0.15 dB below the compress
+testbench's at every corner of the sign-off run (12.03, 10.26, 10.39, 10.62
+and 12.24 dBm), and its LP 1 dB point within 0.04 dB of the testbench's. Its imbalance is
 a small-signal figure with a sigma of 0.045 to 0.070 dB, about a quarter below
 the spread of the mismatch run at 7 dBm (a sigma of about 0.072 dB at tt).
 The model leaves out the phase imbalance and the drive level.
@@ -957,11 +1006,24 @@ Known limits).
 Known limits
 ------------
 
-- The drive bound is not sharp. The pre-driver's tail current bounds the
-  output stage's drive, but the bound compresses softly, and 6 dB past the HP
-  1 dB point the output is still 2.2 dB above it (records, 14.80 dBm against
-  12.61 dBm at tt). The HP 1 dB point follows the stage's own strength and
-  lies between 10.59 and 12.84 dBm over the corners (results table).
+- The drive bound is not sharp, and it is fitted. The pre-driver's tail
+  current bounds the output stage's drive, with a trim that lowers it as
+  vddh rises, set at the five sign-off corners. The bound compresses softly
+  (6 dB past the HP 1 dB point the output is 2.1 to 2.2 dB above it in the
+  sign-off run), and with vddh at 3.6 V and vddl at 1.08 V the 1 dB point
+  falls to 8.85 dBm at ff_cold (Operating range).
+- The pre-driver is not yet the resistively loaded stage that the
+  specification names. Its rppd loads are shunted by 20 nH coils, which
+  carry its DC current and tune out the output stage's input capacitance.
+  Resistive loads on vddl were tried and leave too little swing at 1.08 V.
+- The drain tanks are not retuned for the extracted drain capacitance, so
+  the gain at ss_hot is 18.28 dB at 868 MHz and 17.66 dB at 915 MHz, and the
+  1 dB point at 865 MHz and ff_cold is 9.74 dBm.
+- The records under doc/records were made while the benches simulated the
+  core with its fingers merged into ng, which simulated 0.5 to 0.85 dB
+  stronger than the core as drawn. Figures marked "records" are from that
+  view until ``make datasheet-records`` is run again. The sign-off run's
+  figures use the view that keeps each finger.
 - The segment currents follow the corners. In the records' startup runs
   segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
   halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5

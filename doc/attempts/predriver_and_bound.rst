@@ -20,7 +20,7 @@ Attempt 1: resistive loads, PTAT tail, no trim
 ----------------------------------------------
 
 Each load is a 190 ohm rppd (10 um wide) to vddl with a PMOS current source
-beside it, the 20 nH coils are gone, the degeneration is 27 ohm and the tail
+beside it, the 20 nH coils are gone, the degeneration is about 30 ohm and the tail
 is the existing PTAT reference at 2.9 mA a side without the vddh trim.
 
 .. list-table::
@@ -120,7 +120,7 @@ was retuned for the extracted drain capacitance (52 um DC-block MIMs and
      - 0.25
      - 3.79
 
-The limiter now settles at a drain swing of about 1.25 to 1.45 V at 3.6 V,
+The limiter now settles at a drain swing of about 1.2 to 1.45 V at 3.6 V,
 but it reacts to each 1 dB drive step of the compress sweep one or two steps
 late, and the overshoot puts the cascodes above 3.6 V. A faster loop
 oscillated: in the pre-driver's window-limited regime the tail has to fall by

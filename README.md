@@ -33,8 +33,15 @@ of the other blocks. Each row shows its worst value over the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
 fixed-seed samples at tt. The model's rows compare the model with the
 transistors that the model bench simulates itself, and the logic's rows come
-from the RTL and the routed control logic. The run ends in SIGNOFF PASS, with
-its three planted faults caught, and the core's own configuration,
+from the RTL and the routed control logic. The run ends in SIGNOFF OPEN. Every
+row of the specification is met, and the project's own rows of the operating
+range (the 1 dB point and the gain drop with vddh at 3.0 and 3.6 V and vddl at
+1.08 V, and the 1 dB point at 865 and 923 MHz) miss at the corners that the
+table names and stand in `signoff/pending` with the parts not built yet: a
+resistively loaded pre-driver, a drive bound that follows the output stage,
+and the output network's retune for the extracted drain capacitance. Three
+attempts at the first two are recorded in `doc/attempts/`. The run's four
+planted faults are caught, and the core's own configuration,
 `signoff/tulip_core.toml`, passes DRC, LVS, its bench rows (core_balance,
 core_ratio_a, core_ratio_b) and its planted layout fault. Stretch rows are
 printed and gate nothing. The second harmonic's stretch goal of -50 dBc is
@@ -143,10 +150,10 @@ make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. On clean clones of this revision it took 15 to 16 minutes on 8 cores.
-Of these, the benches of `signoff/tulip.toml` took 11 to 12 minutes and its three
-planted faults under 3 minutes, and 309 tests passed. The pending list is
-empty.
+CI does. On a clean clone of this revision it took 22 minutes on 8 cores. Of
+these, the benches of `signoff/tulip.toml` took 17 minutes and its four
+planted faults under 4 minutes, and 339 tests passed. The pending list holds
+the three rows of the operating range and the three parts not built yet.
 
 Four longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
