@@ -21,6 +21,7 @@ Rload out 0 50
 .save @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i]
 .save @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i]
 .save @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i]
+.save @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i]
 .option method=gear reltol=1e-4
 
 .control
@@ -33,6 +34,7 @@ set currents = ( @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.x
 set currents = ( $currents @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i] )
 set currents = ( $currents @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i] )
 set currents = ( $currents @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i] )
+set currents = ( $currents @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i] )
 tran 10n 62u 0 20n
 
 * output-stage current from vddh, which also carries the 50 uA divider

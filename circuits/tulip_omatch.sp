@@ -1,13 +1,13 @@
 * tulip_omatch: drain tanks and common-mode traps
 .subckt tulip_omatch dp dn rfo_p rfo_n vddh vss
 
-* drain coils, tuned to 892 MHz with the trap MIMs and the drain capacitance
-XLdp vddh dp vss tulip_coil l=2.26n
-XLdn vddh dn vss tulip_coil l=2.26n
+* drain coils, tuned to 892 MHz with the trap MIMs and the extracted drain capacitance
+XLdp vddh dp vss tulip_coil l=1.9n
+XLdn vddh dn vss tulip_coil l=1.9n
 
-* DC blocks, 8.7 ohm at 915 MHz
-XCop dp rfo_p cap_cmim w=115u l=115u
-XCon dn rfo_n cap_cmim w=115u l=115u
+* DC blocks, 4 pF (43 ohm at 915 MHz), which also step up the load at the drain
+XCop dp rfo_p cap_cmim w=52u l=52u
+XCon dn rfo_n cap_cmim w=52u l=52u
 
 * common-mode trap at 892 MHz
 XC0p dp cm0 cap_cmim w=45u l=45u

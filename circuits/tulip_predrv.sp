@@ -1,5 +1,5 @@
-* tulip_predrv: differential pair with a tracking drive bound
-.subckt tulip_predrv gp gn dp dn vb ipk on_n vddh vddl vss
+* tulip_predrv: differential pair with a PTAT tail
+.subckt tulip_predrv gp gn dp dn vb ipk on_n vddl vss
 
 * input pair, 37 um2 a side
 XMp dp gp csp vss sg13_lv_nmos w=205.7u l=0.18u ng=121
@@ -33,28 +33,17 @@ XRdeg csp csn vss rppd w=20u l=5.75u
 XMr vb vb sr vss sg13_lv_nmos w=1.7u l=0.18u
 XRs sr vss vss rppd w=1u l=31u
 
-* drive bound
+* PTAT tail reference
 * The tail is a PTAT current, the gate-voltage step of two weak-inversion
-* devices at 1 to 8 density over an rppd like the loads. The pair's limit,
-* tail current times load, then rises with temperature as the output
-* devices need, by 1.33 from -40 to 85 C, and does not follow the rppd
-* corner.
+* devices at 1 to 8 density over an rppd like the loads, so the pair's gain
+* holds up at the hot corners. It is sized for the weakest corner, and
+* tulip_limit shunts the outputs wherever the drains would swing too far.
 XM1 ipk ipk vss vss sg13_lv_nmos w=100u l=1u ng=10
 XM2 p2 ipk s2 vss sg13_lv_nmos w=800u l=1u ng=80
 XR2 s2 vss vss rppd w=1u l=19u
 XP2 p2 p2 vddl vddl sg13_lv_pmos w=2u l=1u
 XP3 gt p2 vddl vddl sg13_lv_pmos w=26u l=1u ng=13
 XN3 gt gt vss vss sg13_lv_nmos w=20u l=0.5u ng=4
-
-* supply trim of the bound
-* The cascodes can take less drain swing at high vddh, so a device steals
-* from the tail reference once 0.11 of vddh nears its threshold: little
-* at ss and 3.0 V, about a half at ff and 3.6 V. Its threshold moves the
-* trim the way the output stage needs, more at ff and hot.
-XRq1 vddh q vss rppd w=0.5u l=580u
-XRq2 q vss vss rppd w=0.5u l=72u
-XMs gt q sq vss sg13_lv_nmos w=10u l=1u
-XRm sq vss vss rppd w=1u l=2u
 
 * off: tail gate grounded
 XMoff gt on_n vss vss sg13_lv_nmos w=4u l=0.13u

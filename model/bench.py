@@ -169,13 +169,17 @@ def read_model(folder, freqs=(CURVE_FREQ_HZ,), seeds=SEEDS):
     return model
 
 
-def rising(inputs, outputs):
+def rising(inputs, outputs, hold=1.05):
     # Keep the steps up to the first whose input amplitude no longer rises
-    # The pre-driver's output flattens at its bound, and there the core's curve ends.
+    # The limiter folds the pre-driver's output back once it acts, and there the
+    # core's curve ends. Between steps the interpolated pre-driver output can
+    # rise a little past the largest step, so the last gain is held for 5
+    # percent more drive.
     amplitude = np.abs(inputs)
     falls = np.flatnonzero(np.diff(amplitude) <= 0)
     kept = len(amplitude) if falls.size == 0 else int(falls[0]) + 1
-    return inputs[:kept], outputs[:kept]
+    inputs, outputs = inputs[:kept], outputs[:kept]
+    return np.append(inputs, inputs[-1] * hold), np.append(outputs, outputs[-1] * hold)
 
 
 def read_networks(folder):

@@ -61,7 +61,8 @@ class Deck:
 CONTROL = "Xctrl en_c hp_c on on_n b_on b_on_n vddl_c vss_c tulip_ctrl"
 CASCODE = "Xcbias vddh_c vcasa vcasb on_n b_on_n vss_c tulip_cbias"
 IMATCH = "Ximatch rfi_p rfi_n gp gn vb vss_c tulip_imatch"
-PREDRV = "Xpredrv gp gn pdp pdn vb ipk on_n vddh_c vddl_c vss_c tulip_predrv"
+PREDRV = "Xpredrv gp gn pdp pdn vb ipk on_n vddl_c vss_c tulip_predrv"
+LIMIT = "Xlimit dp dn vcasa pdp pdn ipk vddh_c vddl_c vss_c tulip_limit"
 CORE = "Xcore pdp pdn dp dn vcasa vcasb xa xb vga vgb on_n b_on_n vss_c tulip_core"
 OMATCH = "Xomatch dp dn rfo_p rfo_n vddh_c vss_c tulip_omatch"
 BALUN_LOAD = "Rload out 0 50"
@@ -255,10 +256,12 @@ class Writer:
         # The pre-driver and the core in series, driven at the pre-driver's gates
         # The core's gain depends on the harmonics that the pre-driver leaves on
         # its gates, and the pre-driver's on the core's input under drive, so
-        # each curve is read with the other block in place.
+        # each curve is read with the other block in place. The limiter sits
+        # between them as in the IP, since it shunts the drive at the top of
+        # the sweep.
         stem = sweep_stem(mode, freq)
         lines = self.opening("tulip-drive pre-driver and output stage transfer curves")
-        lines += self.supply + [CONTROL, bias(), CASCODE, PREDRV, CORE, OMATCH] + self.output + [BALUN_LOAD]
+        lines += self.supply + [CONTROL, bias(), CASCODE, PREDRV, LIMIT, CORE, OMATCH] + self.output + [BALUN_LOAD]
         lines += self.sweep_lines("gp", "gn", "vb", freq)
         lines += [".save v(gp) v(gn) v(pdp) v(pdn) v(out)"]
         probes = (("vin", "v(gp) - v(gn)"), ("vmid", "v(pdp) - v(pdn)"), ("vout", "v(out)"))
