@@ -11,8 +11,11 @@ mode segment B is switched off together with its share of the bias, so the DC
 power falls with the output power.
 
 The signal path is an input match (imatch), a pre-driver on sg13_lv devices
-whose rppd loads are still shunted by coils (predrv), the output stage with its replica bias (core) and an
-output network with the drain coils and common-mode traps (omatch). The output
+whose rppd loads are still shunted by coils (predrv), the output stage with
+its replica bias (core) and an output network with the drain coils and
+common-mode traps (omatch). A limiter (limit) watches the drain swing against
+a replica of the cascode's source and shunts the pre-driver's outputs when
+the swing would overstress the cascodes. The output
 stage has sg13_lv input devices under sg13_hv cascodes on vddh. A bias block
 splits your reference current between the pre-driver and the two segments,
 and a small logic block (ctrl) decodes en and hp. Only the core is drawn as
@@ -211,8 +214,8 @@ Small-signal performance
 At tt the HP gain peaks at 20.57 dB near 910 MHz and the LP gain at 9.68 dB
 near 920 MHz (records, 10 MHz steps). S11 stays below -23 dB in both modes at
 every point of that sweep from 870 to 920 MHz. Over the five corners the HP
-gain is at least 17.66 dB at 868 and 915 MHz, the worst S11 over 865 to
-923 MHz is -14.03 dB and Rollett K stays at 133 or more from 10 MHz to 10 GHz
+gain is at least 17.07 dB at 868 and 915 MHz, the worst S11 over 865 to
+923 MHz is -14.31 dB and Rollett K stays at 110 or more from 10 MHz to 10 GHz
 in both modes (results table).
 
 Large-signal performance
@@ -255,20 +258,20 @@ Large-signal performance
      - 40.3
      - mW
 
-Over the five corners the HP output 1 dB point lies between 10.26 dBm
-(ss_cold) and 12.24 dBm, and the HP gain at 10 dBm output is at most 0.84 dB
-below its small-signal gain (results table).
+Over the five corners the HP output 1 dB point lies between 11.03 dBm
+(ss_hot) and 11.58 dBm, and the HP gain at 10 dBm output is at most 0.44 dB
+below its small-signal gain (results table). The limiter holds the drain
+swing, so past the 1 dB point the output stays flat instead of rising.
 
 Operating range
 ~~~~~~~~~~~~~~~
 
 The table gives the HP output 1 dB point at each corner with vddh at both
 ends of its range and vddl at 1.08 V, and at both band edges with the
-corner's own supplies (sign-off run, compress runs of the main sweep). The
-1 dB point falls below 10 dBm with vddh at 3.6 V and vddl at 1.08 V at
-ss_cold, ss_hot and ff_cold, and at 865 MHz at ff_cold. The drive bound's
-vddh trim removes drive at 3.6 V that the stage needs when vddl is low. These
-three rows are open (signoff/pending).
+corner's own supplies (sign-off run, compress runs of the main sweep). Every
+entry meets 10 dBm. The least margin is at the fast corners with vddh at
+3.0 V, because the limiter's threshold follows the cascode line down with
+vddh.
 
 .. list-table:: HP output 1 dB point over the operating range, dBm (sign-off run)
    :header-rows: 1
@@ -279,44 +282,44 @@ three rows are open (signoff/pending).
      - 865 MHz
      - 923 MHz
    * - tt
-     - 11.86
-     - 10.19
-     - 11.86
-     - 11.95
-   * - ss_cold
-     - 10.26
-     - 9.01
-     - 10.79
-     - 10.09
-   * - ss_hot
-     - 10.39
-     - 9.55
      - 10.83
-     - 10.24
+     - 12.16
+     - 11.01
+     - 11.56
+   * - ss_cold
+     - 11.18
+     - 12.02
+     - 11.08
+     - 11.19
+   * - ss_hot
+     - 11.03
+     - 12.21
+     - 10.83
+     - 10.99
    * - ff_cold
-     - 11.76
-     - 8.85
-     - 9.74
-     - 10.66
+     - 10.23
+     - 11.58
+     - 11.08
+     - 11.59
    * - ff_hot
-     - 12.24
+     - 10.00
+     - 11.40
      - 10.71
-     - 11.30
-     - 12.29
+     - 11.48
 
-At the corners' own supplies, 6 dB of drive past the 1 dB point gives 12.46
-to 14.39 dBm of output, with a drain swing of 1.04 to 1.32 V peak at each
+At the corners' own supplies, 6 dB of drive past the 1 dB point gives 10.60
+to 11.70 dBm of output, with a drain swing of 1.02 to 1.29 V peak at each
 drain (sign-off run, compress runs at 915 MHz).
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In LP mode the output 1 dB compression point is 2.84 dBm at tt (records), and
-1.12 to 3.12 dBm over the five corners (results table). The specification asks
-only for this figure to be reported. The pre-driver's drive bound is the same
-in both modes, and segment A alone turns that drive into about 10 dB less
-output than both segments (2.84 against 12.61 dBm at tt). If you need more
-than about 1 dBm at every corner, use HP mode.
+In LP mode the output 1 dB compression point is 3.04 to 7.69 dBm over the
+five corners (results table), 6.76 dBm at tt. The specification asks only for
+this figure to be reported. Segment A alone swings the drains less than the
+limiter's threshold, so in LP mode the pre-driver's own compression sets the
+point, and it is lowest at the slow corners. If you need more than about
+3 dBm at every corner, use HP mode.
 
 DC power and back-off
 ~~~~~~~~~~~~~~~~~~~~~
@@ -331,7 +334,7 @@ DC power and back-off
 
 At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
 mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
-the ratio is at most 0.579 (ss_cold) against the specification's 0.6 (results
+the ratio is at most 0.550 (ss_hot) against the specification's 0.6 (results
 table). The stepped sweep agrees with the backoff testbench at 1 dBm within
 0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
 between the two halves of each step's reading (drift_mw in
@@ -485,20 +488,20 @@ LP mode, and the same drive with en low.
      - Margin (V)
      - Where
    * - sg13_lv, \|Vgs\|, \|Vgd\| or \|Vds\|
-     - 1.508
+     - 1.529
      - 1.65
-     - 0.14
-     - ss_hot
+     - 0.12
+     - ss_cold
    * - sg13_hv, \|Vgs\| or \|Vgd\|
-     - 2.742
+     - 2.786
      - 3.3
-     - 0.56
+     - 0.51
      - ff_hot
    * - sg13_hv, \|Vds\|
-     - 3.459
+     - 3.531
      - 3.6
-     - 0.14
-     - ff_hot
+     - 0.07
+     - ff_cold
 
 The margins on the LV devices and on the HV drains are small. Drive beyond
 6 dB past compression, a supply above 3.6 V or a load far from 100 ohm has not
@@ -586,164 +589,164 @@ gives each figure's view.
      - View
    * - High-power small-signal gain, lower of 868 and 915 MHz
      - at least 15
-     - 17.664
+     - 17.065
      - dB
-     - ss_hot mode=1
-     - 17.664
-     - 19.94
+     - ff_hot mode=1
+     - 17.065
+     - 20.889
      - met
      - extracted core, other blocks schematic
    * - Input reflection, worst over 865 to 923 MHz, both modes
      - at most -10
-     - -14.028
+     - -14.315
      - dB
      - ff_cold mode=1
-     - -22.98
-     - -14.028
+     - -22.863
+     - -14.315
      - met
      - extracted core, other blocks schematic
    * - Rollett K, least over 10 MHz to 10 GHz, both modes
      - at least 1
-     - 133.32
+     - 110.47
      -
      - ff_cold mode=0
-     - 133.32
-     - 252.7
+     - 110.47
+     - 235.68
      - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output, below small-signal gain
      - at least -1, at most 1
-     - 0.83762
+     - 0.43658
      - dB
      - ss_cold
-     - 0.23688
-     - 0.83762
+     - -0.15339
+     - 0.43658
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, typical corner
      - at least 10
-     - 12.032
+     - 11.496
      - dBm
      - tt
-     - 12.032
-     - 12.032
+     - 11.496
+     - 11.496
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point
      - at least 10
-     - 10.263
+     - 11.031
      - dBm
-     - ss_cold
-     - 10.263
-     - 12.244
+     - ss_hot
+     - 11.031
+     - 11.58
      - met
      - extracted core, other blocks schematic
    * - Low-power output 1 dB compression point, reported
      - no limit
-     - 2.9982
+     - 6.7558
      - dBm
      - tt mode=0
-     - 1.1228
-     - 3.1182
+     - 3.0367
+     - 7.685
      - measured (stretch)
      - extracted core, other blocks schematic
    * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled
      - at most 1.65
-     - 1.4624
+     - 1.5292
      - V
-     - ss_hot vdd=3.6
-     - 1.422
-     - 1.4624
+     - ss_cold vdd=3.6
+     - 1.4012
+     - 1.5292
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.3
-     - 2.627
+     - 2.786
      - V
      - ff_hot vdd=3.6
-     - 2.4362
-     - 2.627
+     - 2.5083
+     - 2.786
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.6
-     - 3.4162
+     - 3.5307
      - V
-     - ff_hot vdd=3.6
-     - 3.0218
-     - 3.4162
+     - ff_cold vdd=3.6
+     - 3.3998
+     - 3.5307
      - met
      - extracted core, other blocks schematic
    * - Low-power over high-power total DC power, each at 1 dBm output
      - at most 0.6
-     - 0.57886
+     - 0.54962
      -
-     - ss_cold
-     - 0.49798
-     - 0.57886
+     - ss_hot
+     - 0.51246
+     - 0.54962
      - met
      - extracted core, other blocks schematic
    * - High-power quiescent power, both supplies
      - at most 80
-     - 71.066
+     - 72.003
      - mW
      - tt
-     - 71.066
-     - 71.066
+     - 72.003
+     - 72.003
      - met
      - extracted core, other blocks schematic
    * - Bias settled within 2 percent after the supply ramp
      - at most 10
-     - 1.0404
+     - 1.0344
      - us
      - ss_hot
-     - 1.0006
-     - 1.0404
+     - 0.82682
+     - 1.0344
      - met
      - extracted core, other blocks schematic
    * - Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma
      - at least -0.3, at most 0.3
-     - -0.24069
+     - 0.18559
      - dB
      - tt, 3sigma of 30 samples
-     - -0.24069
-     - 0.12921
+     - -0.14606
+     - 0.18559
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -40
-     - -46.943
+     - -47.699
      - dBc
-     - tt sample 8
-     - -48.364
-     - -46.943
+     - tt sample 1
+     - -49.475
+     - -47.699
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -50
-     - -46.943
+     - -47.699
      - dBc
-     - tt sample 8
-     - -48.364
-     - -46.943
+     - tt sample 1
+     - -49.475
+     - -47.699
      - missed (stretch)
      - extracted core, other blocks schematic
    * - Model small-signal gain less transistor gain, larger error of 868 and 915 MHz
      - at least -0.5, at most 0.5
-     - 0.0017454
+     - 0.093738
      - dB
      - ss_cold
-     - -0.00093468
-     - 0.0017454
+     - -0.064843
+     - 0.093738
      - met
      - model against the extracted core, other blocks schematic
    * - Model two-tone IM3 at 4 dBm per tone, high-power mode
      - at most -30
-     - -30.645
+     - -35.539
      - dBc
      - ss_cold
-     - -38.703
-     - -30.645
+     - -44.444
+     - -35.539
      - met (stretch)
      - model
    * - Failed checks of the control logic bench and reset test
@@ -784,39 +787,39 @@ gives each figure's view.
      - routed layout of the stock flow
    * - Simulated extracted core's HP gain less the per-finger extraction's
      - at least -0.1, at most 0.1
-     - 0.0005802
+     - -1.7351e-06
      - dB
-     - tt
-     - 0.00037874
-     - 0.0005802
+     - ss_hot
+     - -1.7351e-06
+     - -1.2139e-09
      - met
      - extracted core, merged against per finger, other blocks schematic
    * - High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least 10
-     - 8.8486
+     - 10.002
      - dBm
-     - ff_cold stressjob=0 vdd=3.6 vddl=1.08
-     - 8.8486
-     - 12.24
-     - missed
+     - ff_hot stressjob=0 vdd=3.0 vddl=1.08
+     - 10.002
+     - 12.209
+     - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least -1, at most 1
-     - 2.1584
+     - 0.7512
      - dB
-     - ff_cold stressjob=0 vdd=3.6 vddl=1.08
-     - 0.27888
-     - 2.1584
-     - missed
+     - ff_hot stressjob=0 vdd=3.0 vddl=1.08
+     - -0.07495
+     - 0.7512
+     - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point at the band edges, 865 and 923 MHz
      - at least 10
-     - 9.7391
+     - 10.709
      - dBm
-     - ff_cold freq=865000000.0 stressjob=0
-     - 9.7391
-     - 12.292
-     - missed
+     - ff_hot freq=865000000.0 stressjob=0
+     - 10.709
+     - 11.594
+     - met
      - extracted core, other blocks schematic
 
 The control logic rows come from its own benches. Its testbench runs the RTL
@@ -849,100 +852,104 @@ circuit's gain as well, and the specification holds the model's gain within
      - ff_hot
      - Unit
    * - Model gain less transistor gain, larger error of 868 and 915 MHz
-     - +0.0003
-     - +0.0017
-     - +0.0014
-     - -0.0009
-     - -0.0001
+     - -0.0492
+     - +0.0937
+     - +0.0833
+     - -0.0591
+     - -0.0648
      - dB
    * - Transistor gain, HP, 868 MHz
-     - 19.59
-     - 20.62
-     - 18.28
-     - 19.71
-     - 17.86
+     - 19.54
+     - 21.03
+     - 18.91
+     - 19.11
+     - 17.07
      - dB
    * - Model gain, HP, 868 MHz
-     - 19.59
-     - 20.63
-     - 18.28
-     - 19.71
-     - 17.86
+     - 19.49
+     - 21.02
+     - 18.90
+     - 19.05
+     - 17.00
      - dB
    * - Transistor gain, HP, 915 MHz
-     - 19.67
-     - 19.94
-     - 17.66
-     - 20.53
-     - 18.72
+     - 20.83
+     - 20.89
+     - 18.84
+     - 21.39
+     - 19.40
      - dB
    * - Model gain, HP, 915 MHz
-     - 19.67
-     - 19.94
-     - 17.67
-     - 20.53
-     - 18.72
+     - 20.86
+     - 20.98
+     - 18.92
+     - 21.38
+     - 19.38
      - dB
    * - Model gain, LP, 915 MHz
-     - 9.64
-     - 10.01
-     - 7.68
-     - 10.56
-     - 8.71
+     - 10.89
+     - 11.04
+     - 8.92
+     - 11.55
+     - 9.50
      - dB
    * - Model output 1 dB compression point, HP
-     - 11.90
-     - 10.14
-     - 10.24
-     - 10.52
-     - 12.09
+     - 12.33
+     - 11.53
+     - 11.76
+     - 11.97
+     - 11.87
      - dBm
    * - Model output at the curves' top drive (2.5 V), HP
-     - 15.58
-     - 14.14
-     - 13.44
-     - 15.72
-     - 15.85
+     - 12.40
+     - 12.19
+     - 11.99
+     - 12.39
+     - 12.28
      - dBm
    * - Model output 1 dB compression point, LP
+     - 6.53
      - 3.02
-     - 1.40
-     - 1.61
-     - 1.16
-     - 3.10
+     - 3.87
+     - 6.80
+     - 7.33
      - dBm
    * - Model output at the curves' top drive (2.5 V), LP
-     - 6.59
-     - 5.38
-     - 4.54
-     - 6.54
-     - 7.18
+     - 8.74
+     - 6.62
+     - 6.23
+     - 9.58
+     - 8.90
      - dBm
    * - Model two-tone IM3, HP, 4 dBm a tone
-     - -37.79
-     - -30.64
-     - -30.90
-     - -32.69
-     - -38.70
+     - -44.44
+     - -35.54
+     - -37.13
+     - -40.60
+     - -41.30
      - dBc
    * - Model imbalance, mean and three sigma, 915 MHz
-     - +0.178
-     - -0.225
-     - -0.170
-     - +0.207
-     - -0.144
+     - +0.171
+     - +0.221
+     - +0.153
+     - +0.196
+     - +0.132
      - dB
    * - Model imbalance, sigma, 915 MHz
-     - 0.059
-     - 0.075
      - 0.054
-     - 0.067
-     - 0.046
+     - 0.070
+     - 0.050
+     - 0.062
+     - 0.043
      - dB
 
-The model's HP 1 dB point lies 0.10 to 0.15 dB below the compress
-testbench's at every corner of the sign-off run (12.03, 10.26, 10.39, 10.62
-and 12.24 dBm), and its LP 1 dB point within 0.04 dB of the testbench's. Its imbalance is
+The model's HP 1 dB point lies 0.35 to 0.83 dB above the compress
+testbench's at every corner of the sign-off run (11.50, 11.18, 11.03, 11.58
+and 11.41 dBm), and its LP 1 dB point 0.02 to 0.36 dB below the testbench's.
+The model's curves come from one stepped sweep of 12 cycles a step and the
+compress testbench reads 16-cycle steps over their second half. With the
+limiter acting inside the curves the two differ more than before, and the
+difference has not been traced further. Its imbalance is
 a small-signal figure with a sigma of 0.045 to 0.070 dB, about a quarter below
 the spread of the mismatch run at 7 dBm (a sigma of about 0.072 dB at tt).
 The model leaves out the phase imbalance and the drive level.
@@ -984,9 +991,9 @@ Amplifier with Integrated High-Q Compact Inductor for LoRa Application"
      - 0.60
    * - Drain coils
      - tulip_omatch
-     - 2.26
+     - 1.9
      - 2
-     - 0.068
+     - 0.057
    * - Common-mode trap at 892 MHz
      - tulip_omatch
      - 5.3
@@ -1006,24 +1013,20 @@ Known limits).
 Known limits
 ------------
 
-- The drive bound is not sharp, and it is fitted. The pre-driver's tail
-  current bounds the output stage's drive, with a trim that lowers it as
-  vddh rises, set at the five sign-off corners. The bound compresses softly
-  (6 dB past the HP 1 dB point the output is 2.1 to 2.2 dB above it in the
-  sign-off run), and with vddh at 3.6 V and vddl at 1.08 V the 1 dB point
-  falls to 8.85 dBm at ff_cold (Operating range).
+- The drive bound holds the drain swing, not the drive. Its threshold is a
+  share of the cascode line's source voltage, which rises with vddh, so the
+  1 dB point has its least margin at the fast corners with vddh at 3.0 V and
+  the cascodes have theirs at 3.6 V (Operating range and Device stress).
 - The pre-driver is not yet the resistively loaded stage that the
   specification names. Its rppd loads are shunted by 20 nH coils, which
   carry its DC current and tune out the output stage's input capacitance.
   Resistive loads on vddl were tried and leave too little swing at 1.08 V.
-- The drain tanks are not retuned for the extracted drain capacitance, so
-  the gain at ss_hot is 18.28 dB at 868 MHz and 17.66 dB at 915 MHz, and the
-  1 dB point at 865 MHz and ff_cold is 9.74 dBm.
 - The records under doc/records were made while the benches simulated the
   core with its fingers merged into ng, which simulated 0.5 to 0.85 dB
-  stronger than the core as drawn. Figures marked "records" are from that
-  view until ``make datasheet-records`` is run again. The sign-off run's
-  figures use the view that keeps each finger.
+  stronger than the core as drawn, and before the limiter and the output
+  network's retune. Figures marked "records" are from that revision until
+  ``make datasheet-records`` is run again. The sign-off run's figures are of
+  this revision.
 - The segment currents follow the corners. In the records' startup runs
   segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
   halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5

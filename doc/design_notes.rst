@@ -365,18 +365,32 @@ source at cut-off and lowers the pre-driver's tail held the drain swing near
 1.3 V at 3.6 V in steady state, but it reacted one or two drive steps late in
 the compress sweep, and the overshoot put 3.68 to 4.08 V across the cascodes.
 A faster loop oscillated, because the pre-driver's tail has to fall by about a
-third before its window-limited swing moves. It is not part of the product yet
-(same record as above).
+third before its window-limited swing moves. The limiter now shunts the
+pre-driver's outputs with a PMOS instead, which acts on the swing at once.
+In single-corner runs of that version the cascodes peaked at 3.33 to 3.45 V
+at 3.6 V, and the vddh trim of the tail was removed.
 
-Output network retuned for the extracted drain capacitance, not kept
+Limiter threshold followed vddh the wrong way
+---------------------------------------------
+
+The limiter's threshold is a share of the cascode line's source voltage,
+which rises with vddh, while the swing that the cascodes can take falls with
+vddh. A threshold that held 3.45 V across the cascodes at 3.6 V left the 1 dB
+point at 9.42 dBm at ff_hot with vddh at 3.0 V and vddl at 1.08 V. It was
+raised by 8 percent, which gave 10.00 dBm there and 3.53 V across the
+cascodes at ff_cold and 3.6 V in single-corner runs. Both ends now sit close
+to their limits, and a threshold with a term that falls with vddh would
+widen them.
+
+Output network retune overstressed the cascodes with the fitted trim
 --------------------------------------------------------------------
 
 Smaller DC-block MIMs (52 um) and 1.9 nH drain coils centre the drain tanks on
 the band with the extracted capacitance, and raised the 1 dB point at ss_hot
 from 10.39 to 11.29 dBm with the signed-off pre-driver. The vddh trim of the
 drive bound was fitted to the old tuning, so the stronger stage put 3.83 V
-across the cascodes at ff_hot and 3.68 V at tt and 3.6 V. The retune waits for
-a bound that follows the stage, and it was not kept.
+across the cascodes at ff_hot and 3.68 V at tt and 3.6 V. The retune went in
+together with the limiter, which holds the swing whatever the tuning.
 
 Compress rows at the supply ends refused by the sign-off
 --------------------------------------------------------

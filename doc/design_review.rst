@@ -213,12 +213,12 @@ the table above.
    * - 22
      - compress at 915 MHz with vddh 3.6 V and vddl 1.08 V: the vddh trim of the drive bound takes away drive that the slow corners need, so the 1 dB point falls to 9.65 dBm at ss and -40 C and the cascodes see only about 3.1 V
      - blocks function and p1db_gain inside the supply range
-     - Open. The trim stays until a bound that follows the stage replaces it. Three attempts at a resistive pre-driver with a drain-swing limiter are recorded, none kept
-     - function_supply and p1db_gain_supply at every corner; pending
+     - The trim is gone. tulip_limit reads each drain's trough against a replica of the cascode's source at cut-off and shunts the pre-driver's outputs past its threshold
+     - function_supply and p1db_gain_supply at every corner, the stress rows at 3.6 V
    * - 23
      - sparam, HP: the merged core simulated 0.5 to 0.85 dB stronger than its per-finger extraction, because the kit's wrappers scale fringe capacitance and gate and body resistance with ng
      - every row judged on the extracted core was optimistic
-     - Identical fingers are merged into one single-finger device with m copies. The retune of the output network for the extracted capacitance is open
+     - Identical fingers are merged into one single-finger device with m copies, and the drain coils (1.9 nH) and DC blocks (4 pF) are retuned for the extracted drain capacitance
      - view_gain at tt and ss_hot within 0.1 dB, planted fault merge_ng
    * - 24
      - the pre-driver's loads carry 20 nH coils, which the specification's block list does not allow, and the sign-off rested on their Q
@@ -248,7 +248,7 @@ the table above.
    * - 29
      - compress at ff_cold and 868 MHz: 1 dB point 10.21 dBm with no margin, and the row is judged at 915 MHz only
      - risks function at the band edges
-     - Rows added at 865 and 923 MHz. The retune that would add margin is open
+     - Rows added at 865 and 923 MHz, and the output network retuned
      - function_band at every corner
    * - 30
      - eight coils of 79 nH in all with no area budget, against 0.21 mm2 for one 7 nH coil of Q 11.2 in the reference thesis

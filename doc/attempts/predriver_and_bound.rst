@@ -3,11 +3,13 @@ Resistive pre-driver and drain-swing bound
 
 The specification names a resistively loaded pre-driver, and the drive bound
 must follow what it protects rather than a trim fitted at the five corners.
-The signed-off circuits still have a 20 nH coil across each pre-driver load
-and a vddh trim on the tail. Three attempts at the replacement were run and
-none is kept yet, so both items stay in signoff/pending. This record gives
-each attempt with its figures, the analysis that limits it, and the netlists
-of the last attempt, so that the work can go on from them.
+Three attempts at both together were run first and none was kept. A fourth
+attempt put the drain-swing limiter of the second and third on the existing
+pre-driver, in place of its vddh trim, and that one is the product's bound
+now (tulip_limit). The pre-driver's 20 nH coils stay, so the resistive
+pre-driver is still open in signoff/pending. This record gives each attempt
+with its figures, the analysis that limits the resistive pre-driver, and the
+netlists of the third attempt, so that the work can go on from them.
 
 Every figure below comes from single-corner runs of the project's compress
 and sparam decks on working copies of the circuits, made outside the
@@ -133,6 +135,58 @@ ss_cold, 3.6 V and vddl 1.08 V from 9.01 to 9.94 dBm, but the sg13_hv
 drain-source peak rose to 3.83 V at ff_hot and 3.68 V at tt and 3.6 V, because
 the trim was fitted to the old tuning. It was not kept.
 
+Attempt 4: the limiter's shunt on the existing pre-driver (kept)
+----------------------------------------------------------------
+
+The limiter's output no longer lowers the tail. A PMOS (40 um, l = 0.13 um)
+across the pre-driver's outputs, driven by the comparator's output, shunts
+the drive directly, so there is no dead zone in the loop and it settles
+within a drive step. The pre-driver is the signed-off one with its coils,
+less the vddh trim, and the output network has the retune of attempt 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 dB point (dBm)
+     - Gain drop at 10 dBm (dB)
+     - sg13_hv drain-source peak at 3.6 V (V)
+   * - tt at 3.6 V
+     - 11.61
+     - -0.08
+     - 3.42
+   * - ss_hot
+     - 10.56
+     - 0.39
+     - 3.33
+   * - ss_cold
+     - 10.89
+     - 0.44
+     - 3.37
+   * - ff_cold
+     - 11.01
+     - -0.15
+     - 3.43
+   * - ff_hot
+     - 10.85
+     - -0.08
+     - 3.45
+
+The table is for the second of three thresholds. At ff_cold with vddl at
+1.08 V the 1 dB point is 11.11 dBm there, and the output 6 dB past the 1 dB
+point lies between 0.75 dB below and 0.37 dB above it, so the bound is sharp.
+The first threshold, 8 percent lower, held the drain swing at 0.93 V at
+ss_hot and put the 1 dB point there at 9.85 dBm. The second left the 1 dB
+point at 9.42 dBm at ff_hot and 9.72 dBm at ff_cold with vddh at 3.0 V and
+vddl at 1.08 V, because the threshold follows the cascode line down with
+vddh although the cascodes can take more swing at low vddh. The third, 8
+percent above the second, is the one kept. In single-corner runs it gave
+10.00 dBm at ff_hot and 10.23 dBm at ff_cold with vddh at 3.0 V and vddl at
+1.08 V, and 3.53 V across the cascodes at ff_cold and 3.6 V, so little margin
+is left at either end. A threshold that falls with vddh, a linear term from
+the cascode tap, would widen both margins. The sign-off run's figures of the
+kept limiter are in the datasheet.
+
 Analysis
 --------
 
@@ -147,8 +201,8 @@ each drain) needs 0.35 V at the gates at ss_hot. The pre-driver is then within
 1 dB point lands near 9.2 dBm. Meeting the row needs about 1.5 to 2 dB more,
 from the core's gain (a larger drain load through the output network, which
 raises the drain swing at 3.6 V in proportion) or from a pre-driver that can
-swing above vddl without a coil. The stress side needs a limiter that settles
-within one drive step, or a bound that does not wait for the swing.
+swing above vddl without a coil. The stress side is now held by the limiter
+of attempt 4, which works on any pre-driver whose output it can shunt.
 
 Netlists of attempt 3
 ---------------------

@@ -33,14 +33,13 @@ of the other blocks. Each row shows its worst value over the five corners
 (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
 fixed-seed samples at tt. The model's rows compare the model with the
 transistors that the model bench simulates itself, and the logic's rows come
-from the RTL and the routed control logic. The run ends in SIGNOFF OPEN. Every
-row of the specification is met, and the project's own rows of the operating
-range (the 1 dB point and the gain drop with vddh at 3.0 and 3.6 V and vddl at
-1.08 V, and the 1 dB point at 865 and 923 MHz) miss at the corners that the
-table names and stand in `signoff/pending` with the parts not built yet: a
-resistively loaded pre-driver, a drive bound that follows the output stage,
-and the output network's retune for the extracted drain capacitance. Three
-attempts at the first two are recorded in `doc/attempts/`. The run's four
+from the RTL and the routed control logic. Every row is met, the
+specification's and the project's own (the view check, and the 1 dB point and
+gain drop with vddh at 3.0 and 3.6 V and vddl at 1.08 V and at 865 and
+923 MHz). The run ends in SIGNOFF PASS. One part of the specification is
+not built yet and stands in `signoff/pending`, outside what the sign-off
+judges: the pre-driver's loads are still shunted by coils, not resistive. Three attempts at a resistive
+pre-driver are recorded in `doc/attempts/`. The run's four
 planted faults are caught, and the core's own configuration,
 `signoff/tulip_core.toml`, passes DRC, LVS, its bench rows (core_balance,
 core_ratio_a, core_ratio_b) and its planted layout fault. Stretch rows are
@@ -49,32 +48,32 @@ missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.664 | dB | ss_hot mode=1 | 17.664 | 19.94 | met | extracted core, other blocks schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.028 | dB | ff_cold mode=1 | -22.98 | -14.028 | met | extracted core, other blocks schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 133.32 |  | ff_cold mode=0 | 133.32 | 252.7 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.83762 | dB | ss_cold | 0.23688 | 0.83762 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point, typical corner | at least 10 | 12.032 | dBm | tt | 12.032 | 12.032 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point | at least 10 | 10.263 | dBm | ss_cold | 10.263 | 12.244 | met | extracted core, other blocks schematic |
-| Low-power output 1 dB compression point, reported | no limit | 2.9982 | dBm | tt mode=0 | 1.1228 | 3.1182 | measured (stretch) | extracted core, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.4624 | V | ss_hot vdd=3.6 | 1.422 | 1.4624 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.627 | V | ff_hot vdd=3.6 | 2.4362 | 2.627 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4162 | V | ff_hot vdd=3.6 | 3.0218 | 3.4162 | met | extracted core, other blocks schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.57886 |  | ss_cold | 0.49798 | 0.57886 | met | extracted core, other blocks schematic |
-| High-power quiescent power, both supplies | at most 80 | 71.066 | mW | tt | 71.066 | 71.066 | met | extracted core, other blocks schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0404 | us | ss_hot | 1.0006 | 1.0404 | met | extracted core, other blocks schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | -0.24069 | dB | tt, 3sigma of 30 samples | -0.24069 | 0.12921 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -46.943 | dBc | tt sample 8 | -48.364 | -46.943 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -46.943 | dBc | tt sample 8 | -48.364 | -46.943 | missed (stretch) | extracted core, other blocks schematic |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.0017454 | dB | ss_cold | -0.00093468 | 0.0017454 | met | model against the extracted core, other blocks schematic |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -30.645 | dBc | ss_cold | -38.703 | -30.645 | met (stretch) | model |
+| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.065 | dB | ff_hot mode=1 | 17.065 | 20.889 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.315 | dB | ff_cold mode=1 | -22.863 | -14.315 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 110.47 |  | ff_cold mode=0 | 110.47 | 235.68 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.43658 | dB | ss_cold | -0.15339 | 0.43658 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, typical corner | at least 10 | 11.496 | dBm | tt | 11.496 | 11.496 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point | at least 10 | 11.031 | dBm | ss_hot | 11.031 | 11.58 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 6.7558 | dBm | tt mode=0 | 3.0367 | 7.685 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5292 | V | ss_cold vdd=3.6 | 1.4012 | 1.5292 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.786 | V | ff_hot vdd=3.6 | 2.5083 | 2.786 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.5307 | V | ff_cold vdd=3.6 | 3.3998 | 3.5307 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.54962 |  | ss_hot | 0.51246 | 0.54962 | met | extracted core, other blocks schematic |
+| High-power quiescent power, both supplies | at most 80 | 72.003 | mW | tt | 72.003 | 72.003 | met | extracted core, other blocks schematic |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0344 | us | ss_hot | 0.82682 | 1.0344 | met | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.18559 | dB | tt, 3sigma of 30 samples | -0.14606 | 0.18559 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -47.699 | dBc | tt sample 1 | -49.475 | -47.699 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -47.699 | dBc | tt sample 1 | -49.475 | -47.699 | missed (stretch) | extracted core, other blocks schematic |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.093738 | dB | ss_cold | -0.064843 | 0.093738 | met | model against the extracted core, other blocks schematic |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -35.539 | dBc | ss_cold | -44.444 | -35.539 | met (stretch) | model |
 | Failed checks of the control logic bench and reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed control logic | at least 0 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
 | Worst hold slack of the routed control logic | at least 0 | 0.25361 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
-| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | 0.0005802 | dB | tt | 0.00037874 | 0.0005802 | met | extracted core, merged against per finger, other blocks schematic |
-| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 8.8486 | dBm | ff_cold stressjob=0 vdd=3.6 vddl=1.08 | 8.8486 | 12.24 | missed | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 2.1584 | dB | ff_cold stressjob=0 vdd=3.6 vddl=1.08 | 0.27888 | 2.1584 | missed | extracted core, other blocks schematic |
-| High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 9.7391 | dBm | ff_cold freq=865000000.0 stressjob=0 | 9.7391 | 12.292 | missed | extracted core, other blocks schematic |
+| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | -1.7351e-06 | dB | ss_hot | -1.7351e-06 | -1.2139e-09 | met | extracted core, merged against per finger, other blocks schematic |
+| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 10.002 | dBm | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | 10.002 | 12.209 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.7512 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.07495 | 0.7512 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 10.709 | dBm | ff_hot freq=865000000.0 stressjob=0 | 10.709 | 11.594 | met | extracted core, other blocks schematic |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -103,11 +102,12 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | Cell | Contents |
 |---|---|
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
-| tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration and 300 ohm rppd loads shunted by 20 nH coils on vddl; its tail current, a PTAT reference trimmed down at high vddh, bounds the output stage's drive |
+| tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration, a PTAT tail and 300 ohm rppd loads shunted by 20 nH coils on vddl |
+| tulip_limit | drain swing limiter: each drain's trough against a replica of the cascode's source at cut-off, and a PMOS shunt across the pre-driver's outputs past the threshold |
 | tulip_bias | iref into a wide diode, self-cascode NMOS mirrors, PMOS mirrors on vddl for the pre-driver and HV PMOS mirrors on vddh that feed the core's replicas through a 140 kohm level shift; segments are switched at their mirror gates |
 | tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.21 of vddh while its segment is off |
 | tulip_core | the drawn core: segment A (2.8 mA a half) and segment B (7.2 mA a half) as units of an LV device under its HV cascode, one replica per segment that copies the output devices' drain voltage, coupling MIMs, gate bias rppd, the segments' off switches, line decoupling |
-| tulip_omatch | drain coils tuned to 892 MHz, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
+| tulip_omatch | drain coils tuned to 892 MHz with the extracted drain capacitance, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
 | tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
 | tulip_ctrl | `rtl/tulip_ctrl.sv`, mapped by Yosys to the kit's standard cells (on = en, b_on = en and hp, with complements) |
 | tulip_top | the IP, with the pins above |
@@ -150,10 +150,10 @@ make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. On a clean clone of this revision it took 22 minutes on 8 cores. Of
-these, the benches of `signoff/tulip.toml` took 17 minutes and its four
-planted faults under 4 minutes, and 339 tests passed. The pending list holds
-the three rows of the operating range and the three parts not built yet.
+CI does. On a clean clone of this revision it took 25 minutes on 8 cores. Of
+these, the benches of `signoff/tulip.toml` took 20 minutes and its four
+planted faults 4 minutes, and 339 tests passed. The pending list holds the
+pre-driver's resistive loads, the one part not built yet.
 
 Four longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
@@ -268,36 +268,39 @@ minute on two ngspice processes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.0003 | +0.0017 | +0.0014 | -0.0009 | -0.0001 | dB |
-| Transistor gain, HP, 868 MHz | 19.59 | 20.62 | 18.28 | 19.71 | 17.86 | dB |
-| Model gain, HP, 868 MHz | 19.59 | 20.63 | 18.28 | 19.71 | 17.86 | dB |
-| Transistor gain, HP, 915 MHz | 19.67 | 19.94 | 17.66 | 20.53 | 18.72 | dB |
-| Model gain, HP, 915 MHz | 19.67 | 19.94 | 17.67 | 20.53 | 18.72 | dB |
-| Model gain, LP, 915 MHz | 9.64 | 10.01 | 7.68 | 10.56 | 8.71 | dB |
-| Model output 1 dB compression point, HP | 11.90 | 10.14 | 10.24 | 10.52 | 12.09 | dBm |
-| Model output at the curves' top drive (2.5 V), HP | 15.58 | 14.14 | 13.44 | 15.72 | 15.85 | dBm |
-| Model output 1 dB compression point, LP | 3.02 | 1.40 | 1.61 | 1.16 | 3.10 | dBm |
-| Model output at the curves' top drive (2.5 V), LP | 6.59 | 5.38 | 4.54 | 6.54 | 7.18 | dBm |
-| Model two-tone IM3, HP, 4 dBm a tone | -37.79 | -30.64 | -30.90 | -32.69 | -38.70 | dBc |
-| Model imbalance, mean and three sigma, 915 MHz | +0.178 | -0.225 | -0.170 | +0.207 | -0.144 | dB |
-| Model imbalance, sigma, 915 MHz | 0.059 | 0.075 | 0.054 | 0.067 | 0.046 | dB |
+| Model gain less transistor gain, larger error of 868 and 915 MHz | -0.0492 | +0.0937 | +0.0833 | -0.0591 | -0.0648 | dB |
+| Transistor gain, HP, 868 MHz | 19.54 | 21.03 | 18.91 | 19.11 | 17.07 | dB |
+| Model gain, HP, 868 MHz | 19.49 | 21.02 | 18.90 | 19.05 | 17.00 | dB |
+| Transistor gain, HP, 915 MHz | 20.83 | 20.89 | 18.84 | 21.39 | 19.40 | dB |
+| Model gain, HP, 915 MHz | 20.86 | 20.98 | 18.92 | 21.38 | 19.38 | dB |
+| Model gain, LP, 915 MHz | 10.89 | 11.04 | 8.92 | 11.55 | 9.50 | dB |
+| Model output 1 dB compression point, HP | 12.33 | 11.53 | 11.76 | 11.97 | 11.87 | dBm |
+| Model output at the curves' top drive (2.5 V), HP | 12.40 | 12.19 | 11.99 | 12.39 | 12.28 | dBm |
+| Model output 1 dB compression point, LP | 6.53 | 3.02 | 3.87 | 6.80 | 7.33 | dBm |
+| Model output at the curves' top drive (2.5 V), LP | 8.74 | 6.62 | 6.23 | 9.58 | 8.90 | dBm |
+| Model two-tone IM3, HP, 4 dBm a tone | -44.44 | -35.54 | -37.13 | -40.60 | -41.30 | dBc |
+| Model imbalance, mean and three sigma, 915 MHz | +0.171 | +0.221 | +0.153 | +0.196 | +0.132 | dB |
+| Model imbalance, sigma, 915 MHz | 0.054 | 0.070 | 0.050 | 0.062 | 0.043 | dB |
 
 Two rows are judged: `gain_error_db` within 0.5 dB at every corner
 (model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
-planted fault `tests/faults/predrv_supply_pin.patch` wires the pre-driver's
-vddh pin to vddl in tulip_top, which the block decks do not use. The drive
-bound's supply trim then stops stealing tail current, and under the patch
-`gain_error_db` read -0.66 dB at tt, -0.16 dB at ss_cold, -0.37 dB at
-ss_hot, -1.32 dB at ff_cold and -1.07 dB at ff_hot, so model_agreement
-fails at three corners.
+planted fault `tests/faults/limit_shunt_drains.patch` wires the limiter's
+shunt to the output stage's drains in tulip_top instead of the pre-driver's
+outputs, which the block decks do not use. The shunt then conducts across the
+drains, and the whole circuit's gain falls from 19.5 to -9.1 dB at 868 MHz at
+tt (a single-corner sparam run of the patched circuits), so model_agreement
+fails.
 
 Against the transistor benches of the results table, the model's high-power
-1 dB point is 12.62 dBm at tt (compress: 12.61 dBm) and 10.62 dBm at ss_hot
-(10.59 dBm), and its low-power 1 dB point at tt is 2.96 dBm (2.84 dBm). The
-model's imbalance at tt (1000 draws of `make model-records`) has a sigma of
-0.053 dB and a mean of -0.004 dB, while the 30 samples of the mismatch bench
-span -0.258 to +0.174 dB as mean and three sigma, which is a sigma of about
-0.072 dB. The model's sigma is therefore about a quarter lower. It leaves
+1 dB point is 12.33 dBm at tt (compress: 11.50 dBm) and 11.76 dBm at ss_hot
+(11.03 dBm), and its low-power 1 dB point at tt is 6.53 dBm (6.76 dBm). The
+model's curves come from a stepped sweep of 12 cycles a step with the
+limiter acting inside them, and the difference from the compress testbench
+has not been traced further. In the sign-off run the model bench gave an
+imbalance sigma of 0.054 dB at tt, while the 30 samples of the mismatch bench
+have a mean of +0.020 dB and a sigma of 0.055 dB (mean and three sigma -0.146
+to +0.186 dB). The model's imbalance figures of `make model-records` (1000
+draws at tt) were made before the limiter and the output network's retune. It leaves
 out phase imbalance and the drive level, and which of them makes the
 difference was not run down.
 
