@@ -21,7 +21,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test ctrl-bench flow crossings imbalance-check model-records datasheet-records datasheet-plots clean
+.PHONY: all test ctrl-bench flow crossings imbalance-check model-records datasheet-records datasheet-plots held-sweep clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -107,6 +107,11 @@ datasheet-plots:
 # It rewrites doc/records/*.csv and doc/model_records.rst.
 model-records: all
 	signoff sim records/tulip_model.toml model_records --corner tt --out build/model_records
+
+# Rerun the main sweep with each drive held 150 cycles, beside the 16-cycle sweep, outside CI
+# About 40 minutes on three cores. It rewrites doc/held_sweep.rst.
+held-sweep: all
+	python3 scripts/held_sweep.py
 
 clean:
 	rm -rf build

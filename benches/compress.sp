@@ -9,19 +9,32 @@ tulip-drive compression sweep at 915 MHz
 * sweep: a lead-in at step 0, coarse steps, then 1 dB steps up to ptop
 * Far below compression the gain is flat, so coarse steps lose nothing there.
 * The fine steps start low enough to hold the 1 dB point at any corner.
-.param freq=915e6 points=64 lead=10 cycles=16 window=8
+* Each step ends in two windows of window cycles. The figures are read over
+* both, and the change between them shows whether the step has settled.
+.param freq=915e6 points=64 lead=10 cycles=16 window=4
 .param pstart=-42 coarse=4 ncoarse=5 pstep=1 ptop=9
 .param steps={ncoarse + 1 + floor((ptop - pstart - coarse*ncoarse)/pstep + 0.5)}
-.param stepcycles={cycles}
-.func drive(k) {pstart + coarse*min(k, ncoarse) + pstep*max(k - ncoarse, 0)}
-.func level() {min(floor(max(time*freq - lead, 0)/stepcycles), steps - 1)}
 
-* stress: LP and disabled sweeps with short steps, only at the top supply
+* stress: LP and disabled sweeps, only at the top supply
+* LP has its own table up to 6 dB past its own 1 dB point, which lies about
+* 5 dB above the HP one, with steps long enough to settle. The disabled sweep
+* has short steps over the main table.
 * Jobs of the operating-range rows set stressjob=0 and run the main sweep alone.
 .param vstress=3.6 stresscycles=4 stressjob=1
-.csparam freq={freq} points={points} lead={lead} cycles={cycles} window={window}
+.param lpcycles=16 lpwindow=4 lpstart=-32 lpcoarse=5 lpncoarse=4 lptop=8
+.param lpsteps={lpncoarse + 1 + floor((lptop - lpstart - lpcoarse*lpncoarse)/pstep + 0.5)}
+
+* drive table of the running sweep, the LP one when lpsweep is 1
+.param lpsweep=0 stepcycles={cycles}
+.func hpdrive(k) {pstart + coarse*min(k, ncoarse) + pstep*max(k - ncoarse, 0)}
+.func lpdrive(k) {lpstart + lpcoarse*min(k, lpncoarse) + pstep*max(k - lpncoarse, 0)}
+.func drive(k) {lpsweep*lpdrive(k) + (1 - lpsweep)*hpdrive(k)}
+.func level() {min(floor(max(time*freq - lead, 0)/stepcycles), lpsweep*lpsteps + (1 - lpsweep)*steps - 1)}
+.csparam freq={freq} points={points} lead={lead} cycles={cycles} window={window} span={2*window}
 .csparam pstart={pstart} coarse={coarse} ncoarse={ncoarse} pstep={pstep} steps={steps}
 .csparam stresscycles={stresscycles} mode={mode} stressjob={stressjob}
+.csparam lpcycles={lpcycles} lpwindow={lpwindow} lpstart={lpstart} lpcoarse={lpcoarse}
+.csparam lpncoarse={lpncoarse} lpsteps={lpsteps}
 .csparam stress={vdd > vstress - 1m ? mode*stressjob : 0}
 
 * two 50 ohm sources in antiphase; EMFs of sqrt(0.2*P) volts peak give P
@@ -42,13 +55,20 @@ let dt = 1/(freq*points)
 echo "freq_hz = $&freq" > compress_setup.txt
 echo "lead_cycles = $&lead" >> compress_setup.txt
 echo "step_cycles = $&cycles" >> compress_setup.txt
-echo "measure_cycles = $&window" >> compress_setup.txt
+echo "measure_cycles = $&span" >> compress_setup.txt
+echo "window_cycles = $&window" >> compress_setup.txt
 echo "pin_start_dbm = $&pstart" >> compress_setup.txt
 echo "coarse_steps = $&ncoarse" >> compress_setup.txt
 echo "coarse_step_db = $&coarse" >> compress_setup.txt
 echo "pin_step_db = $&pstep" >> compress_setup.txt
 echo "steps = $&steps" >> compress_setup.txt
 echo "stress_step_cycles = $&stresscycles" >> compress_setup.txt
+echo "lp_step_cycles = $&lpcycles" >> compress_setup.txt
+echo "lp_window_cycles = $&lpwindow" >> compress_setup.txt
+echo "lp_pin_start_dbm = $&lpstart" >> compress_setup.txt
+echo "lp_coarse_steps = $&lpncoarse" >> compress_setup.txt
+echo "lp_coarse_step_db = $&lpcoarse" >> compress_setup.txt
+echo "lp_steps = $&lpsteps" >> compress_setup.txt
 echo "load_ohm = 50" >> compress_setup.txt
 echo "mode = $&mode" >> compress_setup.txt
 echo "stress = $&stress" >> compress_setup.txt
@@ -75,12 +95,15 @@ let k = 0
 repeat 3
   if k = 1
     alterparam mode=0
-    alterparam stepcycles=$&stresscycles
+    alterparam lpsweep=1
+    alterparam stepcycles=$&lpcycles
     reset
   end
   if k = 2
     alterparam mode=1
     alterparam en=0
+    alterparam lpsweep=0
+    alterparam stepcycles=$&stresscycles
     reset
   end
 
@@ -89,11 +112,13 @@ repeat 3
     if stressed = 1
       save $stress_nets
     end
-    let span = stresscycles
-    if k = 0
-      let span = cycles
+    let tstop = (lead + steps*cycles)/freq
+    if k = 1
+      let tstop = (lead + lpsteps*lpcycles)/freq
     end
-    let tstop = (lead + steps*span)/freq
+    if k = 2
+      let tstop = (lead + steps*stresscycles)/freq
+    end
     tran $&dt $&tstop 0 $&dt
     let drain_p = v(xdut.dp)
     let drain_n = v(xdut.dn)

@@ -8,7 +8,7 @@ import numpy as np
 import tulip_measure as tm
 import tulip_netlist as tn
 
-SETUP_KEYS = (
+SWEEP_KEYS = (
     "freq_hz",
     "lead_cycles",
     "step_cycles",
@@ -18,7 +18,17 @@ SETUP_KEYS = (
     "coarse_step_db",
     "pin_step_db",
     "steps",
+)
+
+SETUP_KEYS = SWEEP_KEYS + (
+    "window_cycles",
     "stress_step_cycles",
+    "lp_step_cycles",
+    "lp_window_cycles",
+    "lp_pin_start_dbm",
+    "lp_coarse_steps",
+    "lp_coarse_step_db",
+    "lp_steps",
     "load_ohm",
     "mode",
     "stress",
@@ -32,6 +42,9 @@ MARGIN_ABOVE_DB = 6.0
 STRESS_REACH_DB = 6.0
 
 GAIN_LEVEL_DBM = 10.0
+
+# Largest change of a step's output between its last two windows for a figure to be read from it
+SETTLED_DB = 0.05
 
 # Rating of the sg13_hv drain junction
 # SG13G2 Process Specification, sections 2.4 HV-NMOS (BVNPWhv) and 2.5 HV-PMOS
@@ -112,6 +125,81 @@ def drain_swings(wave, sweep, ends):
     return np.array(swings)
 
 
+def settle_changes(wave, sweep, ends, window):
+    # Return the output's change in dB from the second-last to the last window of every step
+    width = window / sweep.freq
+    changes = []
+    for k, last in enumerate(ends):
+        stop = float(wave.time[last])
+        before, after = (
+            abs(tm.phasor(wave, "out", sweep.freq, stop - (2 - n) * width, stop - (1 - n) * width)) for n in range(2)
+        )
+        if not (before > 0 and after > 0):
+            raise tm.MeasureError(f"{wave.path}: out has no fundamental in a window of step {k}")
+        changes.append(tm.ratio_db(after, before))
+    return np.array(changes)
+
+
+def settle_windows(setup, cycles_key, window_key, measure_cycles):
+    # Return the window length, checked against the step and the read span
+    window = tm.whole_number(setup[window_key], window_key)
+    if 2 * window != measure_cycles:
+        raise tm.MeasureError(f"{window_key} must be half the read span of {measure_cycles:g} cycles, not {window}")
+    if 2 * window > setup[cycles_key]:
+        raise tm.MeasureError(f"two windows of {window} cycles exceed {cycles_key} of {setup[cycles_key]:g}")
+    return window
+
+
+def check_settled(label, pin, changes, last_step):
+    # Refuse the figures when a step up to last_step has not settled
+    unsettled = [k for k in range(last_step + 1) if not abs(changes[k]) <= SETTLED_DB]
+    if unsettled:
+        k = unsettled[0]
+        raise tm.MeasureError(
+            f"{label} step {k} (Pin {pin[k]:.3f} dBm) changed {changes[k]:+.4f} dB between its last two windows, "
+            f"more than {SETTLED_DB:g} dB, and {len(unsettled)} of steps 0 to {last_step} are unsettled"
+        )
+    return float(np.max(np.abs(changes[: last_step + 1])))
+
+
+def compression_step(label, pin, pout, changes):
+    # Return the 1 dB point and the step where the search stops
+    # An unsettled step can hide the crossing, so a sweep that never falls 1 dB is checked first.
+    try:
+        pin1db, op1db = tm.compression_point(pin, pout)
+    except tm.MeasureError:
+        check_settled(label, pin, changes, len(pin) - 1)
+        raise
+    gain = pout - pin
+    return pin1db, op1db, int(np.flatnonzero(gain <= gain[0] - 1.0)[0])
+
+
+def check_span(label, pin, pin1db):
+    if pin1db - pin[0] < MARGIN_BELOW_DB:
+        raise tm.MeasureError(
+            f"{label} step 0 is only {pin1db - pin[0]:.2f} dB below the 1 dB point, {MARGIN_BELOW_DB:g} dB needed"
+        )
+    if pin[-1] - pin1db < MARGIN_ABOVE_DB:
+        raise tm.MeasureError(
+            f"{label} last step is only {pin[-1] - pin1db:.2f} dB past the 1 dB point, {MARGIN_ABOVE_DB:g} dB needed"
+        )
+
+
+def lp_sweep(setup):
+    # Build the LP sweep from its own keys, read over its last two windows
+    keys = {
+        "step_cycles": "lp_step_cycles",
+        "pin_start_dbm": "lp_pin_start_dbm",
+        "coarse_steps": "lp_coarse_steps",
+        "coarse_step_db": "lp_coarse_step_db",
+        "steps": "lp_steps",
+    }
+    values = {key: setup[keys.get(key, key)] for key in SWEEP_KEYS if key != "measure_cycles"}
+    values["measure_cycles"] = 2 * setup["lp_window_cycles"]
+    settle_windows(setup, "lp_step_cycles", "lp_window_cycles", values["measure_cycles"])
+    return Sweep(values)
+
+
 def stress_mask(wave, sweep, last_step, cycles):
     # Keep the samples of steps 0 to last_step
     stop = sweep.step_end(last_step, cycles)
@@ -119,9 +207,21 @@ def stress_mask(wave, sweep, last_step, cycles):
     return wave.time <= stop + tm.JITTER * wave.step
 
 
+def step_notes(label, sweep, pout, changes, swing=None):
+    for k in range(sweep.steps):
+        text = (
+            f"{label} step {k:3d}  Pin {sweep.pin[k]:8.3f} dBm  Pout {pout[k]:8.3f} dBm  "
+            f"gain {pout[k] - sweep.pin[k]:7.3f} dB  change {changes[k]:+.4f} dB"
+        )
+        if swing is not None:
+            text += f"  drain swing {swing[k]:.4f} V"
+        tm.note(text)
+
+
 def measure(folder):
     setup = tm.read_setup(folder / "compress_setup.txt", SETUP_KEYS)
     sweep = Sweep(setup)
+    window = settle_windows(setup, "step_cycles", "window_cycles", sweep.window)
     load = tm.positive(setup["load_ohm"], "load_ohm")
     mode = setup["mode"]
     stress = setup["stress"]
@@ -130,9 +230,11 @@ def measure(folder):
     if stress not in (0.0, 1.0):
         raise tm.MeasureError(f"stress must be 0 or 1, not {stress:g}")
     stress_cycles = tm.positive(setup["stress_step_cycles"], "stress_step_cycles")
+    lp = lp_sweep(setup)
     tm.note(
         f"{sweep.steps} steps of {sweep.cycles:g} cycles after {sweep.lead:g}, "
-        f"Pin {sweep.pin[0]:.2f} to {sweep.pin[-1]:.2f} dBm, {'high' if mode else 'low'} power mode"
+        f"Pin {sweep.pin[0]:.2f} to {sweep.pin[-1]:.2f} dBm, {'high' if mode else 'low'} power mode, "
+        f"read over two windows of {window} cycles"
     )
 
     # Read the netlist and every input
@@ -144,7 +246,7 @@ def measure(folder):
     nets = tuple(tn.probe_nets(devices))
     waves = {"main": tm.read_data(folder / "compress_main.txt", MAIN_COLUMNS + nets)}
     if stress:
-        waves["lp"] = tm.read_data(folder / "compress_lp.txt", nets)
+        waves["lp"] = tm.read_data(folder / "compress_lp.txt", ("out",) + nets)
         waves["off"] = tm.read_data(folder / "compress_off.txt", nets)
     for label, wave in waves.items():
         tm.note(f"{label}: {wave.path.name}, {len(wave.time)} samples of {wave.step:.4e} s")
@@ -152,29 +254,32 @@ def measure(folder):
     # Measure the drive sweep
     main = waves["main"]
     pout, ends = measure_steps(main, sweep, load)
+    changes = settle_changes(main, sweep, ends, window)
     pin = sweep.pin
     gain = pout - pin
     swing = drain_swings(main, sweep, ends)
-    for k in range(sweep.steps):
-        tm.note(
-            f"step {k:3d}  Pin {pin[k]:8.3f} dBm  Pout {pout[k]:8.3f} dBm  gain {gain[k]:7.3f} dB  "
-            f"drain swing {swing[k]:.4f} V"
-        )
+    step_notes("main", sweep, pout, changes, swing)
+
+    # Measure the LP sweep, printed before any figure is refused
+    if stress:
+        lp_pout, lp_ends = measure_steps(waves["lp"], lp, load)
+        lp_changes = settle_changes(waves["lp"], lp, lp_ends, lp.window // 2)
+        step_notes("lp", lp, lp_pout, lp_changes)
 
     # Find the 1 dB point and check the span of the sweep
-    pin1db, op1db = tm.compression_point(pin, pout)
+    pin1db, op1db, crossing = compression_step("main", pin, pout, changes)
     tm.note(f"1 dB point at Pin {pin1db:.3f} dBm, Pout {op1db:.3f} dBm")
-    if pin1db - pin[0] < MARGIN_BELOW_DB:
-        raise tm.MeasureError(
-            f"step 0 is only {pin1db - pin[0]:.2f} dB below the 1 dB point, {MARGIN_BELOW_DB:g} dB needed"
-        )
-    if pin[-1] - pin1db < MARGIN_ABOVE_DB:
-        raise tm.MeasureError(
-            f"the last step is only {pin[-1] - pin1db:.2f} dB past the 1 dB point, {MARGIN_ABOVE_DB:g} dB needed"
-        )
+    check_span("main", pin, pin1db)
+
+    # Check every step up to the last one that a figure reads
+    # The 1 dB search and the 10 dBm search scan from step 0, and 6 dB past is read between two steps.
+    reach = pin1db + STRESS_REACH_DB
+    level = np.flatnonzero(pout >= GAIN_LEVEL_DBM)
+    last_read = max(crossing, int(np.searchsorted(pin, reach - 1e-9)), int(level[0]) if level.size else sweep.steps - 1)
+    settle = check_settled("main", pin, changes, last_read)
+    tm.note(f"steps 0 to {last_read} settled within {SETTLED_DB:g} dB, largest change {settle:.4f} dB")
 
     # Read the output and the drain swing 6 dB past the 1 dB point
-    reach = pin1db + STRESS_REACH_DB
     figures = [
         ("gain_ss_db", gain[0]),
         ("op1db_dbm", op1db),
@@ -184,25 +289,42 @@ def measure(folder):
     ]
 
     # Read the gain at 10 dBm output
-    gain_level = tm.gain_at_output(pout, gain, GAIN_LEVEL_DBM)
+    read = pout[: last_read + 1]
+    gain_level = tm.gain_at_output(read, gain[: last_read + 1], GAIN_LEVEL_DBM)
     if gain_level is not None:
         figures.append(("gain_drop_db", gain[0] - gain_level))
     else:
-        tm.note(f"the sweep peaks at {pout.max():.3f} dBm, so gain_drop_db is not measured")
-    figures.append(("pout_max_dbm", pout.max()))
+        tm.note(f"the sweep peaks at {read.max():.3f} dBm, so gain_drop_db is not measured")
+    figures.append(("pout_max_dbm", read.max()))
+    figures.append(("settle_db", settle))
     if not stress:
         tm.note("no stress runs at this supply")
         return figures
 
+    # Find LP's own 1 dB point from its settled steps
+    lp_pin1db, lp_op1db, lp_crossing = compression_step("lp", lp.pin, lp_pout, lp_changes)
+    tm.note(f"lp 1 dB point at Pin {lp_pin1db:.3f} dBm, Pout {lp_op1db:.3f} dBm")
+    check_span("lp", lp.pin, lp_pin1db)
+    lp_settle = check_settled("lp", lp.pin, lp_changes, lp_crossing)
+    figures += [
+        ("op1db_lp_stress_dbm", lp_op1db),
+        ("pin1db_lp_stress_dbm", lp_pin1db),
+        ("settle_lp_db", lp_settle),
+    ]
+
     # Collect the stress peaks of every file
     # A small tolerance keeps a step that sits exactly at the limit.
+    lp_reach = lp_pin1db + STRESS_REACH_DB
     last_step = int(np.flatnonzero(pin <= reach + 1e-9)[-1])
-    tm.note(f"stress counts steps 0 to {last_step} (Pin up to {reach:.3f} dBm) of every run")
-    cycles = {"main": sweep.cycles, "lp": stress_cycles, "off": stress_cycles}
-    peaks = {
-        label: tm.stress_peaks(wave, devices, stress_mask(wave, sweep, last_step, cycles[label]))
-        for label, wave in waves.items()
+    lp_last_step = int(np.flatnonzero(lp.pin <= lp_reach + 1e-9)[-1])
+    tm.note(f"stress counts steps 0 to {last_step} (Pin up to {reach:.3f} dBm) of main and off")
+    tm.note(f"stress counts steps 0 to {lp_last_step} (Pin up to {lp_reach:.3f} dBm) of lp")
+    masks = {
+        "main": stress_mask(main, sweep, last_step, sweep.cycles),
+        "lp": stress_mask(waves["lp"], lp, lp_last_step, lp.cycles),
+        "off": stress_mask(waves["off"], sweep, last_step, stress_cycles),
     }
+    peaks = {label: tm.stress_peaks(wave, devices, masks[label]) for label, wave in waves.items()}
 
     for stem, _, _ in tm.STRESS_KINDS:
         worst = max(peaks, key=lambda label: peaks[label][stem].value)

@@ -30,7 +30,7 @@ CORES = 2
 VIEW = "extracted core, other blocks schematic"
 TARGET = "make datasheet-records"
 
-SWEEP_KEYS = tuple(key for key in cp.SETUP_KEYS if key not in ("stress_step_cycles", "mode", "stress"))
+SWEEP_KEYS = cp.SWEEP_KEYS + ("load_ohm",)
 MODES = {"hp": 1, "lp": 0}
 FIGURE = re.compile(rf"(\w+) = ({tm.NUMBER.pattern})")
 SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")

@@ -58,6 +58,7 @@ def expect_failure(script, folder, reason, environment=None, arguments=()):
     assert figures == {}, f"figures printed despite the failure: {figures}"
     assert len(message.splitlines()) == 1, f"message is not one line: {message!r}"
     assert reason.lower() in message.lower(), f"expected '{reason}' in {message!r}"
+    return message
 
 
 def check_close(figures, name, expected, tolerance):

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import re
 
 import numpy as np
 import pytest
@@ -14,6 +15,7 @@ from helpers import (
     dbm_to_amplitude,
     expect_failure,
     measure_ok,
+    run_script,
     write_data,
     write_ip,
     write_setup,
@@ -47,19 +49,22 @@ class Rapp:
 
 
 # Compress bench files
+# Each step of the main and LP runs ends in two windows of WINDOW_CYCLES, as in the deck.
 
 FREQ = 915e6
 SAMPLES_PER_CYCLE = 24.37
 LEAD_CYCLES = 3
-STEP_CYCLES = 6
+STEP_CYCLES = 16
+WINDOW_CYCLES = 4
 STRESS_CYCLES = 3
-MEASURE_CYCLES = 4
 REFERENCE = Rapp(gain_db=14.0, op1db_dbm=12.0)
 PIN_START = -36.4
 COARSE_STEPS = 3
 COARSE_DB = 2.0
 STEPS = 40
 SUPPLY = 3.3
+LP_SCALE = 0.5
+LP_COARSE_DB = 3.0
 
 
 def pin_table(pin_start, coarse_steps, coarse_db, steps, pin_step=1.0):
@@ -67,9 +72,37 @@ def pin_table(pin_start, coarse_steps, coarse_db, steps, pin_step=1.0):
     return pin_start + coarse_db * np.minimum(index, coarse_steps) + pin_step * np.maximum(index - coarse_steps, 0)
 
 
+def settled(step, cycles):
+    return np.ones(len(step))
+
+
+def creep(where, rate_db):
+    # Output rising rate_db a cycle through step where, reaching its level at the step's end
+    def envelope(step, cycles):
+        return np.where(step == where, 10 ** (rate_db * (cycles - STEP_CYCLES) / 20), 1.0)
+    return envelope
+
+
+def overshoot(where, height, cycles_constant):
+    # Output starting height above its level in step where and decaying with the time constant
+    def envelope(step, cycles):
+        return np.where(step == where, 1 + height * np.exp(-cycles / cycles_constant), 1.0)
+    return envelope
+
+
+def window_change(envelope, where):
+    # The change in dB between the last two windows of a step, from the envelope's mean in each
+    means = []
+    for first in (STEP_CYCLES - 2 * WINDOW_CYCLES, STEP_CYCLES - WINDOW_CYCLES):
+        cycles = np.linspace(first, first + WINDOW_CYCLES, 20001)
+        means.append(np.mean(envelope(np.full(len(cycles), where), cycles)))
+    return 20 * math.log10(means[1] / means[0])
+
+
 class Sweep:
     def __init__(self, rapp=REFERENCE, pin_start=PIN_START, steps=STEPS, coarse_steps=COARSE_STEPS, mode=1,
-                 stress=0, gain=None, swing=None):
+                 stress=0, gain=None, swing=None, envelope=settled, lp_rapp=None, lp_table=None,
+                 lp_envelope=settled):
         self.pin = pin_table(pin_start, coarse_steps, COARSE_DB, steps)
         if gain is None:
             self.amplitude = rapp.output(self.pin)
@@ -77,44 +110,63 @@ class Sweep:
             self.amplitude = np.array([dbm_to_amplitude(power) for power in self.pin + gain])
         self.swing = 0.08 * self.amplitude / self.amplitude[0] if swing is None else np.asarray(swing)
         self.stress = stress
+        self.envelope = {"main": envelope, "lp": lp_envelope, "off": settled}
+
+        # LP runs the main table at half the output unless told otherwise
+        lp_start, lp_coarse_steps, lp_coarse_db, lp_steps = lp_table or (pin_start, coarse_steps, COARSE_DB, steps)
+        self.lp_pin = pin_table(lp_start, lp_coarse_steps, lp_coarse_db, lp_steps)
+        if lp_rapp is None:
+            self.lp_amplitude = LP_SCALE * (rapp.output(self.lp_pin) if gain is None else self.amplitude)
+        else:
+            self.lp_amplitude = lp_rapp.output(self.lp_pin)
         self.setup = {
             "freq_hz": FREQ,
             "lead_cycles": LEAD_CYCLES,
             "step_cycles": STEP_CYCLES,
-            "measure_cycles": MEASURE_CYCLES,
+            "measure_cycles": 2 * WINDOW_CYCLES,
+            "window_cycles": WINDOW_CYCLES,
             "pin_start_dbm": pin_start,
             "coarse_steps": coarse_steps,
             "coarse_step_db": COARSE_DB,
             "pin_step_db": 1.0,
             "steps": steps,
             "stress_step_cycles": STRESS_CYCLES,
+            "lp_step_cycles": STEP_CYCLES,
+            "lp_window_cycles": WINDOW_CYCLES,
+            "lp_pin_start_dbm": lp_start,
+            "lp_coarse_steps": lp_coarse_steps,
+            "lp_coarse_step_db": lp_coarse_db,
+            "lp_steps": lp_steps,
             "load_ohm": LOAD,
             "mode": mode,
             "stress": stress,
         }
-        self.runs = {"main": self.timing(STEP_CYCLES)}
+        self.runs = {"main": self.timing(STEP_CYCLES, len(self.pin))}
         if stress:
-            self.runs["lp"] = self.timing(STRESS_CYCLES)
-            self.runs["off"] = self.timing(STRESS_CYCLES)
+            self.runs["lp"] = self.timing(STEP_CYCLES, len(self.lp_pin))
+            self.runs["off"] = self.timing(STRESS_CYCLES, len(self.pin))
 
-    def timing(self, cycles):
+    def timing(self, cycles, steps):
         # End on the last sample before the sweep end, as linearize does
+        # Return the time, each sample's step and its cycles into the step.
         step = 1 / (FREQ * SAMPLES_PER_CYCLE)
-        stop = (LEAD_CYCLES + len(self.pin) * cycles) / FREQ
+        stop = (LEAD_CYCLES + steps * cycles) / FREQ
         time = np.arange(int(stop / step) + 1) * step
-        index = np.floor((time * FREQ - LEAD_CYCLES) / cycles).astype(int)
-        return time, np.clip(index, 0, len(self.pin) - 1)
+        into = time * FREQ - LEAD_CYCLES
+        index = np.clip(np.floor(into / cycles).astype(int), 0, steps - 1)
+        return time, index, np.maximum(into - cycles * index, 0.0)
 
     def middle_of(self, label, step):
-        _, index = self.runs[label]
+        _, index, _ = self.runs[label]
         inside = np.flatnonzero(index == step)
         return int(inside[len(inside) // 2])
 
     def columns(self, label):
-        time, index = self.runs[label]
+        time, index, into = self.runs[label]
         phase = 2 * np.pi * FREQ * time
-        scale = {"main": 1.0, "lp": 0.5, "off": 0.001}[label]
-        out = 0.02 + scale * self.amplitude[index] * (np.cos(phase + 0.7) + 0.05 * np.cos(3 * phase - 0.4))
+        level = {"main": self.amplitude, "lp": self.lp_amplitude, "off": 0.001 * self.amplitude}[label][index]
+        level = level * self.envelope[label](index, into)
+        out = 0.02 + level * (np.cos(phase + 0.7) + 0.05 * np.cos(3 * phase - 0.4))
         columns = {"out": out}
         if label == "main":
             columns["supply"] = SUPPLY + 0.01 * np.cos(phase)
@@ -131,7 +183,7 @@ class Sweep:
         write_setup(folder / "compress_setup.txt", self.setup)
         if self.stress:
             write_ip(folder)
-        for label, (time, _) in self.runs.items():
+        for label, (time, _, _) in self.runs.items():
             if label in skip:
                 continue
             columns = self.columns(label)
@@ -191,7 +243,7 @@ def test_drain_swing(case, larger):
     sweep.write(case)
 
     # Scale one drain's excursion on top of the common swing
-    time, index = sweep.runs["main"]
+    time, index, _ = sweep.runs["main"]
     phase = 2 * np.pi * FREQ * time
     columns = sweep.columns("main")
     other = "drain_n" if larger == "drain_p" else "drain_p"
@@ -252,6 +304,161 @@ def test_compress_truncated_sweep(case):
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:-60]))
     expect_failure(SCRIPT, case, "inside step")
+
+
+# Settling of each step
+# A step's change is read from the message of a failing job and checked against the envelope's.
+
+CHANGE = re.compile(r"step (\d+) \(Pin [^)]*\) changed ([+-]\d+\.\d+) dB")
+
+
+def unsettled_step(case, label, where, expected_db):
+    message = expect_failure(SCRIPT, case, f"{label} step {where} ")
+    match = CHANGE.search(message)
+    assert match, f"no step and change in {message!r}"
+    print(f"  step {match[1]} changed {match[2]} dB, expected {expected_db:+.4f} dB")
+    assert int(match[1]) == where
+    assert abs(float(match[2]) - expected_db) <= 0.1 * abs(expected_db)
+
+
+def both(first, second):
+    def envelope(step, cycles):
+        return first(step, cycles) * second(step, cycles)
+    return envelope
+
+
+def test_settled_record(case):
+    print("Settled Rapp sweep: every step prints its change, settle_db is zero and the figures hold")
+    sweep = Sweep()
+    sweep.write(case)
+    result, figures = run_script(SCRIPT, case)
+    assert result.returncode == 0, result.stderr
+    notes = [line for line in result.stdout.splitlines() if line.startswith("# main step")]
+    assert len(notes) == STEPS and all("change" in line for line in notes)
+    print(f"  {len(notes)} step notes with their change")
+    check_close(figures, "settle_db", 0.0, 1e-3)
+    check_close(figures, "gain_ss_db", REFERENCE.gain_db, 0.01)
+    check_close(figures, "op1db_dbm", REFERENCE.op1db_dbm, 0.2)
+    check_close(figures, "gain_drop_db", REFERENCE.gain_drop(10.0), 0.02)
+    check_close(figures, "pout_6db_dbm", amplitude_to_dbm(REFERENCE.output(REFERENCE.pin1db_dbm + 6)), 0.1)
+
+
+def test_settle_small_creep_read(case):
+    rate = 0.01
+    expected = window_change(creep(20, rate), 20)
+    print(f"Step 20 creeping {rate} dB a cycle changes {expected:.4f} dB, inside the rule, and sets settle_db")
+    Sweep(envelope=creep(20, rate)).write(case)
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "settle_db", expected, 0.05 * expected)
+    check_close(figures, "op1db_dbm", REFERENCE.op1db_dbm, 0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.0075), (-0.0075, 0.005)])
+def test_settle_largest_change(case, first, second):
+    print(f"Steps 12 and 25 creeping {first} and {second} dB a cycle: settle_db is the larger size")
+    Sweep(envelope=both(creep(12, first), creep(25, second))).write(case)
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "settle_db", 4 * 0.0075, 1e-3)
+
+
+@pytest.mark.parametrize("where", [0, 20, 32])
+def test_settle_creep_fails(case, where):
+    rate = 0.03
+    print(f"Step {where} of the read range creeping {rate} dB a cycle must fail and be named")
+    Sweep(envelope=creep(where, rate)).write(case)
+    unsettled_step(case, "main", where, window_change(creep(where, rate), where))
+
+
+def test_settle_creep_past_read_range(case):
+    print("A creeping step past every step that a figure reads is ignored, and pout_max_dbm stops at the read steps")
+    sweep = Sweep(steps=45, envelope=creep(43, 0.05))
+    sweep.write(case)
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "settle_db", 0.0, 1e-3)
+    check_close(figures, "op1db_dbm", REFERENCE.op1db_dbm, 0.2)
+    reach = int(np.searchsorted(sweep.pin, REFERENCE.pin1db_dbm + 6))
+    check_close(figures, "pout_max_dbm", amplitude_to_dbm(REFERENCE.output(sweep.pin[reach])), 0.01)
+
+
+def test_overshoot_gone_before_windows(case):
+    print("Step 20 overshooting 50 percent with a 0.5-cycle time constant is settled by cycle 9")
+    Sweep(envelope=overshoot(20, 0.5, 0.5)).write(case)
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "settle_db", 0.0, 1e-3)
+    check_close(figures, "gain_ss_db", REFERENCE.gain_db, 0.01)
+    check_close(figures, "op1db_dbm", REFERENCE.op1db_dbm, 0.2)
+    check_close(figures, "pin1db_dbm", REFERENCE.pin1db_dbm, 0.2)
+    check_close(figures, "gain_drop_db", REFERENCE.gain_drop(10.0), 0.02)
+
+
+def test_overshoot_still_decaying(case):
+    print("Step 20 overshooting 30 percent with a 3-cycle time constant still falls in its windows and must fail")
+    envelope = overshoot(20, 0.3, 3.0)
+    Sweep(envelope=envelope).write(case)
+    unsettled_step(case, "main", 20, window_change(envelope, 20))
+
+
+# LP reach at the top supply
+# LP compresses 5 dB after HP here: its 1 dB point is at Pin 4 dBm, so its stress reach is Pin 10 dBm.
+
+LP_RAPP = Rapp(gain_db=8.0, op1db_dbm=11.0)
+LP_TABLE = (-22.0, 4, LP_COARSE_DB, 26)
+
+
+def test_lp_own_compression(case):
+    sweep = Sweep(stress=1, lp_rapp=LP_RAPP, lp_table=LP_TABLE)
+    counted = int(np.flatnonzero(sweep.lp_pin == 9.0)[0])
+    ignored = int(np.flatnonzero(sweep.lp_pin == 11.0)[0])
+    print(f"LP 1 dB point from its own table, and LP stress counted at step {counted} (Pin 9 dBm), "
+          f"past the HP reach, but not at step {ignored} (Pin 11 dBm)")
+    placements = {"lp": [(sweep.middle_of("lp", counted), {"rfi": 1.4}),
+                         (sweep.middle_of("lp", ignored), {"rfi": 5.0})]}
+    sweep.write(case, placements)
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "op1db_lp_stress_dbm", LP_RAPP.op1db_dbm, 0.2)
+    check_close(figures, "pin1db_lp_stress_dbm", LP_RAPP.pin1db_dbm, 0.2)
+    check_close(figures, "settle_lp_db", 0.0, 1e-3)
+    check_close(figures, "lv_peak_lp_v", 1.4, 1e-9)
+    check_close(figures, "lv_peak_v", 1.4, 1e-9)
+    check_close(figures, "op1db_dbm", REFERENCE.op1db_dbm, 0.2)
+
+
+def test_lp_short_of_its_reach(case):
+    print("An LP table ending at Pin 8 dBm, 4 dB past LP's 1 dB point, must fail")
+    Sweep(stress=1, lp_rapp=LP_RAPP, lp_table=(-22.0, 4, LP_COARSE_DB, 23)).write(case)
+    expect_failure(SCRIPT, case, "lp last step is only")
+
+
+def test_lp_unsettled(case):
+    rate = 0.03
+    sweep = Sweep(stress=1, lp_rapp=LP_RAPP, lp_table=LP_TABLE)
+    where = int(np.flatnonzero(sweep.lp_pin == 2.0)[0])
+    print(f"LP step {where} (Pin 2 dBm), below LP's 1 dB point, creeping {rate} dB a cycle must fail")
+    Sweep(stress=1, lp_rapp=LP_RAPP, lp_table=LP_TABLE, lp_envelope=creep(where, rate)).write(case)
+    unsettled_step(case, "lp", where, window_change(creep(where, rate), where))
+
+
+# Setup of the windows
+
+def edit_setup(path, key, value):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(f"{key} =")]
+    if value is not None:
+        lines.append(f"{key} = {value}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("key, value, reason", [
+    ("window_cycles", None, "lacks window_cycles"),
+    ("lp_window_cycles", None, "lacks lp_window_cycles"),
+    ("window_cycles", "4x", "'4x' is not a number"),
+    ("window_cycles", "3", "half the read span"),
+    ("lp_window_cycles", "10", "exceed lp_step_cycles"),
+])
+def test_settle_setup(case, key, value, reason):
+    print(f"compress_setup.txt with {key} = {value} must fail")
+    Sweep().write(case)
+    edit_setup(case / "compress_setup.txt", key, value)
+    expect_failure(SCRIPT, case, reason)
 
 
 # Stress peaks
@@ -379,7 +586,7 @@ def test_stress_peak_between_samples(case):
     print(f"A {amplitude} V sine on rfi, 24.37 samples a cycle, reads its crest within 0.05 percent")
     sweep = Sweep(stress=1)
     sweep.write(case)
-    time, _ = sweep.runs["off"]
+    time, _, _ = sweep.runs["off"]
     columns = sweep.columns("off")
     columns["rfi"] = amplitude * np.sin(2 * np.pi * FREQ * time + 0.37)
     write_data(case / "compress_off.txt", time, columns)
@@ -400,7 +607,7 @@ def test_stress_flat_probes(case):
     print("An off run whose probes all sit at 0 V must fail")
     sweep = Sweep(stress=1)
     sweep.write(case)
-    time, _ = sweep.runs["off"]
+    time, _, _ = sweep.runs["off"]
     columns = {name: np.zeros(len(time)) for name in ("out",) + IP_NETS}
     write_data(case / "compress_off.txt", time, columns)
     expect_failure(SCRIPT, case, "probes carry nothing")
@@ -411,7 +618,7 @@ def test_stress_uncovered_net(case, label):
     print(f"compress_{label}.txt without the logic cell's output net must fail")
     sweep = Sweep(stress=1)
     sweep.write(case)
-    time, _ = sweep.runs[label]
+    time, _, _ = sweep.runs[label]
     columns = sweep.columns(label)
     del columns["xdut.on"]
     write_data(case / f"compress_{label}.txt", time, columns)

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# tulip-drive held sweep record
+
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "records/tulip_held.toml"
+OUT = Path("build/held_sweep")
+DOCUMENT = Path("doc/held_sweep.rst")
+VIEW = "extracted core, other blocks schematic"
+
+CORNERS = ("ff_hot", "ss_cold")
+SUPPLIES = ("vdd=3.0,3.6", "vddl=1.08")
+
+# Main sweep alone, at 915 MHz in HP mode
+MAIN_ONLY = ("stressjob=0", "mode=1", "freq=915e6")
+
+# Held steps: 150 cycles read over the last 100, fewer drive steps
+# The table starts at -38 dBm and ends at +1 dBm, which holds 25 dB below and 6 dB past the
+# 1 dB point at both corners and supply ends with a margin of 1.5 dB or more.
+HELD = ("cycles=150", "window=50", "pstart=-38", "coarse=5", "ncoarse=4", "ptop=1")
+
+# Two runs side by side on three cores, the held one on two
+RUNS = (
+    ("held", "compress_held", HELD, 2, "150-cycle steps, read over cycles 51 to 150"),
+    ("swept", "compress", (), 1, "16-cycle steps, read over cycles 9 to 16"),
+)
+
+FIGURES = (
+    ("op1db_dbm", "1 dB point (dBm)", "{:.2f}"),
+    ("gain_drop_db", "Gain drop at 10 dBm (dB)", "{:.2f}"),
+    ("pout_6db_dbm", "Output 6 dB past (dBm)", "{:.2f}"),
+    ("drain_swing_6db_v", "Drain swing 6 dB past (V)", "{:.3f}"),
+    ("settle_db", "settle_db (dB)", "{:.4f}"),
+)
+
+BENCH_LINE = re.compile(r"^(?P<bench>compress\w*) (?P<corner>\w+)(?P<where>[^:]*): (?P<rest>.*)$")
+PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+SUPPLY = re.compile(r"\bvdd=(?P<vdd>[\d.]+)")
+
+
+def command(bench, settings, cores, folder):
+    line = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(folder)]
+    for setting in SUPPLIES + MAIN_ONLY + settings:
+        line += ["--at", setting]
+    return line
+
+
+def run(label, bench, settings, cores):
+    # Run one sweep at every point and keep its printout
+    folder = OUT / label
+    line = command(bench, settings, cores, folder)
+    print(f"start  {label}: {' '.join(line)}", flush=True)
+    start = time.monotonic()
+    result = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (ROOT / OUT / f"{label}.log").write_text(result.stdout + result.stderr)
+    print(f"done   {label} in {seconds / 60:.1f} minutes, exit {result.returncode}", flush=True)
+    return label, bench, result.stdout + result.stderr, seconds
+
+
+def parse(bench, text):
+    # Return {(corner, vddh): figures or the failure}
+    found = {}
+    for line in text.splitlines():
+        match = BENCH_LINE.match(line.strip())
+        if not match or match["bench"] != bench:
+            continue
+        supply = SUPPLY.search(match["where"])
+        key = (match["corner"], supply["vdd"] if supply else "?")
+        pairs = [PAIR.match(item) for item in match["rest"].split(", ")]
+        if all(pairs):
+            found[key] = {pair["name"]: float(pair["value"]) for pair in pairs}
+        else:
+            found[key] = match["rest"]
+    return found
+
+
+def post_failure(label, bench, corner, vdd):
+    # Quote the post-processor's own message from the job's folder
+    for folder in sorted((ROOT / OUT / label / "spec" / bench).glob(f"{corner}_*vdd_{vdd}*")):
+        log = folder / "post.log"
+        if log.is_file():
+            lines = [line for line in log.read_text(errors="replace").splitlines() if "compress_post.py:" in line]
+            if lines:
+                return lines[-1].split("compress_post.py:", 1)[1].strip()
+    return None
+
+
+def rows(outcomes):
+    table = []
+    failures = 0
+    for corner in CORNERS:
+        for vdd in ("3.0", "3.6"):
+            for label, bench, text, _ in outcomes:
+                result = parse(bench, text).get((corner, vdd))
+                cells = [corner, vdd, "1.08", label]
+                if isinstance(result, dict):
+                    missing = [name for name, _, _ in FIGURES if name not in result]
+                    cells += [form.format(result[name]) if name in result else "none" for name, _, form in FIGURES]
+                    cells.append("read" if not missing else f"no {', '.join(missing)}")
+                    failures += bool(missing)
+                else:
+                    reason = post_failure(label, bench, corner, vdd) or result or "no line printed for this job"
+                    cells += ["none"] * len(FIGURES) + [f"failed: {reason}"]
+                    failures += 1
+                table.append(cells)
+    return table, failures
+
+
+def rst_table(header, body):
+    columns = list(zip(header, *body))
+    widths = [max(len(str(cell)) for cell in column) for column in columns]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    return out + [rule]
+
+
+def git_revision():
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def write_document(outcomes, table, failures, revision):
+    minutes = {label: seconds / 60 for label, _, _, seconds in outcomes}
+    header = ["Corner", "vddh (V)", "vddl (V)", "Sweep"] + [title for _, title, _ in FIGURES] + ["Result"]
+    text = [
+        ".. Written by scripts/held_sweep.py (make held-sweep). Edit the script, not this file.",
+        "",
+        "Held sweep",
+        "==========",
+        "",
+        "The compress testbench steps the drive at 915 MHz and reads each step over its last two windows. "
+        "Each step prints the change of the output between the two windows, and a figure is read only from "
+        "steps that changed by at most 0.05 dB (settle_db is the largest change over those steps). This record "
+        "runs the same deck and post-processor with every drive held 150 cycles and read over its last 100 "
+        "(two windows of 50), beside the sign-off's sweep of 16-cycle steps read over cycles 9 to 16, so that "
+        "you can see whether the sweep reads what a held drive gives.",
+        "",
+        f"Both runs were made at commit {revision} by ``make held-sweep``, which uses "
+        f"``{CONFIG}`` (the sign-off configuration with the held bench added). The held run took "
+        f"{minutes['held']:.0f} minutes on two cores and the 16-cycle run {minutes['swept']:.0f} minutes on one, "
+        f"one ngspice thread a job. Every figure comes from the {VIEW}.",
+        "",
+        "Runs",
+        "----",
+        "",
+    ]
+    text += rst_table(
+        ("Sweep", "Steps", "Drive"),
+        [
+            ("held", RUNS[0][4], "-38 dBm, 4 steps of 5 dB, then 1 dB steps to +1 dBm"),
+            ("swept", RUNS[1][4], "-42 dBm, 5 steps of 4 dB, then 1 dB steps to +9 dBm"),
+        ],
+    )
+    text += [
+        "",
+        "Both run the main sweep alone in HP mode (stressjob=0) at ff_hot and ss_cold, each with vddh at "
+        "3.0 and 3.6 V and vddl at 1.08 V. The post-processor checks that each sweep starts at least 25 dB "
+        "below its 1 dB point and ends at least 6 dB past it.",
+        "",
+        "Results",
+        "-------",
+        "",
+        "A job whose post-processor refused its figures is listed with its reason.",
+        "",
+    ]
+    text += rst_table(header, table)
+    text += [""]
+    if failures:
+        text.append(f"{failures} of {len(table)} jobs gave no figures.")
+    else:
+        text.append(f"All {len(table)} jobs gave their figures.")
+    text += [
+        "",
+        "Rerun the record with ``make held-sweep``. It keeps each run's printout in "
+        f"``{OUT}/held.log`` and ``{OUT}/swept.log`` and each job's folder beside them.",
+        "",
+    ]
+    (ROOT / DOCUMENT).write_text("\n".join(text))
+
+
+def main():
+    revision = git_revision()
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        outcomes = list(pool.map(lambda entry: run(*entry[:4]), RUNS))
+
+    # Refuse to write a page when a run printed no job at all
+    for label, bench, text, _ in outcomes:
+        if not parse(bench, text):
+            print(f"held_sweep.py: the {label} run printed no {bench} line, see {OUT}/{label}.log", file=sys.stderr)
+            return 1
+    table, failures = rows(outcomes)
+    for cells in table:
+        print("  " + "  ".join(cells), flush=True)
+    write_document(outcomes, table, failures, revision)
+    print(f"wrote {DOCUMENT}, {failures} of {len(table)} jobs without figures", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
