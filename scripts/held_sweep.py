@@ -21,9 +21,10 @@ SUPPLIES = ("vdd=3.0,3.6", "vddl=1.08")
 MAIN_ONLY = ("stressjob=0", "mode=1", "freq=915e6")
 
 # Held steps: 150 cycles read over the last 100, fewer drive steps
-# The table starts at -38 dBm and ends at +1 dBm, which holds 25 dB below and 6 dB past the
-# 1 dB point at both corners and supply ends with a margin of 1.5 dB or more.
-HELD = ("cycles=150", "window=50", "pstart=-38", "coarse=5", "ncoarse=4", "ptop=1")
+# The table runs from -38 to +1 dBm in 24 steps, which holds 25 dB below and 6 dB past the
+# 1 dB point at both corners and supply ends with a margin of 1.5 dB or more. The count is
+# set rather than ptop, because signoff takes no setting that only a .param line uses.
+HELD = ("cycles=150", "window=50", "pstart=-38", "coarse=5", "ncoarse=4", "steps=24")
 
 # Two runs side by side on three cores, the held one on two
 RUNS = (
