@@ -109,7 +109,7 @@ model-records: all
 	signoff sim records/tulip_model.toml model_records --corner tt --out build/model_records
 
 # Rerun the main sweep with each drive held 150 cycles, beside the 16-cycle sweep, outside CI
-# About 40 minutes on three cores. It rewrites doc/held_sweep.rst.
+# About half an hour on three cores. It rewrites doc/held_sweep.rst.
 held-sweep: all
 	python3 scripts/held_sweep.py
 

@@ -21,7 +21,7 @@ tulip-drive compression sweep at 915 MHz
 * has short steps over the main table.
 * Jobs of the operating-range rows set stressjob=0 and run the main sweep alone.
 .param vstress=3.6 stresscycles=4 stressjob=1
-.param lpcycles=16 lpwindow=4 lpstart=-32 lpcoarse=5 lpncoarse=4 lptop=8
+.param lpcycles=16 lpwindow=4 lpstart=-32 lpcoarse=6 lpncoarse=4 lptop=7
 .param lpsteps={lpncoarse + 1 + floor((lptop - lpstart - lpcoarse*lpncoarse)/pstep + 0.5)}
 
 * drive table of the running sweep, the LP one when lpsweep is 1

@@ -131,9 +131,8 @@ def settle_changes(wave, sweep, ends, window):
     changes = []
     for k, last in enumerate(ends):
         stop = float(wave.time[last])
-        before, after = (
-            abs(tm.phasor(wave, "out", sweep.freq, stop - (2 - n) * width, stop - (1 - n) * width)) for n in range(2)
-        )
+        before = abs(tm.phasor(wave, "out", sweep.freq, stop - 2 * width, stop - width))
+        after = abs(tm.phasor(wave, "out", sweep.freq, stop - width, stop))
         if not (before > 0 and after > 0):
             raise tm.MeasureError(f"{wave.path}: out has no fundamental in a window of step {k}")
         changes.append(tm.ratio_db(after, before))

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/tulip_held.toml"
 OUT = Path("build/held_sweep")
 DOCUMENT = Path("doc/held_sweep.rst")
-VIEW = "extracted core, other blocks schematic"
+VIEW = "extracted core with the other blocks as schematics"
 
 CORNERS = ("ff_hot", "ss_cold")
 SUPPLIES = ("vdd=3.0,3.6", "vddl=1.08")

@@ -78,7 +78,7 @@ missed.
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
 (sparam), the output and the drain swing 6 dB past the 1 dB point and the
-HV drain-to-substrate peak (compress), the settling of the mismatch
+HV drain-to-substrate peak and each step's change between its last two windows (compress), the settling of the mismatch
 transient (mismatch), and the model's compression, top-drive output and imbalance
 (model, below). They are in each run's log under build/signoff/tulip.
 
@@ -155,7 +155,7 @@ these, the benches of `signoff/tulip.toml` took 20 minutes and its four
 planted faults 4 minutes, and 339 tests passed. The pending list holds the
 pre-driver's resistive loads, the one part not built yet.
 
-Four longer runs stay outside CI. `make crossings` runs the shortest benches
+Five longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
@@ -170,6 +170,10 @@ every corner, and the other decks in `records/` (through
 To repeat one record, run `python3 scripts/datasheet_records.py --only
 sheet_idle` (or another run's name). It keeps the other runs in
 `build/records/` and collects every file again.
+`make held-sweep` runs the compress testbench with each drive held 150
+cycles and read over its last 100, beside the 16-cycle sweep, at ff_hot and
+ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V, through
+`records/tulip_held.toml`, and writes `doc/held_sweep.rst`.
 `make datasheet-plots` draws the datasheet's plots from those files, and
 `make doc/tulip_core.png` draws the layout picture.
 
@@ -182,7 +186,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | Bench | What it measures |
 |---|---|
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
-| compress | a 915 MHz power sweep from about 45 dB below to 9 dB past the HP 1 dB point: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and at 3.6 V the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, the same drive in LP and disabled, and the HV drain-to-substrate peak |
+| compress | a 915 MHz power sweep of the available drive from -42 to +9 dBm in 16-cycle steps, each read over cycles 9 to 16: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 9 to 12 to cycles 13 to 16 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 16-cycle steps up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
@@ -357,6 +361,7 @@ planted fault `tests/faults/ctrl_demorgan.patch` writes `b_on_n` as
 - `doc/design_review.rst`: review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: results of the crossing runs, written by `scripts/crossings.py`.
+- `doc/held_sweep.rst`: the compress figures with held drive beside the sign-off's sweep, written by `scripts/held_sweep.py`.
 - `doc/imbalance_check.rst`: the imbalance reading against the channel currents, written by `scripts/imbalance_check.py`.
 - `doc/model_records.rst`: the model's records across the band, written by `model/records.py`.
 - `doc/tulip_core.png`: the core's layout, drawn by `scripts/layout_png.py` from the GDS.
