@@ -75,6 +75,15 @@ missed.
 | High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.7512 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.07495 | 0.7512 | met | extracted core, other blocks schematic |
 | High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 10.709 | dBm | ff_hot freq=865000000.0 stressjob=0 | 10.709 | 11.594 | met | extracted core, other blocks schematic |
 
+The table comes from the run before the compress testbench refused figures
+from unsettled steps. Since then a figure is read only from steps whose output
+changed by at most 0.05 dB from cycles 9 to 12 to cycles 13 to 16. The limiter
+of this revision settles more slowly than that, so every HP compress job at tt
+fails the rule near the 1 dB point (the 3.3 V sweep changes by -0.11 dB at
+Pin -9 dBm and by -0.28 dB at -8 dBm), and the rows that these jobs feed are
+not measured. The LP sweeps at tt settle. `doc/held_sweep.rst` gives the
+figures with each drive held 150 cycles at ff_hot and ss_cold.
+
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
 (sparam), the output and the drain swing 6 dB past the 1 dB point and the
