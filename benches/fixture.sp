@@ -1,10 +1,13 @@
 * tulip-drive bench fixture
 * The deck drives rfi_p and rfi_n and loads the balun port out. Supplies,
 * reference and logic ramp from zero over tramp when it is not zero.
+* hp steps to hpnext over 1 ns at hpedge. The default edge lies far past the
+* end of every transient and keeps the level, so hp stays static there.
 .include ../circuits/tulip_top.sp
 
 .param mode=1 en=1 tramp=0
 .param hp={mode} rise={max(tramp, 1n)} up={tramp == 0 ? 1 : 0}
+.param hpedge=1 hpnext={hp} hpat={max(hpedge, 2*rise)}
 
 Xdut rfi_p rfi_n rfo_p rfo_n vddh_c vddl_c vss_c iref en_c hp_c tulip_top
 
@@ -33,7 +36,7 @@ Rref iref 0 1Meg
 * static logic through 1 kohm
 Ven en_s 0 dc {en*vddl} pwl(0 {up*en*vddl} {rise} {en*vddl})
 Ren en_s en_c 1k
-Vhp hp_s 0 dc {hp*vddl} pwl(0 {up*hp*vddl} {rise} {hp*vddl})
+Vhp hp_s 0 dc {hp*vddl} pwl(0 {up*hp*vddl} {rise} {hp*vddl} {hpat} {hp*vddl} {hpat + 1n} {hpnext*vddl})
 Rhp hp_s hp_c 1k
 
 * output bond wires

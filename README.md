@@ -184,11 +184,25 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
 | compress | a 915 MHz power sweep from about 45 dB below to 9 dB past the HP 1 dB point: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and at 3.6 V the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, the same drive in LP and disabled, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
+| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 0.26 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
 | model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, output at the curves' top drive, IM3 and imbalance (see Model below) |
 | view | a command bench, `python3 scripts/view_check.py`: the whole circuit's HP gain at 868 and 915 MHz with the merged core that the other benches simulate and with the per-finger extraction `build/extracted/tulip_core.spice` in its place, and the larger difference (row view_gain, within 0.1 dB at tt and ss_hot, with the planted fault `tests/faults/merge_ng.patch`) |
+
+The turnon bench judges its peaks in the rows turnon_lv, turnon_hv_gate and
+turnon_hv_drain, with the limits of the stress rows, at vddh 3.6 V and every
+corner. Its output settling is read from the fundamental of each cycle of the
+balun's output. The steady value is the mean of the case's last 20 cycles, and
+the settling time runs from the switch to the end of the last cycle outside
+0.1 dB of it. A case whose last 20 cycles leave that band has no steady value,
+so the post-processor fails and the bench prints no figure. The rating's swing
+is 3.6 V less vddh plus the lowest cascode source at cut-off, which the deck
+reads from the replicas that it lists in `replicas` (today
+`xdut.xlimit.srep`). Before each drive the post-processor also checks that
+the cascode lines, the gate bias lines, the replicas and the limiter's shunt
+gate move less than 5 mV over the last 16 cycles of the lead, or it fails.
 
 ## Model
 
