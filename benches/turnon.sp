@@ -7,15 +7,18 @@ tulip-drive drive turn-on and mode change at 915 MHz
 .param vdd=3.6 vddl=1.2
 
 * drive level, 6 dB past the largest HP input 1 dB point at vddh 3.6 V
-* The 1 dB points are pin1db_dbm of the compress bench at vdd=3.6 (stressjob=0)
-* on the limiter revision: tt -7.673, ss_cold -7.966, ss_hot -5.744, ff_cold
-* -8.879 and ff_hot -7.061 dBm. ss_hot's -5.744 dBm plus 6 dB is rounded up.
+* The 1 dB points are pin1db_dbm of the compress bench at vdd=3.6 with each
+* corner's vddl (stressjob=0) on the limiter revision: tt -7.673, ss_cold
+* -7.966, ss_hot -5.744, ff_cold -8.879 and ff_hot -7.061 dBm. ss_hot's
+* -5.744 dBm plus 6 dB is rounded up.
 .param pdrv=0.26
 
 * timing in cycles of freq, the mode change's hold in seconds
+* Keep 64 points a cycle. At 32 the transient stopped at the sources' 1 ns
+* corner (timestep too small) at ff_cold in HP and at tt in the 3.0 V hold.
 * One spare cycle ends every transient, because linearize can drop the last
 * sample and the last measured cycle must lie wholly inside the data.
-.param freq=915e6 points=32 lead=24 hold=200 modehold=2u supplyhold=100 spare=1
+.param freq=915e6 points=64 lead=24 hold=200 modehold=2u supplyhold=100 spare=1
 .csparam freq={freq} points={points} lead={lead} hold={hold} modehold={modehold}
 .csparam supplyhold={supplyhold} spare={spare} pdrv={pdrv}
 
