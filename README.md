@@ -75,6 +75,24 @@ missed.
 | High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.7512 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.07495 | 0.7512 | met | extracted core, other blocks schematic |
 | High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 10.709 | dBm | ff_hot freq=865000000.0 stressjob=0 | 10.709 | 11.594 | met | extracted core, other blocks schematic |
 
+The rows turnon_lv, turnon_hv_gate and turnon_hv_drain came after that run,
+so the table above does not hold them. `signoff sim signoff/tulip.toml turnon
+--corner CORNER` at each corner on this revision gave the figures below
+(vddh 3.6 V, extracted core, other blocks schematic). turnon_lv is met,
+turnon_hv_gate misses at tt and at both ff corners, and turnon_hv_drain
+misses at every corner. Both stand in `signoff/pending`. The limiter acts
+about 20 cycles after the drive is switched on, and segment B's cascode line
+is not bounded after the change from LP to HP. One job takes about 14 minutes
+of CPU time at ff_cold.
+
+| Corner | sg13_lv peak | sg13_hv gate peak | sg13_hv drain-source peak, HP, LP, LP to HP | Settling, HP, LP, LP to HP | Drain swing and rating's swing, 3.6 V | Same, 3.0 V |
+|---|---|---|---|---|---|---|
+| tt | 1.466 V | 3.424 V | 4.233, 3.458, 3.880 V | 36, 62, 310 ns | 1.269, 1.374 V | 1.105, 1.730 V |
+| ss_cold | 1.545 V | 2.824 V | 3.702, 3.175, 3.472 V | 49, 48, 583 ns | 1.190, 1.360 V | 1.029, 1.717 V |
+| ss_hot | 1.492 V | 2.878 V | 3.695, 3.246, 3.580 V | 57, 42, 511 ns | 1.191, 1.371 V | 1.039, 1.728 V |
+| ff_cold | 1.482 V | 3.660 V | 4.484, 3.538, 3.947 V | 38, 66, 197 ns | 1.289, 1.377 V | 1.117, 1.733 V |
+| ff_hot | 1.497 V | 3.495 V | 4.273, 3.535, 3.903 V | 27, 64, 170 ns | 1.297, 1.388 V | 1.131, 1.744 V |
+
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
 (sparam), the output and the drain swing 6 dB past the 1 dB point and the
