@@ -83,6 +83,23 @@ fails the rule near the 1 dB point (the 3.3 V sweep changes by -0.11 dB at
 Pin -9 dBm and by -0.28 dB at -8 dBm), and the rows that these jobs feed are
 not measured. The LP sweeps at tt settle. `doc/held_sweep.rst` gives the
 figures with each drive held 150 cycles at ff_hot and ss_cold.
+The rows turnon_lv, turnon_hv_gate and turnon_hv_drain came after that run,
+so the table above does not hold them. `signoff sim signoff/tulip.toml turnon
+--corner CORNER` at each corner on this revision gave the figures below
+(vddh 3.6 V, extracted core, other blocks schematic). turnon_lv is met,
+turnon_hv_gate misses at tt and at both ff corners, and turnon_hv_drain
+misses at every corner. Both stand in `signoff/pending`. The limiter acts
+about 20 cycles after the drive is switched on, and segment B's cascode line
+is not bounded after the change from LP to HP. One job takes about 14 minutes
+of CPU time at ff_cold.
+
+| Corner | sg13_lv peak | sg13_hv gate peak | sg13_hv drain-source peak, HP, LP, LP to HP | Settling, HP, LP, LP to HP | Drain swing and rating's swing, 3.6 V | Same, 3.0 V |
+|---|---|---|---|---|---|---|
+| tt | 1.466 V | 3.424 V | 4.233, 3.458, 3.880 V | 36, 62, 310 ns | 1.269, 1.374 V | 1.105, 1.730 V |
+| ss_cold | 1.545 V | 2.824 V | 3.702, 3.175, 3.472 V | 49, 48, 583 ns | 1.190, 1.360 V | 1.029, 1.717 V |
+| ss_hot | 1.492 V | 2.878 V | 3.695, 3.246, 3.580 V | 57, 42, 511 ns | 1.191, 1.371 V | 1.039, 1.728 V |
+| ff_cold | 1.482 V | 3.660 V | 4.484, 3.538, 3.947 V | 38, 66, 197 ns | 1.289, 1.377 V | 1.117, 1.733 V |
+| ff_hot | 1.497 V | 3.495 V | 4.273, 3.535, 3.903 V | 27, 64, 170 ns | 1.297, 1.388 V | 1.131, 1.744 V |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -197,11 +214,25 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
 | compress | a 915 MHz power sweep of the available drive from -42 to +9 dBm in 16-cycle steps, each read over cycles 9 to 16: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 9 to 12 to cycles 13 to 16 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 16-cycle steps up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
+| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 0.26 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
 | model | a command bench, `python3 -m model.bench`: the whole circuit's S-parameters and the block decks of the model, and from them the model's gain against the transistors', compression, output at the curves' top drive, IM3 and imbalance (see Model below) |
 | view | a command bench, `python3 scripts/view_check.py`: the whole circuit's HP gain at 868 and 915 MHz with the merged core that the other benches simulate and with the per-finger extraction `build/extracted/tulip_core.spice` in its place, and the larger difference (row view_gain, within 0.1 dB at tt and ss_hot, with the planted fault `tests/faults/merge_ng.patch`) |
+
+The turnon bench judges its peaks in the rows turnon_lv, turnon_hv_gate and
+turnon_hv_drain, with the limits of the stress rows, at vddh 3.6 V and every
+corner. Its output settling is read from the fundamental of each cycle of the
+balun's output. The steady value is the mean of the case's last 20 cycles, and
+the settling time runs from the switch to the end of the last cycle outside
+0.1 dB of it. A case whose last 20 cycles leave that band has no steady value,
+so the post-processor fails and the bench prints no figure. The rating's swing
+is 3.6 V less vddh plus the lowest cascode source at cut-off, which the deck
+reads from the replicas that it lists in `replicas` (today
+`xdut.xlimit.srep`). Before each drive the post-processor also checks that
+the cascode lines, the gate bias lines, the replicas and the limiter's shunt
+gate move less than 5 mV over the last 16 cycles of the lead, or it fails.
 
 ## Model
 
