@@ -11,8 +11,8 @@ tulip-drive compression sweep at 915 MHz
 * The fine steps start low enough to hold the 1 dB point at any corner.
 * Each step ends in two windows of window cycles. The figures are read over
 * both, and the change between them shows whether the step has settled.
-.param freq=915e6 points=64 lead=10 cycles=16 window=4
-.param pstart=-42 coarse=4 ncoarse=5 pstep=1 ptop=9
+.param freq=915e6 points=64 lead=10 cycles=24 window=4
+.param pstart=-42 coarse=4 ncoarse=7 pstep=1 ptop=6
 .param steps={ncoarse + 1 + floor((ptop - pstart - coarse*ncoarse)/pstep + 0.5)}
 
 * stress: LP and disabled sweeps, only at the top supply
@@ -21,7 +21,7 @@ tulip-drive compression sweep at 915 MHz
 * has short steps over the main table.
 * Jobs of the operating-range rows set stressjob=0 and run the main sweep alone.
 .param vstress=3.6 stresscycles=4 stressjob=1
-.param lpcycles=16 lpwindow=4 lpstart=-32 lpcoarse=6 lpncoarse=4 lptop=7
+.param lpcycles=24 lpwindow=4 lpstart=-32 lpcoarse=6 lpncoarse=4 lptop=7
 .param lpsteps={lpncoarse + 1 + floor((lptop - lpstart - lpcoarse*lpncoarse)/pstep + 0.5)}
 
 * drive table of the running sweep, the LP one when lpsweep is 1

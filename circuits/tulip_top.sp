@@ -15,7 +15,7 @@ Xbias iref vb ipk xa xb vga vgb vcasa vcasb on on_n b_on b_on_n vddh vddl vss tu
 Xcbias vddh vcasa vcasb on_n b_on_n vss tulip_cbias
 Ximatch rfi_p rfi_n gp gn vb vss tulip_imatch
 Xpredrv gp gn pdp pdn vb ipk on_n vddl vss tulip_predrv
-Xlimit dp dn vcasa pdp pdn ipk vddh vddl vss tulip_limit
+Xlimit dp dn vcasa vcasb pdp pdn ipk vddh vddl vss tulip_limit
 Xcore pdp pdn dp dn vcasa vcasb xa xb vga vgb on_n b_on_n vss tulip_core
 Xomatch dp dn rfo_p rfo_n vddh vss tulip_omatch
 .ends tulip_top
