@@ -108,7 +108,7 @@ datasheet-plots:
 model-records: all
 	signoff sim records/tulip_model.toml model_records --corner tt --out build/model_records
 
-# Rerun the main sweep with each drive held 150 cycles, beside the 16-cycle sweep, outside CI
+# Rerun the main sweep with each drive held 150 cycles, beside the 24-cycle sweep, outside CI
 # About half an hour on three cores. It rewrites doc/held_sweep.rst.
 held-sweep: all
 	python3 scripts/held_sweep.py

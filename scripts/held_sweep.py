@@ -29,7 +29,7 @@ HELD = ("cycles=150", "window=50", "pstart=-38", "coarse=5", "ncoarse=4", "steps
 # Two runs side by side on three cores, the held one on two
 RUNS = (
     ("held", "compress_held", HELD, 2, "150-cycle steps, read over cycles 51 to 150"),
-    ("swept", "compress", (), 1, "16-cycle steps, read over cycles 9 to 16"),
+    ("swept", "compress", (), 1, "24-cycle steps, read over cycles 17 to 24"),
 )
 
 FIGURES = (
@@ -144,12 +144,12 @@ def write_document(outcomes, table, failures, revision):
         "Each step prints the change of the output between the two windows, and a figure is read only from "
         "steps that changed by at most 0.05 dB (settle_db is the largest change over those steps). This record "
         "runs the same deck and post-processor with every drive held 150 cycles and read over its last 100 "
-        "(two windows of 50), beside the sign-off's sweep of 16-cycle steps read over cycles 9 to 16, so that "
+        "(two windows of 50), beside the sign-off's sweep of 24-cycle steps read over cycles 17 to 24, so that "
         "you can see whether the sweep reads what a held drive gives.",
         "",
         f"Both runs were made at commit {revision} by ``make held-sweep``, which uses "
         f"``{CONFIG}`` (the sign-off configuration with the held bench added). The held run took "
-        f"{minutes['held']:.0f} minutes on two cores and the 16-cycle run {minutes['swept']:.0f} minutes on one, "
+        f"{minutes['held']:.0f} minutes on two cores and the 24-cycle run {minutes['swept']:.0f} minutes on one, "
         f"one ngspice thread a job. Every figure comes from the {VIEW}.",
         "",
         "Runs",
@@ -160,7 +160,7 @@ def write_document(outcomes, table, failures, revision):
         ("Sweep", "Steps", "Drive"),
         [
             ("held", RUNS[0][4], "-38 dBm, 4 steps of 5 dB, then 1 dB steps to +1 dBm"),
-            ("swept", RUNS[1][4], "-42 dBm, 5 steps of 4 dB, then 1 dB steps to +9 dBm"),
+            ("swept", RUNS[1][4], "-42 dBm, 7 steps of 4 dB, then 1 dB steps to +6 dBm"),
         ],
     )
     text += [
