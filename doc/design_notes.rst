@@ -400,3 +400,75 @@ and disabled sweeps from their jobs at 3.6 V. The first deck used it only
 inside another parameter's expression, and the sign-off refused the rows
 because the deck never named {stressjob} itself. It is now handed to the
 control block as a parameter of its own.
+
+Limiter slower than a compress step
+-----------------------------------
+
+The limiter's comparator slewed a 1 pF node with 20 uA and had to travel 0.3
+to 0.45 V before the shunt held, so the output settled 18 to 72 cycles after
+a 1 dB drive step, while the sweep read cycles 9 to 16. The sweep read the
+overshoot, and with each drive held the 1 dB point at ff_hot with vddh 3.0 V
+and vddl 1.08 V was 9.29 dBm against 10.00 dBm swept. The compress testbench
+now refuses a figure from a step whose output changed by more than 0.05 dB
+between its last two windows, and the limiter was redesigned (the notes
+below).
+
+Fast proportional limiter with a soft knee
+------------------------------------------
+
+A faster comparator into a resistor, with its output held near the shunt's
+threshold by a replica diode, settled a 1 dB step in about 12 cycles. Its
+gain from the trough to the shunt's gate was only about 5, so the shunt
+started clipping more than 1 dB before the threshold, and the 1 dB point at
+ff_hot with vddh 3.0 V fell below 9 dBm (single-corner step runs of the
+working copy). The comparator now drives an integrator, whose output rests
+near vddl and moves only once the threshold is crossed.
+
+Limiter loop oscillating at ff_cold
+-----------------------------------
+
+With an integrator and a small capacitor the loop rang or oscillated at
+ff_cold with about 8 cycles a period, where the comparator's gm, the shunt
+and the core are all strongest. A 4 kohm degeneration between the
+comparator's split tails keeps its gm nearly constant over the corners, and a
+3.2 kohm zero in series with the integrating capacitor adds phase. In the
+step runs at ff_cold the ringing dies out within about 12 cycles of the drive
+switched on and within 8 cycles of a 1 dB step.
+
+Comparator starved at vddl 1.08 V
+---------------------------------
+
+With the divider taps at 0.45 and 0.19 of the replica's source, the
+comparator's inputs sat at 0.72 to 0.94 V at the slow corners. Its PMOS
+loads needed 0.65 V, so the input device on the trough side went into
+triode, and its tail current leaked to the other side and pulled the shunt's
+gate down with no drive. The taps now sit at 0.37 and 0.09, and a clamp
+follower holds the trough node one tap above the reference without drive.
+
+Wide single fingers in the LV MOS model
+---------------------------------------
+
+Working copies that gave a PMOS w = 40 to 80 um as one finger drew four
+orders of magnitude less current than the same width in 5 um fingers at
+ss_cold (2.7 nA against 27 uA at 0.5 V of gate drive), and 0.35 of it at
+tt for w = 20 um. Several early limiter runs were wrong for this reason.
+Every LV device of the project is drawn in fingers of 10 um or less, and
+the new limiter's devices in fingers of about 5 um.
+
+Peak-tracking clip level
+------------------------
+
+A clip level that rose only as fast as a limited current, and only while the
+shunt clipped, kept the drive switched on from zero below 1.45 V of drain
+swing at ff_cold. In steady state the shunt then clipped at every level above
+the floor, and the 1 dB point at ss_hot fell to about 9.3 dBm. It was not
+kept. The attempts record gives the figures.
+
+Knee steps unsettled in 16-cycle steps
+--------------------------------------
+
+With the fast limiter, one or two steps around the threshold still moved by
+0.05 to 0.07 dB between cycles 9 to 12 and 13 to 16 at tt, ss_cold, ss_hot and
+ff_cold, because the loop has to move its output from rest there. Steps of
+24 cycles, read over cycles 17 to 24, settle within 0.03 dB at every corner.
+Fewer 1 dB steps below the knee keep the sweep's length close to before.

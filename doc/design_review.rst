@@ -8,7 +8,10 @@ and the run that now covers it. Findings of the second reading were checked by
 simulation in this project, as the last column says. A third reading ran
 the signed-off revision off its five corners, at the supply ends, band
 edges, a mismatched load and disabled. Its findings are cases 22 to 30, and
-those marked open are left to later revisions.
+those marked open are left to later revisions. A fourth reading checked the
+limiter revision by hand and with a nodal model of the output network, and
+held each drive long enough for the limiter to settle. Its findings are cases
+31 to 44.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +258,73 @@ the table above.
      - area and credibility of the coil Q
      - The datasheet lists each coil with its inductance, Q and an area estimate. The pre-driver's two coils go with item 24
      - datasheet, coils table
+   * - 31
+     - AC gain budget at ss_hot: only 0.53 of the drains' power reaches the balun port, because each drain sees about 13 pF of common-mode resonator MIMs tuned by a 1.9 nH coil whose loss is about 120 ohm across the drain
+     - costs about 3 dB at every corner and blocks the resistive pre-driver
+     - Open, for the next revision (output network): a centre-tapped coupled drain coil pair fed at its tap, the f0 resonator removed, the efficiency printed with an aim of 0.7
+     - none yet
+   * - 32
+     - nodal model: resonators at the common node of two separate drain coils give 75 ohm of common-mode impedance at f0, a 1 dB drain ratio and -25 dBc of second harmonic, and a coupled pair at k = 0.6 resonates in common mode at 2f0
+     - would fail hd2 and imbalance
+     - Open, with case 31: coupling near 0.8, the 2f0 trap kept on the drains
+     - none yet
+   * - 33
+     - compress at ff_hot with vddh 3.0 V and vddl 1.08 V: 10.00 dBm swept against 9.29 dBm with each drive held, because the limiter settled in 18 to 72 cycles and the sweep read cycles 9 to 16
+     - the sign-off passed a design that misses the main figure at a supply end
+     - Every step is read over two windows at its end and a figure from a step that changed by more than 0.05 dB fails the job. The limiter's comparator drives an integrator with a lead zero, steps are 24 cycles long, and a 1 dB step settles within 0.05 dB in 5 to 9 cycles once the loop holds, 11 to 16 cycles where the threshold is first crossed
+     - compress at every corner (settle_db); make held-sweep; pending item bound_settling
+   * - 34
+     - ff_cold at 3.6 V: drive switched on from zero to 5 dB past compression puts 4.20 V across a cascode for about 10 cycles, and a 6 dB drive step 3.645 V
+     - reliability in normal use
+     - Drive steps are held: the stress sweep's 1 dB steps now peak at 3.43 V. Drive switched on from zero is open, see the attempts record of the fast bound
+     - turnon at every corner at 3.6 V, rows turnon_lv, turnon_hv_gate, turnon_hv_drain
+   * - 35
+     - the limiter's threshold rises with vddh while the swing that the rating allows falls, so at 3.0 V the bound holds about 1.0 V where the rating allows 1.7 V
+     - caps the 1 dB point at the low supply
+     - The threshold stays ratiometric (0.77 of the replica's source plus about 0.35 V of follower offset). The margin at 3.0 V is left to the output network of case 31
+     - function_supply and p1db_gain_supply at every corner; turnon prints the bound's and the rating's swing at 3.0, 3.3 and 3.6 V
+   * - 36
+     - a threshold exact to the rating needs an absolute reference, and iref through an rppd moves about 10 percent at the resistor corners
+     - would fail stress or the main figure
+     - No absolute term is used, for that reason
+     - the stress rows and the function rows at every corner
+   * - 37
+     - LP to HP at 3.6 V with drive applied: segment B's line starts at about 0.21 of vddh while the limiter read segment A's replica only
+     - overstress at a mode change
+     - The replica is two cascode fingers stacked, one on each line, so the lower line sets the threshold in both modes and while segment B's line charges
+     - turnon, mode-change case; LP stress sweep at 3.6 V
+   * - 38
+     - compress at ff_hot, 865 MHz, with vddh 3.0 V and vddl 1.08 V: 9.23 dBm, while the band-edge rows ran at each corner's own supply
+     - a failing point inside the range
+     - The band-edge rows run at vddh 3.0 V and vddl 1.08 V
+     - function_band at every corner
+   * - 39
+     - rppd loads of about 100 ohm against the limiter's 200 ohm shunt: the drain swing reached 1.64 to 1.91 V
+     - overstress with the resistive pre-driver
+     - The shunt is now 160 um wide and clips the outputs' peaks rather than loading them. The resistive pre-driver is open (case 24), so it is not yet checked against one
+     - the stress rows; drain_swing_6db_v at every corner
+   * - 40
+     - vddl draws 2.94 mA at tt, so 4 mA a side in the pre-driver adds about 6.6 mW and caps the tail near 5 mA a side
+     - risks quiescent and lp_ratio
+     - Open, for the next revision (resistive pre-driver)
+     - quiescent at tt, lp_ratio at every corner
+   * - 41
+     - the limiter's comments carried figures that the circuit did not show (division, follower offsets, held swing, settling), and the reference follower had its own pull-up while the trough followers shared one
+     - misleads whoever tunes it
+     - The comments carry figures read from runs of this revision, and the reference followers are two devices on one 20 uA pull-up like the trough pair
+     - reading of circuits/tulip_limit.sp against the step runs at tt and ff_cold
+   * - 42
+     - LP stress was read only up to the HP drive, 0.7 dB past LP's own 1 dB point
+     - a stress margin overstated
+     - The LP sweep runs to 6 dB past LP's own 1 dB point, read under the same settle rule
+     - compress at 3.6 V at every corner (op1db_lp_stress_dbm)
+   * - 43
+     - en low: the limiter's legs add about 100 uA on vddl
+     - worsens case 25
+     - Open, with the off state (case 25). The new limiter's comparator and followers draw about 125 uA from vddl when enabled
+     - none yet
+   * - 44
+     - a coupled pair modelled with Q 11.2 on each half has a differential Q near 20 and overstates the gain by about 1.3 dB
+     - would overstate the output network
+     - Open, with case 31: the pair is to be modelled with Q 11.2 in its differential mode
+     - none yet
