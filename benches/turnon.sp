@@ -8,17 +8,23 @@ tulip-drive drive turn-on and mode change at 915 MHz
 
 * drive level, 6 dB past the largest HP input 1 dB point at vddh 3.6 V
 * The 1 dB points are pin1db_dbm of the compress bench at vdd=3.6 with each
-* corner's vddl (stressjob=0) on the limiter revision: tt -7.673, ss_cold
-* -7.966, ss_hot -5.744, ff_cold -8.879 and ff_hot -7.061 dBm. ss_hot's
-* -5.744 dBm plus 6 dB is rounded up.
-.param pdrv=0.26
+* corner's vddl (stressjob=0) on the fast limiter: about -8.7 at tt, -9.2 at
+* ss_cold and -8.4 at ss_hot, and -9.217 at ff_cold and -7.854 dBm at ff_hot.
+* ff_hot's -7.854 dBm plus 6 dB is rounded up.
+.param pdrv=-1.8
 
 * timing in cycles of freq, the mode change's hold in seconds
-* Keep 64 points a cycle. At 32 the transient stopped at the sources' 1 ns
-* corner (timestep too small) at ff_cold in HP and at tt in the 3.0 V hold.
+* Trapezoidal steps of 40 points a cycle at reltol 1e-3 were compared with gear
+* at 64 points and reltol 1e-4 at ff_cold only: every stress peak within 5 mV
+* (4.5 mV at the hv gate peak), the same settling times (mode change 558
+* against 555 ns), the output within 0.016 dB, in 5.1 against 14.1 minutes.
+* At 32 points the transient can stop (timestep too small) at the flat
+* supplies' 1 ns corner, with hp static.
+* The output settles within 20 cycles in the 3.0 and 3.3 V holds at every
+* corner, so 50 cycles leave the 20-cycle steady window and a margin.
 * One spare cycle ends every transient, because linearize can drop the last
 * sample and the last measured cycle must lie wholly inside the data.
-.param freq=915e6 points=64 lead=24 hold=200 modehold=2u supplyhold=100 spare=1
+.param freq=915e6 points=40 lead=12 hold=200 modehold=2u supplyhold=50 spare=1
 .csparam freq={freq} points={points} lead={lead} hold={hold} modehold={modehold}
 .csparam supplyhold={supplyhold} spare={spare} pdrv={pdrv}
 
@@ -30,7 +36,7 @@ Rsp srcp rfi_p 50
 Rsn srcn rfi_n 50
 Rload out 0 50
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3
 
 .control
 let dt = 1/(freq*points)

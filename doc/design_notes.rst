@@ -472,3 +472,28 @@ With the fast limiter, one or two steps around the threshold still moved by
 ff_cold, because the loop has to move its output from rest there. Steps of
 24 cycles, read over cycles 17 to 24, settle within 0.03 dB at every corner.
 Fewer 1 dB steps below the knee keep the sweep's length close to before.
+
+Drain overshoot when the drive is switched on from zero
+-------------------------------------------------------
+
+With the integrating limiter, a drive switched on from zero 6 dB past HP
+compression still puts 4.024 V across a cascode at ff_cold and 3.6 V, and
+3.604 to 3.907 V at tt, ss_cold and ff_hot (turnon runs at each corner,
+extracted core). The peak falls in the first cycles after the switch,
+while the integrator's output is still near its rest at vddl and the shunt
+clips only one threshold above it. The sg13_hv gate peak fell from 3.660 to
+3.193 V against the earlier limiter and meets its row. No fix is in yet:
+the row turnon_hv_drain stands in the pending list with the three attempts
+of the fast bound recorded.
+
+Turn-on bench too slow for CI
+-----------------------------
+
+With gear integration at 64 points a cycle and reltol 1e-4, one turnon job
+took 14.1 minutes at ff_cold, which the CI budget could not hold at five
+corners. Trapezoidal steps of 40 points a cycle at reltol 1e-3, a lead of 12
+cycles and supply holds of 50 cycles took 5.1 minutes there. Compared at
+ff_cold only, every stress peak agreed within 5 mV, the settling times were
+the same and the output agreed within 0.016 dB. At 32 points a cycle the
+transient could stop at the flat supplies' 1 ns corner with a timestep too
+small, so 40 points are kept.

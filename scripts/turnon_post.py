@@ -33,7 +33,7 @@ SETTLE_DB = 0.1
 # Bias check over the end of the lead
 # The drive starts from the operating point, so the bias must sit still before it.
 # A larger drift means a failed operating point or a bias still moving.
-LEAD_CHECK_CYCLES = 16
+LEAD_CHECK_CYCLES = 8
 LEAD_DRIFT_V = 5e-3
 
 # sg13_hv drain-source rating, the limit of the stress_hv_drain row
@@ -215,7 +215,12 @@ def measure(folder):
         label = suffix[1:] or "hp"
         if suffix:
             # Hold the figure only to a settled end, as the main cases
-            settling(label, cycle_amplitudes(wave, freq, drive, cycles), freq)
+            _, settle = settling(label, cycle_amplitudes(wave, freq, drive, cycles), freq)
+            tm.note(
+                f"{label}: output settled within {SETTLE_DB:g} dB after {settle * 1e9:.2f} ns "
+                f"({settle * freq:.0f} of {cycles} cycles)"
+            )
+            figures.append((f"turnon_settle{suffix}_ns", settle * 1e9))
         swing, rating, supply, lowest, source = bound_swing(wave, replica, names, freq, drive + cycles / freq)
         if suffix and abs(supply - SUPPLY_HOLDS[label]) > SUPPLY_TOLERANCE_V:
             raise tm.MeasureError(f"{label}: vddh is {supply:.4f} V, not {SUPPLY_HOLDS[label]:g} V")

@@ -28,12 +28,13 @@ SUPPLIES = {"hp": 3.6, "lp": 3.6, "3v0": 3.0, "3v3": 3.3}
 HP_ENVELOPE = [(0, 0.5), (1, 1.3), (10, 1.03), (13, 1.0)]
 LP_ENVELOPE = [(0, 0.2), (1, 0.3), (6, 0.39), (8, 0.4)]
 MODE_ENVELOPE = [(0, 0.6), (3, 1.1), (21, 0.985), (25, 1.0)]
-HOLD_ENVELOPE = [(0, 0.5), (1, 0.9)]
+HOLD_ENVELOPES = {"3v0": [(0, 0.5), (1, 0.8), (6, 0.9)], "3v3": [(0, 0.5), (1, 1.0), (9, 0.9)]}
 
 # Settling in cycles, from the last cycle outside 0.1 dB of each envelope above
 HP_SETTLE = 13
 LP_SETTLE = 8
 MODE_SETTLE = 25
+HOLD_SETTLE = {"3v0": 6, "3v3": 9}
 
 
 def level(envelope, cycle):
@@ -59,7 +60,7 @@ class Run:
         elif label == "lp":
             self.envelope = np.where(cycle < HOLD, level(LP_ENVELOPE, cycle), level(MODE_ENVELOPE, cycle - HOLD))
         else:
-            self.envelope = level(HOLD_ENVELOPE, cycle)
+            self.envelope = level(HOLD_ENVELOPES[label], cycle)
 
         # Drain swing of 1.6 V while the output overshoots and 1.25 V over the last 20 cycles and more
         overshoot = 30 if stress else 15
@@ -134,6 +135,14 @@ def test_turnon_known_answer(case):
     check_close(figures, "turnon_pout_mode_dbm", amplitude_dbm(1.0), 0.005)
 
 
+def test_turnon_supply_hold_settling(case):
+    print(f"The 3.0 and 3.3 V holds settle {HOLD_SETTLE['3v0']} and {HOLD_SETTLE['3v3']} cycles after the switch")
+    write_turnon(case)
+    figures = measure_ok(SCRIPT, case)
+    for label, cycles in HOLD_SETTLE.items():
+        check_close(figures, f"turnon_settle_{label}_ns", cycles / FREQ * 1e9, 1e-6)
+
+
 def test_turnon_settles_at_once(case):
     print("A mode change that leaves the output within 0.05 dB settles after 0 ns")
     runs = {label: Run(label) for label in SUPPLIES}
@@ -171,12 +180,23 @@ def test_turnon_supply_hold_never_settles(case):
 
 
 def test_turnon_bias_moves_in_lead(case):
-    print("Segment B's line rising 10 mV over the lead of the LP run must fail")
+    print("Segment B's line rising 10 mV over the last 8 cycles of the LP run's lead must fail")
     runs = {name: Run(name) for name in SUPPLIES}
     run = runs["lp"]
-    run.columns["line_b"] = run.columns["line_b"] + 0.01 * np.minimum(run.time * FREQ / LEAD, 1)
+    ramp = np.clip(run.time * FREQ - (LEAD - 8), 0, 8) / 8
+    run.columns["line_b"] = run.columns["line_b"] + 0.01 * ramp
     write_turnon(case, runs)
     expect_failure(SCRIPT, case, "lp: line_b moves")
+
+
+def test_turnon_bias_moves_early_in_lead(case):
+    print("Segment B's line rising 10 mV over the first 8 cycles of the LP run's lead, then still, passes")
+    runs = {name: Run(name) for name in SUPPLIES}
+    run = runs["lp"]
+    ramp = np.clip(run.time * FREQ, 0, LEAD - 8) / (LEAD - 8)
+    run.columns["line_b"] = run.columns["line_b"] + 0.01 * ramp
+    write_turnon(case, runs)
+    measure_ok(SCRIPT, case)
 
 
 # Stress peaks
@@ -351,6 +371,6 @@ def test_turnon_garbled_setup(case):
     print("A setup whose lead is shorter than the bias check must fail")
     write_turnon(case)
     values = setup_values()
-    values["lead_cycles"] = 8
+    values["lead_cycles"] = 4
     write_setup(case / "turnon_setup.txt", values)
-    expect_failure(SCRIPT, case, "lead_cycles is 8")
+    expect_failure(SCRIPT, case, "lead_cycles is 4")

@@ -1,0 +1,117 @@
+Fast drive bound
+================
+
+The drive bound has to settle within the compress sweep's own step (the
+output within 0.05 dB of its settled value by cycle 8 after a 1 dB drive
+step) and keep every device within the stress rows' limits when the drive is
+switched on from zero 6 dB past compression, while leaving the 1 dB point
+above 10 dBm at both supply ends. Three limiter designs were run against
+these aims. The third is the product's limiter (tulip_limit). None of the
+three meets the aims together, so the row turnon_hv_drain and the
+settling aim (bound_settling) stay in signoff/pending. The row
+turnon_hv_gate is met at every corner with the third.
+
+The figures of the first two attempts come from single-corner runs of the
+project's compress and turn-on decks on working copies of circuits/tulip_limit.sp,
+made outside the sign-off with the kit's corner libraries, temperature and
+supplies of the named corner: the extracted core in the view that keeps each
+finger (m copies), the other blocks as schematics. Those runs were not kept
+and are not sign-off runs. The third attempt's figures name their runs.
+
+Attempt 1: proportional comparator with a replica rest point
+------------------------------------------------------------
+
+A faster comparator drove the shunt's gate through a resistor, and a
+replica diode held that node near the shunt's threshold without drive, so
+that the shunt needed only a small move to act.
+
+- A 1 dB drive step settled within 0.05 dB in about 12 cycles.
+- Drive switched on from zero at ff_cold and 3.6 V: the drain swing peaked
+  at about 1.82 V.
+- The gain from a drain's trough to the shunt's gate was only about 5, so the
+  shunt began to clip more than 1 dB below the threshold. At ff_hot with vddh
+  3.0 V and vddl 1.08 V the output was 8.94 and 9.41 dBm at the drive steps
+  of -8 and -7 dBm, and the 1 dB point fell below 9 dBm.
+
+Not kept: the soft knee costs the main figure at the low-supply end more
+than the speed gains.
+
+Attempt 2: peak-tracking clip level
+-----------------------------------
+
+A clip level that rose only as fast as a limited current, and only while a
+320 um shunt clipped, so that a drive switched on from zero met a low clip
+level first.
+
+- Drive switched on from zero at ff_cold and 3.6 V: the drain swing stayed
+  below 1.45 V, the best of the three.
+- In steady state the shunt clipped at every level above its floor: the
+  1 dB point was about 9.3 dBm at ss_hot and 3.6 V, and 8.27 dBm at ff_hot
+  with vddh 3.0 V and vddl 1.08 V.
+
+Not kept: it protects by clipping the drive that the main figure needs.
+
+Attempt 3: integrator with a degenerated comparator and a lead zero (kept)
+--------------------------------------------------------------------------
+
+A push-pull comparator with split tails and a 4 kohm degeneration between
+them drives an integrator (an rppd to vddl and a 12 by 12 um MIM with a
+3.2 kohm zero), whose output x rests near vddl and moves only once the
+threshold is crossed; a 160 um PMOS shunt across the pre-driver's outputs,
+gated by x, clips their peaks one threshold above x. The replica is stacked on both cascode lines, so the lower line
+sets the threshold in either mode. This is the circuit of
+circuits/tulip_limit.sp.
+
+- Main figure: every locked row met on settled 24-cycle steps in the
+  working copy's compress runs at the five corners and 3.3 and 3.6 V. At
+  vddh 3.0 V and vddl 1.08 V the 1 dB point is 9.19 dBm at ff_hot and
+  9.90 dBm at ff_cold (function_supply, pending with the output network's
+  loss as its reason).
+- A 1 dB drive step settles within 0.05 dB in 5 to 9 cycles once the loop
+  holds, but in 11 to 16 cycles on the steps where the swing first crosses
+  the threshold, because the integrator must first leave its rest near
+  vddl. The RF network alone (the pre-driver's loads, the core and the
+  output network without the limiter) takes 5 to 6 cycles.
+- Drive switched on from zero at vddh 3.6 V (turnon bench, -1.8 dBm of
+  available drive, runs of ``signoff sim signoff/tulip.toml turnon`` at each
+  corner on this revision, extracted core with the other blocks as
+  schematics): the sg13_lv peak is 1.430 to 1.540 V and the sg13_hv gate peak
+  2.716 to 3.193 V, both within their ratings at every corner. The sg13_hv
+  drain-source peak in HP is 3.907 V at tt, 3.604 V at ss_cold, 3.566 V at
+  ss_hot, 4.024 V at ff_cold and 3.777 V at ff_hot, against 3.6 V; in LP it
+  is at most 3.313 V and after LP to HP with the drive applied at most
+  3.428 V. The drain swing peaks in the first cycles after the switch,
+  before the integrator has left its rest, and the output settles within
+  0.1 dB after 15 to 49 ns in the drive cases and 558 to 811 ns after LP to
+  HP.
+
+Against the earlier limiter (before this attempt, whose turn-on bench drove
+0.26 dBm, 6 dB past that revision's largest HP input 1 dB point), the
+drain-source peak in HP fell from 4.484 to 4.024 V at ff_cold and the sg13_hv
+gate peak from 3.660 to 3.193 V, which brought turnon_hv_gate within its
+limit.
+
+Why the aims conflict
+---------------------
+
+The shunt acts on the pre-driver's output, which has to swing about 0.35 V
+at the core's gates for 10 dBm at ss_hot. A bound that acts within a cycle
+or two must either rest close to that swing (attempts 1 and 2, which clip
+the main figure) or move from a rest far from it (attempt 3, which is slow
+on the first crossing). The margin between the two is the output network's
+loss: with the drains delivering only about 0.54 of their power to the balun
+port, the core runs with a larger swing for the same output, and the
+threshold sits close to the swing that 10 dBm needs at the low-supply end.
+The next revision of the output network (the coupled drain coil pair) is
+expected to widen that margin; the rows stay pending until then. No row is
+claimed out of reach here.
+
+Not tried yet
+-------------
+
+The issue's other route, a cascode gate that takes a share of the drain
+swing through a capacitive divider so that the sg13_hv device needs no fast
+loop, has not been built or simulated. It changes the drawn core (each
+cascode gate fed through a resistor from its line, with a MIM from the
+drain) and moves the lv device's swing toward its 1.65 V, so it is left to a
+revision that redraws the core.

@@ -75,31 +75,23 @@ missed.
 | High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.7512 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.07495 | 0.7512 | met | extracted core, other blocks schematic |
 | High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 10.709 | dBm | ff_hot freq=865000000.0 stressjob=0 | 10.709 | 11.594 | met | extracted core, other blocks schematic |
 
-The table comes from the run before the compress testbench refused figures
-from unsettled steps. Since then a figure is read only from steps whose output
-changed by at most 0.05 dB from cycles 9 to 12 to cycles 13 to 16. The limiter
-of this revision settles more slowly than that, so every HP compress job at tt
-fails the rule near the 1 dB point (the 3.3 V sweep changes by -0.11 dB at
-Pin -9 dBm and by -0.28 dB at -8 dBm), and the rows that these jobs feed are
-not measured. The LP sweeps at tt settle. `doc/held_sweep.rst` gives the
-figures with each drive held 150 cycles at ff_hot and ss_cold.
-The rows turnon_lv, turnon_hv_gate and turnon_hv_drain came after that run,
-so the table above does not hold them. `signoff sim signoff/tulip.toml turnon
---corner CORNER` at each corner on this revision gave the figures below
-(vddh 3.6 V, extracted core, other blocks schematic). turnon_lv is met,
-turnon_hv_gate misses at tt and at both ff corners, and turnon_hv_drain
-misses at every corner. Both stand in `signoff/pending`. The limiter acts
-about 20 cycles after the drive is switched on, and segment B's cascode line
-is not bounded after the change from LP to HP. One job takes about 14 minutes
-of CPU time at ff_cold.
+The turnon bench's figures at each corner (`signoff sim signoff/tulip.toml
+turnon --corner CORNER` on this revision, vddh 3.6 V, drive -1.8 dBm, extracted
+core, other blocks schematic) are below. turnon_lv and turnon_hv_gate are met
+at every corner. turnon_hv_drain is met at ss_hot only: in HP the drain-source
+peak falls in the first cycles after the switch, before the limiter's
+integrator has left its rest. It stands in `signoff/pending` with three
+attempts in `doc/attempts/fast_bound.rst`. LP and the change from LP to HP
+with the drive applied stay within 3.43 V. One job takes about 5 minutes of
+CPU time at ff_cold.
 
 | Corner | sg13_lv peak | sg13_hv gate peak | sg13_hv drain-source peak, HP, LP, LP to HP | Settling, HP, LP, LP to HP | Drain swing and rating's swing, 3.6 V | Same, 3.0 V |
 |---|---|---|---|---|---|---|
-| tt | 1.466 V | 3.424 V | 4.233, 3.458, 3.880 V | 36, 62, 310 ns | 1.269, 1.374 V | 1.105, 1.730 V |
-| ss_cold | 1.545 V | 2.824 V | 3.702, 3.175, 3.472 V | 49, 48, 583 ns | 1.190, 1.360 V | 1.029, 1.717 V |
-| ss_hot | 1.492 V | 2.878 V | 3.695, 3.246, 3.580 V | 57, 42, 511 ns | 1.191, 1.371 V | 1.039, 1.728 V |
-| ff_cold | 1.482 V | 3.660 V | 4.484, 3.538, 3.947 V | 38, 66, 197 ns | 1.289, 1.377 V | 1.117, 1.733 V |
-| ff_hot | 1.497 V | 3.495 V | 4.273, 3.535, 3.903 V | 27, 64, 170 ns | 1.297, 1.388 V | 1.131, 1.744 V |
+| tt | 1.457 V | 3.070 V | 3.907, 3.309, 3.428 V | 17.5, 17.5, 672 ns | 1.279, 1.323 V | 1.078, 1.683 V |
+| ss_cold | 1.540 V | 2.716 V | 3.604, 3.071, 3.398 V | 23.0, 49.2, 808 ns | 1.283, 1.313 V | 1.093, 1.672 V |
+| ss_hot | 1.479 V | 2.728 V | 3.566, 3.182, 3.368 V | 23.0, 36.1, 811 ns | 1.247, 1.319 V | 1.061, 1.677 V |
+| ff_cold | 1.454 V | 3.193 V | 4.024, 3.313, 3.428 V | 24.0, 15.3, 558 ns | 1.267, 1.328 V | 1.057, 1.687 V |
+| ff_hot | 1.430 V | 2.971 V | 3.777, 3.264, 3.419 V | 17.5, 40.4, 568 ns | 1.222, 1.334 V | 1.013, 1.693 V |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -197,7 +189,7 @@ To repeat one record, run `python3 scripts/datasheet_records.py --only
 sheet_idle` (or another run's name). It keeps the other runs in
 `build/records/` and collects every file again.
 `make held-sweep` runs the compress testbench with each drive held 150
-cycles and read over its last 100, beside the 16-cycle sweep, at ff_hot and
+cycles and read over its last 100, beside the 24-cycle sweep, at ff_hot and
 ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V, through
 `records/tulip_held.toml`, and writes `doc/held_sweep.rst`.
 `make datasheet-plots` draws the datasheet's plots from those files, and
@@ -212,9 +204,9 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | Bench | What it measures |
 |---|---|
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
-| compress | a 915 MHz power sweep of the available drive from -42 to +9 dBm in 16-cycle steps, each read over cycles 9 to 16: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 9 to 12 to cycles 13 to 16 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 16-cycle steps up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
+| compress | a 915 MHz power sweep of the available drive from -42 dBm in steps of 4 dB to -14 dBm, then 1 dB steps to +6 dBm, each step 24 cycles long and read over cycles 17 to 24: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 17 to 20 to cycles 21 to 24 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 24-cycle steps (-32 dBm in steps of 6 dB, then 1 dB steps to +7 dBm) up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
-| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 0.26 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
+| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to -1.8 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
@@ -232,7 +224,7 @@ is 3.6 V less vddh plus the lowest cascode source at cut-off, which the deck
 reads from the replicas that it lists in `replicas` (today
 `xdut.xlimit.srep`). Before each drive the post-processor also checks that
 the cascode lines, the gate bias lines, the replicas and the limiter's shunt
-gate move less than 5 mV over the last 16 cycles of the lead, or it fails.
+gate move less than 5 mV over the last 8 cycles of the lead, or it fails.
 
 ## Model
 
