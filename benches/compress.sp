@@ -11,7 +11,7 @@ tulip-drive compression sweep at 915 MHz
 * The fine steps start low enough to hold the 1 dB point at any corner.
 * Each step ends in two windows of window cycles. The figures are read over
 * both, and the change between them shows whether the step has settled.
-.param freq=915e6 points=64 lead=10 cycles=24 window=4
+.param freq=915e6 points=40 lead=10 cycles=24 window=4
 .param pstart=-42 coarse=4 ncoarse=7 pstep=1 ptop=6
 .param steps={ncoarse + 1 + floor((ptop - pstart - coarse*ncoarse)/pstep + 0.5)}
 
@@ -46,7 +46,17 @@ Rsn srcn rfi_n 50
 Rload out 0 50
 
 .save v(out) v(xdut.dp) v(xdut.dn) v(vddh_c)
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 40 points a cycle at reltol 1e-3, in place of gear at
+* 64 points and reltol 1e-4. Single-corner runs of both on the commit 5d842a1
+* (the gear figures from its clean-clone CI run): ff_cold at 3.6 V, every
+* stress peak within 1 mV, the 1 dB point within 0.005 dB and the LP one
+* within 0.01 dB, 183 against 301 s; ss_hot at 3.0 V and vddl 1.08 V, at 915,
+* 865 and 923 MHz, the 1 dB point within 0.032 dB and the gain drop within
+* 0.02 dB; ff_hot at 865 MHz, 3.0 V, within 0.002 dB. Gear's own damping reads
+* the small-signal gain low: at ss_hot, 923 MHz, gear at 64 points gives
+* 18.343 dB, gear at 48 points 18.228 dB, and trap at 40 points 18.389 dB at
+* reltol 1e-3 and at 1e-4 alike.
+.option method=trap reltol=1e-3
 
 .control
 let dt = 1/(freq*points)

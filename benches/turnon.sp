@@ -8,14 +8,15 @@ tulip-drive drive turn-on and mode change at 915 MHz
 
 * drive level, 6 dB past the largest HP input 1 dB point at vddh 3.6 V
 * The 1 dB points are pin1db_dbm of the compress bench at vdd=3.6 with each
-* corner's vddl (stressjob=0) on the fast limiter: about -8.7 at tt, -9.2 at
-* ss_cold and -8.4 at ss_hot, and -9.217 at ff_cold and -7.854 dBm at ff_hot.
-* ff_hot's -7.854 dBm plus 6 dB is rounded up.
-.param pdrv=-1.8
+* corner's vddl in the clean-clone CI run of commit 5d842a1: -8.04 at tt,
+* -7.91 at ss_cold, -5.99 at ss_hot, -9.22 at ff_cold and -7.85 dBm at
+* ff_hot. ss_hot's -5.99 dBm plus 6 dB is rounded up.
+.param pdrv=0.1
 
 * timing in cycles of freq, the mode change's hold in seconds
 * Trapezoidal steps of 40 points a cycle at reltol 1e-3 were compared with gear
-* at 64 points and reltol 1e-4 at ff_cold only: every stress peak within 5 mV
+* at 64 points and reltol 1e-4 at ff_cold only, with the earlier drive of
+* -1.8 dBm: every stress peak within 5 mV
 * (4.5 mV at the hv gate peak), the same settling times (mode change 558
 * against 555 ns), the output within 0.016 dB, in 5.1 against 14.1 minutes.
 * At 32 points the transient can stop (timestep too small) at the flat
