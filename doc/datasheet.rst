@@ -166,7 +166,7 @@ Set en before you apply drive. The bias settles within 1.04 us of a
 supply ramp at the worst corner (results table, startup row, ss_hot).
 Raising hp in LP with drive 6 dB past HP compression applied keeps every
 device within its rating at vddh 3.6 V, and the output settles within
-0.1 dB after 558 to 811 ns (Drive bound, turnon runs). Lowering hp under
+0.1 dB after 563 to 814 ns (Drive bound, turnon runs). Lowering hp under
 drive and a change of en with the supplies up have not been simulated.
 
 Test conditions
@@ -262,20 +262,24 @@ Large-signal performance
      - 40.3
      - mW
 
-Over the five corners the HP output 1 dB point lies between 11.03 dBm
-(ss_hot) and 11.58 dBm, and the HP gain at 10 dBm output is at most 0.44 dB
-below its small-signal gain (results table). The limiter holds the drain
-swing, so past the 1 dB point the output stays flat instead of rising.
+Over the five corners the HP output 1 dB point lies between 10.34 dBm
+(ss_hot) and 11.10 dBm, and the HP gain at 10 dBm output is at most 0.52 dB
+below its small-signal gain (results table, corners' own supplies). The
+limiter holds the drain swing, so past the 1 dB point the output stays flat
+instead of rising.
 
 Operating range
 ~~~~~~~~~~~~~~~
 
 The table gives the HP output 1 dB point at each corner with vddh at both
-ends of its range and vddl at 1.08 V, and at both band edges with the
-corner's own supplies (sign-off run, compress runs of the main sweep). Every
-entry meets 10 dBm. The least margin is at the fast corners with vddh at
-3.0 V, because the limiter's threshold follows the cascode line down with
-vddh.
+ends of its range and vddl at 1.08 V, and at both band edges with vddh at
+3.0 V and vddl at 1.08 V (sign-off run, compress runs of the main sweep,
+each figure from settled steps). With vddh at 3.6 V every entry meets
+10 dBm. With vddh at 3.0 V and vddl at 1.08 V the fast corners miss it, and
+at 865 MHz tt misses it too: the output network's loss leaves the drains
+too little margin at the low supply, and the limiter's threshold follows
+the cascode line down with vddh. These rows (function_supply,
+p1db_gain_supply, function_band) stand in the pending list.
 
 .. list-table:: HP output 1 dB point over the operating range, dBm (sign-off run)
    :header-rows: 1
@@ -283,36 +287,36 @@ vddh.
    * - Corner
      - vddh 3.0 V, vddl 1.08 V
      - vddh 3.6 V, vddl 1.08 V
-     - 865 MHz
-     - 923 MHz
+     - 865 MHz, vddh 3.0 V, vddl 1.08 V
+     - 923 MHz, vddh 3.0 V, vddl 1.08 V
    * - tt
-     - 10.83
-     - 12.16
-     - 11.01
-     - 11.56
+     - 10.31
+     - 11.84
+     - 9.81
+     - 10.33
    * - ss_cold
-     - 11.18
-     - 12.02
-     - 11.08
-     - 11.19
+     - 10.81
+     - 11.91
+     - 10.55
+     - 10.73
    * - ss_hot
-     - 11.03
-     - 12.21
-     - 10.83
-     - 10.99
+     - 10.34
+     - 11.80
+     - 10.14
+     - 10.33
    * - ff_cold
-     - 10.23
-     - 11.58
-     - 11.08
-     - 11.59
+     - 9.89
+     - 11.46
+     - 9.25
+     - 9.95
    * - ff_hot
-     - 10.00
-     - 11.40
-     - 10.71
-     - 11.48
+     - 9.19
+     - 10.85
+     - 8.28
+     - 9.28
 
-At the corners' own supplies, 6 dB of drive past the 1 dB point gives 10.60
-to 11.70 dBm of output, with a drain swing of 1.02 to 1.29 V peak at each
+At the corners' own supplies, 6 dB of drive past the 1 dB point gives 11.03
+to 11.48 dBm of output, with a drain swing of 1.07 to 1.25 V peak at each
 drain (sign-off run, compress runs at 915 MHz).
 
 Drive bound
@@ -337,8 +341,8 @@ the limiter come from the pre-driver's reference diode, which tracks iref.
 At the end of the turnon bench's HP hold the bench prints the drain swing
 that the bound holds and the swing that the sg13_hv rating allows (3.6 V
 less vddh plus the lowest cascode source at cut-off, read from the replica),
-with vddh at 3.0, 3.3 and 3.6 V. The bound's swing falls with vddh and the
-rating's rises, so the margin is least at 3.6 V.
+with vddh at 3.0, 3.3 and 3.6 V. The bound's swing rises with vddh and the
+rating's falls, so the margin is least at 3.6 V.
 
 .. list-table:: Drain swing held by the bound and allowed by the rating, V peak, HP, 6 dB past compression (turnon runs, extracted core)
    :header-rows: 1
@@ -348,25 +352,25 @@ rating's rises, so the margin is least at 3.6 V.
      - 3.3 V bound / rating
      - 3.6 V bound / rating
    * - tt
-     - 1.078 / 1.683
-     - 1.175 / 1.499
-     - 1.279 / 1.323
+     - 1.084 / 1.682
+     - 1.183 / 1.499
+     - 1.287 / 1.323
    * - ss_cold
-     - 1.093 / 1.672
-     - 1.184 / 1.489
-     - 1.283 / 1.313
+     - 1.098 / 1.672
+     - 1.191 / 1.489
+     - 1.290 / 1.313
    * - ss_hot
-     - 1.061 / 1.677
-     - 1.151 / 1.494
-     - 1.247 / 1.319
+     - 1.072 / 1.677
+     - 1.164 / 1.493
+     - 1.261 / 1.318
    * - ff_cold
-     - 1.057 / 1.687
-     - 1.158 / 1.504
-     - 1.267 / 1.328
+     - 1.067 / 1.687
+     - 1.167 / 1.503
+     - 1.280 / 1.328
    * - ff_hot
-     - 1.013 / 1.693
-     - 1.114 / 1.509
-     - 1.222 / 1.334
+     - 1.031 / 1.692
+     - 1.132 / 1.509
+     - 1.240 / 1.334
 
 Once it holds, the bound settles a 1 dB drive step within 0.05 dB in 5 to 9
 cycles. On the step where the swing first crosses the threshold it takes 11
@@ -380,8 +384,8 @@ Drive switched on from zero
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The turnon bench settles the bias with en high, then switches a 915 MHz
-drive of -1.8 dBm available power on from zero within one cycle (6 dB past
-the largest HP input 1 dB point of the five corners at vddh 3.6 V) and holds
+drive of 0.1 dBm available power on from zero within one cycle (6 dB past
+the largest HP input 1 dB point of the five corners at vddh 3.6 V, ss_hot's) and holds
 it 200 cycles, in HP and in LP. A third case settles LP with that drive and
 raises hp, held 2 us. The table gives each case's peaks over every device of
 the netlist and the output's settling to within 0.1 dB (turnon runs of
@@ -399,55 +403,57 @@ extracted core with the other blocks as schematics).
      - Steady output, HP / LP (dBm)
    * - tt
      - 1.457
-     - 3.070
-     - 3.907 / 3.309 / 3.428
-     - 17.5 / 17.5 / 672
-     - 12.14 / 5.42
+     - 3.130
+     - 3.962 / 3.332 / 3.439
+     - 17.5 / 16.4 / 672
+     - 12.20 / 5.57
    * - ss_cold
-     - 1.540
-     - 2.716
-     - 3.604 / 3.071 / 3.398
-     - 23.0 / 49.2 / 808
-     - 12.57 / 5.24
+     - 1.547
+     - 2.770
+     - 3.652 / 3.153 / 3.408
+     - 20.8 / 50.3 / 814
+     - 12.63 / 5.65
    * - ss_hot
-     - 1.479
-     - 2.728
-     - 3.566 / 3.182 / 3.368
-     - 23.0 / 36.1 / 811
-     - 12.35 / 4.52
+     - 1.484
+     - 2.771
+     - 3.603 / 3.206 / 3.376
+     - 23.0 / 42.6 / 813
+     - 12.43 / 4.83
    * - ff_cold
-     - 1.454
-     - 3.193
-     - 4.024 / 3.313 / 3.428
-     - 24.0 / 15.3 / 558
-     - 11.51 / 4.78
+     - 1.473
+     - 3.269
+     - 4.101 / 3.349 / 3.434
+     - 24.0 / 14.2 / 563
+     - 11.54 / 4.92
    * - ff_hot
-     - 1.430
-     - 2.971
-     - 3.777 / 3.264 / 3.419
-     - 17.5 / 40.4 / 568
-     - 11.26 / 3.71
+     - 1.442
+     - 3.022
+     - 3.816 / 3.287 / 3.427
+     - 16.4 / 64.5 / 575
+     - 11.32 / 3.95
 
 The sg13_lv and sg13_hv gate peaks are within 1.65 and 3.3 V at every
-corner. The drain-source peak in HP exceeds the 3.6 V rating in the first
-cycles after the switch at every corner but ss_hot, by up to 0.42 V at
-ff_cold, because the integrator has not yet left its rest; this row
-(turnon_hv_drain) stands in the pending list with three recorded attempts.
-LP and the change from LP to HP under drive stay within 3.43 V. Until that
-row is met, do not switch the full drive on from zero with vddh near 3.6 V
-in HP. A drive ramped on over several cycles has not been simulated. The
-output settles within 16 to 20 ns in the 3.0 and 3.3 V holds at every
-corner.
+corner, the gate peak by 31 mV at ff_cold. The drain-source peak in HP
+exceeds the 3.6 V rating in the first cycles after the switch at every
+corner, by up to 0.50 V at ff_cold and by 3 mV at ss_hot, because the
+integrator has not yet left its rest; this row (turnon_hv_drain) stands in
+the pending list with three recorded attempts. LP and the change from LP to
+HP under drive stay within 3.44 V. Until that row is met, do not switch the
+full drive on from zero with vddh near 3.6 V in HP. A drive ramped on over
+several cycles has not been simulated. The output settles within 16 to
+21 ns in the 3.0 and 3.3 V holds at every corner.
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In LP mode the output 1 dB compression point is 3.04 to 7.69 dBm over the
-five corners (results table), 6.76 dBm at tt. The specification asks only for
-this figure to be reported. Segment A alone swings the drains less than the
-limiter's threshold, so in LP mode the pre-driver's own compression sets the
-point, and it is lowest at the slow corners. If you need more than about
-3 dBm at every corner, use HP mode.
+In LP mode the output 1 dB compression point is 2.48 to 4.16 dBm over the
+five corners (results table), 4.15 dBm at tt, lowest at ff_hot. The
+specification asks only for this figure to be reported. In the clean-clone
+sign-off run of commit efd080f, the earlier limiter, it was 6.76 dBm at tt.
+The limiter's replica now sits on both cascode lines and the lower line sets
+the threshold, and in LP segment B's line is lowered to about 0.21 of vddh;
+whether that threshold is what holds LP's output has not been run down. If
+you need more than about 2.5 dBm at every corner, use HP mode.
 
 DC power and back-off
 ~~~~~~~~~~~~~~~~~~~~~
@@ -462,7 +468,7 @@ DC power and back-off
 
 At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
 mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
-the ratio is at most 0.550 (ss_hot) against the specification's 0.6 (results
+the ratio is at most 0.551 (ss_hot) against the specification's 0.6 (results
 table). The stepped sweep agrees with the backoff testbench at 1 dBm within
 0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
 between the two halves of each step's reading (drift_mw in
@@ -603,8 +609,10 @@ Device stress
 
 The compress testbench runs at vddh = 3.6 V at every corner and takes the peak
 voltage across every sg13_lv and sg13_hv device of the netlist, logic cells
-included, over the HP sweep up to 6 dB past the 1 dB point, the same drive in
-LP mode, and the same drive with en low.
+included, over the HP sweep up to 6 dB past the 1 dB point, an LP sweep up
+to 6 dB past LP's own 1 dB point, and the HP drive with en low. These are
+stepped drives; a drive switched on from zero is under Drive bound, where
+the sg13_hv drain-source peak misses its rating.
 
 .. list-table:: Peak device voltages at 3.6 V, worst of five corners (results table)
    :header-rows: 1
@@ -616,19 +624,19 @@ LP mode, and the same drive with en low.
      - Margin (V)
      - Where
    * - sg13_lv, \|Vgs\|, \|Vgd\| or \|Vds\|
-     - 1.529
+     - 1.508
      - 1.65
-     - 0.12
+     - 0.14
      - ss_cold
    * - sg13_hv, \|Vgs\| or \|Vgd\|
-     - 2.786
+     - 2.567
      - 3.3
-     - 0.51
+     - 0.73
      - ff_hot
    * - sg13_hv, \|Vds\|
-     - 3.531
+     - 3.432
      - 3.6
-     - 0.07
+     - 0.17
      - ff_cold
 
 The margins on the LV devices and on the HV drains are small. Drive beyond
@@ -690,8 +698,11 @@ The specification's imbalance row reads the 915 MHz figure, and its mean and
 three sigma are signoff's statistic of the run (recorded in the header of
 ``doc/records/sheet_mismatch.csv``). Every sample meets the -40 dBc limit on
 the second harmonic, and none meets the specification's stretch goal of
--50 dBc at 915 MHz. These figures equal those of the results table, which came
-from the same seeds.
+-50 dBc at 915 MHz. These records come from the revision named under Where
+the figures come from (pending item datasheet_records), and they differ
+from the results table of the sign-off run, which used the same seeds on
+this revision: there the imbalance's mean and three sigma lie within -0.120
+to +0.142 dB and the worst second harmonic is -47.63 dBc.
 
 Results at every corner
 -----------------------
@@ -717,164 +728,164 @@ gives each figure's view.
      - View
    * - High-power small-signal gain, lower of 868 and 915 MHz
      - at least 15
-     - 17.065
+     - 17.06
      - dB
      - ff_hot mode=1
-     - 17.065
-     - 20.889
+     - 17.06
+     - 20.714
      - met
      - extracted core, other blocks schematic
    * - Input reflection, worst over 865 to 923 MHz, both modes
      - at most -10
-     - -14.315
+     - -14.118
      - dB
      - ff_cold mode=1
-     - -22.863
-     - -14.315
+     - -22.792
+     - -14.118
      - met
      - extracted core, other blocks schematic
    * - Rollett K, least over 10 MHz to 10 GHz, both modes
      - at least 1
-     - 110.47
+     - 114.56
      -
      - ff_cold mode=0
-     - 110.47
-     - 235.68
+     - 114.56
+     - 248.2
      - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output, below small-signal gain
      - at least -1, at most 1
-     - 0.43658
+     - 0.51649
      - dB
-     - ss_cold
-     - -0.15339
-     - 0.43658
+     - ss_hot
+     - -0.16868
+     - 0.51649
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, typical corner
      - at least 10
-     - 11.496
+     - 10.904
      - dBm
      - tt
-     - 11.496
-     - 11.496
+     - 10.904
+     - 10.904
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point
      - at least 10
-     - 11.031
+     - 10.336
      - dBm
      - ss_hot
-     - 11.031
-     - 11.58
+     - 10.336
+     - 11.101
      - met
      - extracted core, other blocks schematic
    * - Low-power output 1 dB compression point, reported
      - no limit
-     - 6.7558
+     - 4.1494
      - dBm
      - tt mode=0
-     - 3.0367
-     - 7.685
+     - 2.4812
+     - 4.1627
      - measured (stretch)
      - extracted core, other blocks schematic
    * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled
      - at most 1.65
-     - 1.5292
+     - 1.5078
      - V
      - ss_cold vdd=3.6
-     - 1.4012
-     - 1.5292
+     - 1.4044
+     - 1.5078
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.3
-     - 2.786
+     - 2.5671
      - V
      - ff_hot vdd=3.6
-     - 2.5083
-     - 2.786
+     - 2.4897
+     - 2.5671
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.6
-     - 3.5307
+     - 3.4319
      - V
      - ff_cold vdd=3.6
-     - 3.3998
-     - 3.5307
+     - 3.3743
+     - 3.4319
      - met
      - extracted core, other blocks schematic
    * - Low-power over high-power total DC power, each at 1 dBm output
      - at most 0.6
-     - 0.54962
+     - 0.55138
      -
      - ss_hot
-     - 0.51246
-     - 0.54962
+     - 0.51295
+     - 0.55138
      - met
      - extracted core, other blocks schematic
    * - High-power quiescent power, both supplies
      - at most 80
-     - 72.003
+     - 72.169
      - mW
      - tt
-     - 72.003
-     - 72.003
+     - 72.169
+     - 72.169
      - met
      - extracted core, other blocks schematic
    * - Bias settled within 2 percent after the supply ramp
      - at most 10
-     - 1.0344
+     - 1.0333
      - us
      - ss_hot
-     - 0.82682
-     - 1.0344
+     - 0.82701
+     - 1.0333
      - met
      - extracted core, other blocks schematic
    * - Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma
      - at least -0.3, at most 0.3
-     - 0.18559
+     - 0.14169
      - dB
      - tt, 3sigma of 30 samples
-     - -0.14606
-     - 0.18559
+     - -0.11976
+     - 0.14169
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -40
-     - -47.699
+     - -47.626
      - dBc
-     - tt sample 1
-     - -49.475
-     - -47.699
+     - tt sample 24
+     - -49.508
+     - -47.626
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -50
-     - -47.699
+     - -47.626
      - dBc
-     - tt sample 1
-     - -49.475
-     - -47.699
+     - tt sample 24
+     - -49.508
+     - -47.626
      - missed (stretch)
      - extracted core, other blocks schematic
    * - Model small-signal gain less transistor gain, larger error of 868 and 915 MHz
      - at least -0.5, at most 0.5
-     - 0.093738
+     - 0.26882
      - dB
      - ss_cold
-     - -0.064843
-     - 0.093738
+     - 0.090929
+     - 0.26882
      - met
      - model against the extracted core, other blocks schematic
    * - Model two-tone IM3 at 4 dBm per tone, high-power mode
      - at most -30
-     - -35.539
+     - -36.026
      - dBc
      - ss_cold
-     - -44.444
-     - -35.539
+     - -44.892
+     - -36.026
      - met (stretch)
      - model
    * - Failed checks of the control logic bench and reset test
@@ -915,39 +926,66 @@ gives each figure's view.
      - routed layout of the stock flow
    * - Simulated extracted core's HP gain less the per-finger extraction's
      - at least -0.1, at most 0.1
-     - -1.7351e-06
+     - -4.3409e-10
      - dB
-     - ss_hot
-     - -1.7351e-06
-     - -1.2139e-09
+     - tt
+     - -4.3409e-10
+     - 2.0852e-10
      - met
      - extracted core, merged against per finger, other blocks schematic
+   * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
+     - at most 1.65
+     - 1.5471
+     - V
+     - ss_cold vdd=3.6
+     - 1.4418
+     - 1.5471
+     - met
+     - extracted core, other blocks schematic
+   * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
+     - at most 3.3
+     - 3.2692
+     - V
+     - ff_cold vdd=3.6
+     - 2.77
+     - 3.2692
+     - met
+     - extracted core, other blocks schematic
+   * - Peak \|Vds\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
+     - at most 3.6
+     - 4.1007
+     - V
+     - ff_cold vdd=3.6
+     - 3.6026
+     - 4.1007
+     - missed
+     - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least 10
-     - 10.002
+     - 9.1916
      - dBm
      - ff_hot stressjob=0 vdd=3.0 vddl=1.08
-     - 10.002
-     - 12.209
-     - met
+     - 9.1916
+     - 11.912
+     - missed
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least -1, at most 1
-     - 0.7512
+     - 4.8057
      - dB
      - ff_hot stressjob=0 vdd=3.0 vddl=1.08
-     - -0.07495
-     - 0.7512
-     - met
+     - -0.10065
+     - 4.8057
+     - missed
      - extracted core, other blocks schematic
-   * - High-power output 1 dB compression point at the band edges, 865 and 923 MHz
+   * - High-power output 1 dB compression point at the band edges, 865 and 923 MHz, vddh at 3.0 V and vddl at 1.08 V
      - at least 10
-     - 10.709
+     - 8.2838
      - dBm
-     - ff_hot freq=865000000.0 stressjob=0
-     - 10.709
-     - 11.594
-     - met
+     - ff_hot freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08
+     - 8.2838
+     - 10.731
+     - missed
      - extracted core, other blocks schematic
 
 The control logic rows come from its own benches. Its testbench runs the RTL
@@ -980,18 +1018,18 @@ circuit's gain as well, and the specification holds the model's gain within
      - ff_hot
      - Unit
    * - Model gain less transistor gain, larger error of 868 and 915 MHz
-     - -0.0492
-     - +0.0937
-     - +0.0833
-     - -0.0591
-     - -0.0648
+     - +0.1731
+     - +0.2688
+     - +0.2285
+     - +0.1214
+     - +0.0909
      - dB
    * - Transistor gain, HP, 868 MHz
-     - 19.54
-     - 21.03
-     - 18.91
-     - 19.11
-     - 17.07
+     - 19.52
+     - 20.98
+     - 18.89
+     - 19.09
+     - 17.06
      - dB
    * - Model gain, HP, 868 MHz
      - 19.49
@@ -1001,11 +1039,11 @@ circuit's gain as well, and the specification holds the model's gain within
      - 17.00
      - dB
    * - Transistor gain, HP, 915 MHz
-     - 20.83
-     - 20.89
-     - 18.84
-     - 21.39
-     - 19.40
+     - 20.69
+     - 20.71
+     - 18.69
+     - 21.26
+     - 19.29
      - dB
    * - Model gain, HP, 915 MHz
      - 20.86
@@ -1022,39 +1060,39 @@ circuit's gain as well, and the specification holds the model's gain within
      - 9.50
      - dB
    * - Model output 1 dB compression point, HP
-     - 12.33
-     - 11.53
-     - 11.76
-     - 11.97
-     - 11.87
+     - 11.18
+     - 11.40
+     - 10.94
+     - 11.08
+     - 10.58
      - dBm
    * - Model output at the curves' top drive (2.5 V), HP
-     - 12.40
-     - 12.19
-     - 11.99
-     - 12.39
-     - 12.28
+     - 11.73
+     - 11.66
+     - 11.41
+     - 11.64
+     - 11.42
      - dBm
    * - Model output 1 dB compression point, LP
-     - 6.53
-     - 3.02
-     - 3.87
-     - 6.80
-     - 7.33
+     - 4.14
+     - 3.00
+     - 2.87
+     - 4.07
+     - 2.29
      - dBm
    * - Model output at the curves' top drive (2.5 V), LP
-     - 8.74
-     - 6.62
-     - 6.23
-     - 9.58
-     - 8.90
+     - 5.09
+     - 5.19
+     - 4.16
+     - 5.10
+     - 4.17
      - dBm
    * - Model two-tone IM3, HP, 4 dBm a tone
-     - -44.44
-     - -35.54
-     - -37.13
-     - -40.60
-     - -41.30
+     - -44.89
+     - -36.03
+     - -36.97
+     - -40.77
+     - -38.70
      - dBc
    * - Model imbalance, mean and three sigma, 915 MHz
      - +0.171
@@ -1071,15 +1109,16 @@ circuit's gain as well, and the specification holds the model's gain within
      - 0.043
      - dB
 
-The model's HP 1 dB point lies 0.35 to 0.83 dB above the compress
-testbench's at every corner of the sign-off run (11.50, 11.18, 11.03, 11.58
-and 11.41 dBm), and its LP 1 dB point 0.02 to 0.36 dB below the testbench's.
-The model's curves come from one stepped sweep of 12 cycles a step and the
-compress testbench reads 24-cycle steps over cycles 17 to 24. With the
-limiter acting inside the curves the two differ more than before, and the
-difference has not been traced further. Its imbalance is
-a small-signal figure with a sigma of 0.045 to 0.070 dB, about a quarter below
-the spread of the mismatch run at 7 dBm (a sigma of about 0.072 dB at tt).
+The model's HP 1 dB point lies between 0.02 dB below and 0.60 dB above the
+compress testbench's at the corners of the sign-off run (testbench: 10.90,
+10.81, 10.34, 11.10 and 10.50 dBm), and its LP 1 dB point 0.01 to 0.19 dB
+below the testbench's. The model's curves come from one stepped sweep of 12
+cycles a step and the compress testbench reads 24-cycle steps over cycles 17
+to 24. With the limiter acting inside the curves the two differ more than
+before, and the difference has not been traced further. Its imbalance is a
+small-signal figure with a sigma of 0.043 to 0.070 dB; at tt its sigma of
+0.054 dB lies above the spread of the sign-off run's 30 mismatch samples at
+7 dBm (a sigma of about 0.044 dB).
 The model leaves out the phase imbalance and the drive level.
 The curves end at 2.5 V of differential drive on the pre-driver's gates, so
 the output at that drive is the highest that the model reaches, not a true
@@ -1146,11 +1185,12 @@ Known limits
   1 dB point has its least margin at the fast corners with vddh at 3.0 V and
   the cascodes have theirs at 3.6 V (Operating range and Device stress).
 - With vddh at 3.0 V and vddl at 1.08 V the settled 1 dB point misses
-  10 dBm at the fast corners (Operating range). The cause is the output
+  10 dBm at the fast corners, down to 9.19 dBm at ff_hot and 8.28 dBm there
+  at 865 MHz, and at tt at 865 MHz (Operating range). The cause is the output
   network's loss; the rows stand in the pending list.
 - The bound settles a 1 dB drive step in 11 to 16 cycles where the swing
   first crosses its threshold, against an aim of 8, and a drive switched on
-  from zero at full level puts up to 4.024 V across a cascode at ff_cold and
+  from zero at full level puts up to 4.101 V across a cascode at ff_cold and
   3.6 V before it acts (Drive bound). Both stand in the pending list.
 - The pre-driver is not yet the resistively loaded stage that the
   specification names. Its rppd loads are shunted by 20 nH coils, which

@@ -477,12 +477,12 @@ Drain overshoot when the drive is switched on from zero
 -------------------------------------------------------
 
 With the integrating limiter, a drive switched on from zero 6 dB past HP
-compression still puts 4.024 V across a cascode at ff_cold and 3.6 V, and
-3.604 to 3.907 V at tt, ss_cold and ff_hot (turnon runs at each corner,
-extracted core). The peak falls in the first cycles after the switch,
+compression still puts 4.101 V across a cascode at ff_cold and 3.6 V, and
+3.603 to 3.962 V at the other four corners (turnon runs at each corner at
+0.1 dBm, extracted core). The peak falls in the first cycles after the switch,
 while the integrator's output is still near its rest at vddl and the shunt
 clips only one threshold above it. The sg13_hv gate peak fell from 3.660 to
-3.193 V against the earlier limiter and meets its row. No fix is in yet:
+3.269 V against the earlier limiter and meets its row. No fix is in yet:
 the row turnon_hv_drain stands in the pending list with the three attempts
 of the fast bound recorded.
 
@@ -497,3 +497,29 @@ ff_cold only, every stress peak agreed within 5 mV, the settling times were
 the same and the output agreed within 0.016 dB. At 32 points a cycle the
 transient could stop at the flat supplies' 1 ns corner with a timestep too
 small, so 40 points are kept.
+
+Turn-on drive below 6 dB past compression
+-----------------------------------------
+
+The turnon bench drove -1.8 dBm, 6 dB past the largest HP input 1 dB point
+at vddh 3.6 V as earlier single-corner compress runs read it (ff_hot's
+-7.85 dBm, with ss_hot's at -8.4 dBm). The clean-clone CI run of commit
+5d842a1 read ss_hot's point at 3.6 V as -5.99 dBm, so the bench drove ss_hot
+only 4.2 dB past it. Why those runs read ss_hot lower was not traced. The
+drive is now 0.1 dBm, from that run's five points, and the bench's comment
+names the run. At 0.1 dBm the drain-source peak misses its row at ss_hot
+too (3.603 V) and reaches 4.101 V at ff_cold; the sg13_hv gate peak is
+3.269 V at ff_cold, 31 mV inside its row.
+
+Compress bench too slow for CI
+------------------------------
+
+With the 24-cycle steps and the turnon bench, the clean-clone CI run of
+commit 5d842a1 took 31.8 minutes against a budget of 30. The compress bench
+was 55 percent of the sign-off's CPU time. Gear integration at 64 points a
+cycle also reads the small-signal gain about 0.05 dB low at ss_hot and
+923 MHz against trapezoidal steps, from gear's own damping (0.11 dB lower
+still at 48 points). Trapezoidal steps of 40 points a cycle at reltol 1e-3
+took 183 against 301 s at ff_cold and 3.6 V, with every stress peak within
+1 mV and the 1 dB points within 0.032 dB on the jobs compared (the deck's
+comment lists them). The tests now run beside the sign-off in CI.

@@ -72,23 +72,27 @@ circuits/tulip_limit.sp.
   the threshold, because the integrator must first leave its rest near
   vddl. The RF network alone (the pre-driver's loads, the core and the
   output network without the limiter) takes 5 to 6 cycles.
-- Drive switched on from zero at vddh 3.6 V (turnon bench, -1.8 dBm of
-  available drive, runs of ``signoff sim signoff/tulip.toml turnon`` at each
-  corner on this revision, extracted core with the other blocks as
-  schematics): the sg13_lv peak is 1.430 to 1.540 V and the sg13_hv gate peak
-  2.716 to 3.193 V, both within their ratings at every corner. The sg13_hv
-  drain-source peak in HP is 3.907 V at tt, 3.604 V at ss_cold, 3.566 V at
-  ss_hot, 4.024 V at ff_cold and 3.777 V at ff_hot, against 3.6 V; in LP it
-  is at most 3.313 V and after LP to HP with the drive applied at most
-  3.428 V. The drain swing peaks in the first cycles after the switch,
-  before the integrator has left its rest, and the output settles within
-  0.1 dB after 15 to 49 ns in the drive cases and 558 to 811 ns after LP to
-  HP.
+- Drive switched on from zero at vddh 3.6 V (turnon bench, 0.1 dBm of
+  available drive, 6 dB past ss_hot's HP input 1 dB point at 3.6 V, the
+  largest of the five corners; runs of ``signoff sim signoff/tulip.toml
+  turnon`` at each corner on this revision, extracted core with the other
+  blocks as schematics): the sg13_lv peak is 1.442 to 1.547 V and the sg13_hv
+  gate peak 2.770 to 3.269 V, both within their ratings at every corner. The
+  sg13_hv drain-source peak in HP is 3.962 V at tt, 3.652 V at ss_cold,
+  3.603 V at ss_hot, 4.101 V at ff_cold and 3.816 V at ff_hot, against
+  3.6 V; in LP it is at most 3.349 V and after LP to HP with the drive
+  applied at most 3.439 V. The drain swing peaks in the first cycles after
+  the switch, before the integrator has left its rest, and the output
+  settles within 0.1 dB after 14 to 65 ns in the drive cases and 563 to
+  814 ns after LP to HP. An earlier run of the same circuit at -1.8 dBm,
+  from earlier single-corner compress runs that read ss_hot's point at
+  -8.4 dBm and ff_hot's -7.85 dBm as the largest, gave 4.024 V at ff_cold and
+  met the row at ss_hot (3.566 V).
 
 Against the earlier limiter (before this attempt, whose turn-on bench drove
 0.26 dBm, 6 dB past that revision's largest HP input 1 dB point), the
-drain-source peak in HP fell from 4.484 to 4.024 V at ff_cold and the sg13_hv
-gate peak from 3.660 to 3.193 V, which brought turnon_hv_gate within its
+drain-source peak in HP fell from 4.484 to 4.101 V at ff_cold and the sg13_hv
+gate peak from 3.660 to 3.269 V, which brought turnon_hv_gate within its
 limit.
 
 Why the aims conflict

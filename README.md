@@ -28,70 +28,88 @@ it, on a clean clone of this revision, with the table written by
 `scripts/results_table.py` from that run. Every transistor bench simulates
 the extracted core (Magic's extraction with each group of identical fingers
 written as one single-finger device with m copies and every extracted
-capacitor kept) and the schematics
-of the other blocks. Each row shows its worst value over the five corners
-(tt, ss_cold, ss_hot, ff_cold, ff_hot), and the mismatch rows come from 30
-fixed-seed samples at tt. The model's rows compare the model with the
-transistors that the model bench simulates itself, and the logic's rows come
-from the RTL and the routed control logic. Every row is met, the
-specification's and the project's own (the view check, and the 1 dB point and
-gain drop with vddh at 3.0 and 3.6 V and vddl at 1.08 V and at 865 and
-923 MHz). The run ends in SIGNOFF PASS. One part of the specification is
-not built yet and stands in `signoff/pending`, outside what the sign-off
-judges: the pre-driver's loads are still shunted by coils, not resistive. Three attempts at a resistive
-pre-driver are recorded in `doc/attempts/`. The run's four
+capacitor kept) and the schematics of the other blocks. Each row shows its
+worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot),
+and the mismatch rows come from 30 fixed-seed samples at tt. The model's
+rows compare the model with the transistors that the model bench simulates
+itself, and the logic's rows come from the RTL and the routed control logic.
+Every compress figure comes from a step that changed by at most 0.05 dB
+between its last two windows.
+
+The run ends in SIGNOFF OPEN, not signed off. Every row of the
+specification's lock is met. Four of the project's own rows are missed and
+stand in `signoff/pending` with their figures and reasons:
+
+- turnon_hv_drain: a drive switched on from zero 6 dB past compression puts
+  up to 4.101 V across a cascode at ff_cold in HP, before the limiter's
+  integrator has left its rest (3.603 V at ss_hot); three attempts are
+  recorded in `doc/attempts/fast_bound.rst`.
+- function_supply, p1db_gain_supply and function_band: with vddh at 3.0 V
+  and vddl at 1.08 V the settled 1 dB point is 9.19 dBm at ff_hot (8.28 dBm
+  at 865 MHz) and the gain drop at 10 dBm 4.81 dB. The cause is the output
+  network's loss (the drains deliver about 0.54 of their power to the balun
+  port), which the next revision of the output network is to recover.
+
+The pending list also holds three items that are not rows: the pre-driver's
+loads are still shunted by coils, not resistive (three attempts in
+`doc/attempts/`); the bound settles a 1 dB step in 11 to 16 cycles where the
+swing first crosses its threshold, against an aim of 8 (bound_settling); and
+the datasheet's record runs are from an earlier revision. The run's four
 planted faults are caught, and the core's own configuration,
 `signoff/tulip_core.toml`, passes DRC, LVS, its bench rows (core_balance,
-core_ratio_a, core_ratio_b) and its planted layout fault. Stretch rows are
-printed and gate nothing. The second harmonic's stretch goal of -50 dBc is
-missed.
+core_ratio_a, core_ratio_b) and its planted layout fault and ends in SIGNOFF
+PASS. Stretch rows are printed and gate nothing. The second harmonic's
+stretch goal of -50 dBc is missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.065 | dB | ff_hot mode=1 | 17.065 | 20.889 | met | extracted core, other blocks schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.315 | dB | ff_cold mode=1 | -22.863 | -14.315 | met | extracted core, other blocks schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 110.47 |  | ff_cold mode=0 | 110.47 | 235.68 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.43658 | dB | ss_cold | -0.15339 | 0.43658 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point, typical corner | at least 10 | 11.496 | dBm | tt | 11.496 | 11.496 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point | at least 10 | 11.031 | dBm | ss_hot | 11.031 | 11.58 | met | extracted core, other blocks schematic |
-| Low-power output 1 dB compression point, reported | no limit | 6.7558 | dBm | tt mode=0 | 3.0367 | 7.685 | measured (stretch) | extracted core, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5292 | V | ss_cold vdd=3.6 | 1.4012 | 1.5292 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.786 | V | ff_hot vdd=3.6 | 2.5083 | 2.786 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.5307 | V | ff_cold vdd=3.6 | 3.3998 | 3.5307 | met | extracted core, other blocks schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.54962 |  | ss_hot | 0.51246 | 0.54962 | met | extracted core, other blocks schematic |
-| High-power quiescent power, both supplies | at most 80 | 72.003 | mW | tt | 72.003 | 72.003 | met | extracted core, other blocks schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0344 | us | ss_hot | 0.82682 | 1.0344 | met | extracted core, other blocks schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.18559 | dB | tt, 3sigma of 30 samples | -0.14606 | 0.18559 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -47.699 | dBc | tt sample 1 | -49.475 | -47.699 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -47.699 | dBc | tt sample 1 | -49.475 | -47.699 | missed (stretch) | extracted core, other blocks schematic |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.093738 | dB | ss_cold | -0.064843 | 0.093738 | met | model against the extracted core, other blocks schematic |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -35.539 | dBc | ss_cold | -44.444 | -35.539 | met (stretch) | model |
+| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.06 | dB | ff_hot mode=1 | 17.06 | 20.714 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.118 | dB | ff_cold mode=1 | -22.792 | -14.118 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 114.56 |  | ff_cold mode=0 | 114.56 | 248.2 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.51649 | dB | ss_hot | -0.16868 | 0.51649 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, typical corner | at least 10 | 10.904 | dBm | tt | 10.904 | 10.904 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point | at least 10 | 10.336 | dBm | ss_hot | 10.336 | 11.101 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 4.1494 | dBm | tt mode=0 | 2.4812 | 4.1627 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5078 | V | ss_cold vdd=3.6 | 1.4044 | 1.5078 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.5671 | V | ff_hot vdd=3.6 | 2.4897 | 2.5671 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4319 | V | ff_cold vdd=3.6 | 3.3743 | 3.4319 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.55138 |  | ss_hot | 0.51295 | 0.55138 | met | extracted core, other blocks schematic |
+| High-power quiescent power, both supplies | at most 80 | 72.169 | mW | tt | 72.169 | 72.169 | met | extracted core, other blocks schematic |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0333 | us | ss_hot | 0.82701 | 1.0333 | met | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.14169 | dB | tt, 3sigma of 30 samples | -0.11976 | 0.14169 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -47.626 | dBc | tt sample 24 | -49.508 | -47.626 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -47.626 | dBc | tt sample 24 | -49.508 | -47.626 | missed (stretch) | extracted core, other blocks schematic |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.26882 | dB | ss_cold | 0.090929 | 0.26882 | met | model against the extracted core, other blocks schematic |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -36.026 | dBc | ss_cold | -44.892 | -36.026 | met (stretch) | model |
 | Failed checks of the control logic bench and reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed control logic | at least 0 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
 | Worst hold slack of the routed control logic | at least 0 | 0.25361 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
-| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | -1.7351e-06 | dB | ss_hot | -1.7351e-06 | -1.2139e-09 | met | extracted core, merged against per finger, other blocks schematic |
-| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 10.002 | dBm | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | 10.002 | 12.209 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.7512 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.07495 | 0.7512 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point at the band edges, 865 and 923 MHz | at least 10 | 10.709 | dBm | ff_hot freq=865000000.0 stressjob=0 | 10.709 | 11.594 | met | extracted core, other blocks schematic |
+| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | -4.3409e-10 | dB | tt | -4.3409e-10 | 2.0852e-10 | met | extracted core, merged against per finger, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 1.65 | 1.5471 | V | ss_cold vdd=3.6 | 1.4418 | 1.5471 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.3 | 3.2692 | V | ff_cold vdd=3.6 | 2.77 | 3.2692 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.6 | 4.1007 | V | ff_cold vdd=3.6 | 3.6026 | 4.1007 | missed | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 9.1916 | dBm | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | 9.1916 | 11.912 | missed | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 4.8057 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.10065 | 4.8057 | missed | extracted core, other blocks schematic |
+| High-power output 1 dB compression point at the band edges, 865 and 923 MHz, vddh at 3.0 V and vddl at 1.08 V | at least 10 | 8.2838 | dBm | ff_hot freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08 | 8.2838 | 10.731 | missed | extracted core, other blocks schematic |
 
-The turnon bench's figures at each corner (`signoff sim signoff/tulip.toml
-turnon --corner CORNER` on this revision, vddh 3.6 V, drive -1.8 dBm, extracted
-core, other blocks schematic) are below. turnon_lv and turnon_hv_gate are met
-at every corner. turnon_hv_drain is met at ss_hot only: in HP the drain-source
-peak falls in the first cycles after the switch, before the limiter's
-integrator has left its rest. It stands in `signoff/pending` with three
-attempts in `doc/attempts/fast_bound.rst`. LP and the change from LP to HP
-with the drive applied stay within 3.43 V. One job takes about 5 minutes of
-CPU time at ff_cold.
+The turnon bench's figures at each corner (the CI run above, vddh 3.6 V,
+drive 0.1 dBm, extracted core, other blocks schematic) are below.
+turnon_lv and turnon_hv_gate are met at every corner, the gate peak by
+31 mV at ff_cold. turnon_hv_drain is missed at every corner, by 3 mV at
+ss_hot and 0.50 V at ff_cold: in HP the drain-source peak falls in the first
+cycles after the switch, before the limiter's integrator has left its rest.
+It stands in `signoff/pending` with three attempts in
+`doc/attempts/fast_bound.rst`. LP and the change from LP to HP with the
+drive applied stay within 3.44 V. One job takes about 4 minutes.
 
 | Corner | sg13_lv peak | sg13_hv gate peak | sg13_hv drain-source peak, HP, LP, LP to HP | Settling, HP, LP, LP to HP | Drain swing and rating's swing, 3.6 V | Same, 3.0 V |
 |---|---|---|---|---|---|---|
-| tt | 1.457 V | 3.070 V | 3.907, 3.309, 3.428 V | 17.5, 17.5, 672 ns | 1.279, 1.323 V | 1.078, 1.683 V |
-| ss_cold | 1.540 V | 2.716 V | 3.604, 3.071, 3.398 V | 23.0, 49.2, 808 ns | 1.283, 1.313 V | 1.093, 1.672 V |
-| ss_hot | 1.479 V | 2.728 V | 3.566, 3.182, 3.368 V | 23.0, 36.1, 811 ns | 1.247, 1.319 V | 1.061, 1.677 V |
-| ff_cold | 1.454 V | 3.193 V | 4.024, 3.313, 3.428 V | 24.0, 15.3, 558 ns | 1.267, 1.328 V | 1.057, 1.687 V |
-| ff_hot | 1.430 V | 2.971 V | 3.777, 3.264, 3.419 V | 17.5, 40.4, 568 ns | 1.222, 1.334 V | 1.013, 1.693 V |
+| tt | 1.457 V | 3.130 V | 3.962, 3.332, 3.439 V | 17.5, 16.4, 672 ns | 1.287, 1.323 V | 1.084, 1.682 V |
+| ss_cold | 1.547 V | 2.770 V | 3.652, 3.153, 3.408 V | 20.8, 50.3, 814 ns | 1.290, 1.313 V | 1.098, 1.672 V |
+| ss_hot | 1.484 V | 2.771 V | 3.603, 3.206, 3.376 V | 23.0, 42.6, 813 ns | 1.261, 1.318 V | 1.072, 1.677 V |
+| ff_cold | 1.473 V | 3.269 V | 4.101, 3.349, 3.434 V | 24.0, 14.2, 563 ns | 1.280, 1.328 V | 1.067, 1.687 V |
+| ff_hot | 1.442 V | 3.022 V | 3.816, 3.287, 3.427 V | 16.4, 64.5, 575 ns | 1.240, 1.334 V | 1.031, 1.692 V |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -168,10 +186,11 @@ make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. On a clean clone of this revision it took 25 minutes on 8 cores. Of
-these, the benches of `signoff/tulip.toml` took 20 minutes and its four
-planted faults 4 minutes, and 339 tests passed. The pending list holds the
-pre-driver's resistive loads, the one part not built yet.
+CI does. On a clean clone of this revision it took 20.4 minutes on 8 cores.
+Of these, the benches of `signoff/tulip.toml` took 16.1 minutes and its four
+planted faults 3.7 minutes. The tests run beside the sign-off on one core
+(391 passed, in 2.0 minutes) and their log is printed after it. The pending
+list holds the rows and items listed under Results.
 
 Five longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
@@ -206,7 +225,7 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 | sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
 | compress | a 915 MHz power sweep of the available drive from -42 dBm in steps of 4 dB to -14 dBm, then 1 dB steps to +6 dBm, each step 24 cycles long and read over cycles 17 to 24: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 17 to 20 to cycles 21 to 24 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 24-cycle steps (-32 dBm in steps of 6 dB, then 1 dB steps to +7 dBm) up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
-| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to -1.8 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
+| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 0.1 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V, ss_hot's) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
@@ -304,17 +323,17 @@ minute on two ngspice processes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model gain less transistor gain, larger error of 868 and 915 MHz | -0.0492 | +0.0937 | +0.0833 | -0.0591 | -0.0648 | dB |
-| Transistor gain, HP, 868 MHz | 19.54 | 21.03 | 18.91 | 19.11 | 17.07 | dB |
+| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.1731 | +0.2688 | +0.2285 | +0.1214 | +0.0909 | dB |
+| Transistor gain, HP, 868 MHz | 19.52 | 20.98 | 18.89 | 19.09 | 17.06 | dB |
 | Model gain, HP, 868 MHz | 19.49 | 21.02 | 18.90 | 19.05 | 17.00 | dB |
-| Transistor gain, HP, 915 MHz | 20.83 | 20.89 | 18.84 | 21.39 | 19.40 | dB |
+| Transistor gain, HP, 915 MHz | 20.69 | 20.71 | 18.69 | 21.26 | 19.29 | dB |
 | Model gain, HP, 915 MHz | 20.86 | 20.98 | 18.92 | 21.38 | 19.38 | dB |
 | Model gain, LP, 915 MHz | 10.89 | 11.04 | 8.92 | 11.55 | 9.50 | dB |
-| Model output 1 dB compression point, HP | 12.33 | 11.53 | 11.76 | 11.97 | 11.87 | dBm |
-| Model output at the curves' top drive (2.5 V), HP | 12.40 | 12.19 | 11.99 | 12.39 | 12.28 | dBm |
-| Model output 1 dB compression point, LP | 6.53 | 3.02 | 3.87 | 6.80 | 7.33 | dBm |
-| Model output at the curves' top drive (2.5 V), LP | 8.74 | 6.62 | 6.23 | 9.58 | 8.90 | dBm |
-| Model two-tone IM3, HP, 4 dBm a tone | -44.44 | -35.54 | -37.13 | -40.60 | -41.30 | dBc |
+| Model output 1 dB compression point, HP | 11.18 | 11.40 | 10.94 | 11.08 | 10.58 | dBm |
+| Model output at the curves' top drive (2.5 V), HP | 11.73 | 11.66 | 11.41 | 11.64 | 11.42 | dBm |
+| Model output 1 dB compression point, LP | 4.14 | 3.00 | 2.87 | 4.07 | 2.29 | dBm |
+| Model output at the curves' top drive (2.5 V), LP | 5.09 | 5.19 | 4.16 | 5.10 | 4.17 | dBm |
+| Model two-tone IM3, HP, 4 dBm a tone | -44.89 | -36.03 | -36.97 | -40.77 | -38.70 | dBc |
 | Model imbalance, mean and three sigma, 915 MHz | +0.171 | +0.221 | +0.153 | +0.196 | +0.132 | dB |
 | Model imbalance, sigma, 915 MHz | 0.054 | 0.070 | 0.050 | 0.062 | 0.043 | dB |
 
@@ -328,14 +347,17 @@ tt (a single-corner sparam run of the patched circuits), so model_agreement
 fails.
 
 Against the transistor benches of the results table, the model's high-power
-1 dB point is 12.33 dBm at tt (compress: 11.50 dBm) and 11.76 dBm at ss_hot
-(11.03 dBm), and its low-power 1 dB point at tt is 6.53 dBm (6.76 dBm). The
+1 dB point is 11.18 dBm at tt (compress: 10.90 dBm) and 10.94 dBm at ss_hot
+(10.34 dBm), and its low-power 1 dB point at tt is 4.14 dBm (4.15 dBm). The
 model's curves come from a stepped sweep of 12 cycles a step with the
 limiter acting inside them, and the difference from the compress testbench
-has not been traced further. In the sign-off run the model bench gave an
-imbalance sigma of 0.054 dB at tt, while the 30 samples of the mismatch bench
-have a mean of +0.020 dB and a sigma of 0.055 dB (mean and three sigma -0.146
-to +0.186 dB). The model's imbalance figures of `make model-records` (1000
+has not been traced further. The model's gain error is larger than in the
+clean-clone sign-off run of commit efd080f, the earlier limiter (at most
+0.094 dB there, 0.269 dB at ss_cold here): the transistor gain at 915 MHz fell by 0.1
+to 0.2 dB while the model's did not move, and the cause has not been traced.
+In the sign-off run the model bench gave an imbalance sigma of 0.054 dB at
+tt, while the 30 samples of the mismatch bench have a mean of +0.011 dB and
+a sigma of 0.044 dB (mean and three sigma -0.120 to +0.142 dB). The model's imbalance figures of `make model-records` (1000
 draws at tt) were made before the limiter and the output network's retune. It leaves
 out phase imbalance and the drive level, and which of them makes the
 difference was not run down.
