@@ -378,7 +378,12 @@ to 16 cycles, because the integrator has to leave its rest near vddl; the
 aim of 8 cycles is not met and stands in the pending list (bound_settling).
 The compress testbench therefore holds each drive 24 cycles and reads it
 over cycles 17 to 24, and refuses any figure from a step whose output moved
-by more than 0.05 dB between its two last windows.
+by more than 0.05 dB between its two last windows. With each drive held
+150 cycles instead (doc/held_sweep.rst, ``make held-sweep`` at commit
+627136e, ff_hot and ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V),
+the 1 dB points lie within 0.07 dB of the sweep's and the gain drops within
+0.35 dB, the largest difference at ff_hot and 3.0 V, where 10 dBm lies past
+the 1 dB point.
 
 Drive switched on from zero
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -113,9 +113,20 @@ claimed out of reach here.
 Not tried yet
 -------------
 
-The issue's other route, a cascode gate that takes a share of the drain
-swing through a capacitive divider so that the sg13_hv device needs no fast
-loop, has not been built or simulated. It changes the drawn core (each
-cascode gate fed through a resistor from its line, with a MIM from the
-drain) and moves the lv device's swing toward its 1.65 V, so it is left to a
-revision that redraws the core.
+The other route, a cascode gate that takes a share of the drain swing
+through a capacitive divider so that the sg13_hv device needs no fast loop,
+has not been built or simulated. It changes the drawn core: each segment's
+cascode gates are one line for both halves, whose drains swing in
+antiphase, so a divider into that line would cancel, and each half needs a
+gate line of its own, fed through a resistor from the bias line, with a MIM
+from its drain. It also moves the lv device's swing toward its 1.65 V, so it
+is left to a revision that redraws the core.
+
+A budget read from the turnon bench's HP waveforms at ff_cold in the
+clean-clone CI run of commit 591ef95 (not from a run of the divider): the
+sg13_hv drain-source peak of about 4.10 V falls at 17.6 ns, where the drain
+itself peaks at 5.461 V and the lv drain below it sits at 1.380 V. The two
+devices' ratings add to 3.6 + 1.65 = 5.25 V, so no share of that drain peak
+between them meets both: a divider alone cannot meet the row there, and the
+drain's overshoot has to fall by at least 0.21 V as well (by 0.48 V without
+a divider).
