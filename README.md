@@ -186,10 +186,11 @@ make test
 ```
 
 `.ci/run` does all of this from a clean start and prints the pending list, as
-CI does. On a clean clone of this revision it took 20.4 minutes on 8 cores.
-Of these, the benches of `signoff/tulip.toml` took 16.1 minutes and its four
-planted faults 3.7 minutes. The tests run beside the sign-off on one core
-(391 passed, in 2.0 minutes) and their log is printed after it. The pending
+CI does. On clean clones it took 20.4 minutes on 8 cores at commit 591ef95
+and 21.2 minutes at c50003e, whose results and model tables are the same.
+Of the second, the benches of `signoff/tulip.toml` took 16.8 minutes and its
+four planted faults 3.7 minutes. The tests run beside the sign-off on one
+core (391 passed, in 2.0 minutes) and their log is printed after it. The pending
 list holds the rows and items listed under Results.
 
 Five longer runs stay outside CI. `make crossings` runs the shortest benches
