@@ -28,9 +28,13 @@ HELD = ("cycles=150", "window=50", "pstart=-38", "coarse=5", "ncoarse=4", "steps
 
 # Two runs side by side on three cores, the held one on two
 RUNS = (
-    ("held", "compress_held", HELD, 2, "150-cycle steps, read over cycles 51 to 150"),
-    ("swept", "compress", (), 1, "24-cycle steps, read over cycles 17 to 24"),
+    ("held", "compress_held", HELD, 2),
+    ("swept", "compress", (), 1),
 )
+
+# The step settings that the deck writes to each job's compress_setup.txt
+SETUP_KEYS = ("step_cycles", "measure_cycles", "window_cycles", "pin_start_dbm", "coarse_steps",
+              "coarse_step_db", "pin_step_db", "steps")
 
 FIGURES = (
     ("op1db_dbm", "1 dB point (dBm)", "{:.2f}"),
@@ -80,6 +84,42 @@ def parse(bench, text):
         else:
             found[key] = match["rest"]
     return found
+
+
+def sweep_setup(label, bench):
+    # Step settings of one run, from the first job folder that holds them
+    # The jobs of a run differ only in corner and supply, so any one serves.
+    for path in sorted((ROOT / OUT / label / "spec" / bench).glob("*/compress_setup.txt")):
+        values = {}
+        for line in path.read_text(errors="replace").splitlines():
+            name, _, value = line.partition(" = ")
+            values[name.strip()] = value.strip()
+        try:
+            return {key: float(values[key]) for key in SETUP_KEYS}
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: no number for {error}") from None
+    raise ValueError(f"no compress_setup.txt under {OUT / label / 'spec' / bench}")
+
+
+def read_span(setup):
+    # Step length and the first cycle that the figures read
+    cycles = int(setup["step_cycles"])
+    return cycles, cycles - int(setup["measure_cycles"]) + 1
+
+
+def steps_text(setup):
+    # "24-cycle steps, read over cycles 17 to 24"
+    cycles, first = read_span(setup)
+    return f"{cycles}-cycle steps, read over cycles {first} to {cycles}"
+
+
+def drive_text(setup):
+    # "-42 dBm, 7 steps of 4 dB, then 1 dB steps to +6 dBm", the drive of the deck's hpdrive()
+    coarse = int(setup["coarse_steps"])
+    top = (setup["pin_start_dbm"] + setup["coarse_step_db"] * coarse
+           + setup["pin_step_db"] * (setup["steps"] - 1 - coarse))
+    return (f"{setup['pin_start_dbm']:g} dBm, {coarse} steps of {setup['coarse_step_db']:g} dB, "
+            f"then {setup['pin_step_db']:g} dB steps to {top:+g} dBm")
 
 
 def post_failure(label, bench, corner, vdd):
@@ -133,6 +173,9 @@ def git_revision():
 
 def write_document(outcomes, table, failures, revision):
     minutes = {label: seconds / 60 for label, _, _, seconds in outcomes}
+    setups = {label: sweep_setup(label, bench) for label, bench, _, _ in outcomes}
+    held, swept = setups["held"], setups["swept"]
+    swept_cycles, swept_first = read_span(swept)
     header = ["Corner", "vddh (V)", "vddl (V)", "Sweep"] + [title for _, title, _ in FIGURES] + ["Result"]
     text = [
         ".. Written by scripts/held_sweep.py (make held-sweep). Edit the script, not this file.",
@@ -143,13 +186,15 @@ def write_document(outcomes, table, failures, revision):
         "The compress testbench steps the drive at 915 MHz and reads each step over its last two windows. "
         "Each step prints the change of the output between the two windows, and a figure is read only from "
         "steps that changed by at most 0.05 dB (settle_db is the largest change over those steps). This record "
-        "runs the same deck and post-processor with every drive held 150 cycles and read over its last 100 "
-        "(two windows of 50), beside the sign-off's sweep of 24-cycle steps read over cycles 17 to 24, so that "
-        "you can see whether the sweep reads what a held drive gives.",
+        f"runs the same deck and post-processor with every drive held {held['step_cycles']:.0f} cycles and read "
+        f"over its last {held['measure_cycles']:.0f} (two windows of {held['window_cycles']:.0f}), beside the "
+        f"sign-off's sweep of {swept_cycles}-cycle steps read over cycles {swept_first} to {swept_cycles}, so "
+        "that you can see whether the sweep reads what a held drive gives.",
         "",
         f"Both runs were made at commit {revision} by ``make held-sweep``, which uses "
         f"``{CONFIG}`` (the sign-off configuration with the held bench added). The held run took "
-        f"{minutes['held']:.0f} minutes on two cores and the 24-cycle run {minutes['swept']:.0f} minutes on one, "
+        f"{minutes['held']:.0f} minutes on two cores and the {swept_cycles}-cycle run "
+        f"{minutes['swept']:.0f} minutes on one, "
         f"one ngspice thread a job. Every figure comes from the {VIEW}.",
         "",
         "Runs",
@@ -158,10 +203,7 @@ def write_document(outcomes, table, failures, revision):
     ]
     text += rst_table(
         ("Sweep", "Steps", "Drive"),
-        [
-            ("held", RUNS[0][4], "-38 dBm, 4 steps of 5 dB, then 1 dB steps to +1 dBm"),
-            ("swept", RUNS[1][4], "-42 dBm, 7 steps of 4 dB, then 1 dB steps to +6 dBm"),
-        ],
+        [(label, steps_text(setup), drive_text(setup)) for label, setup in setups.items()],
     )
     text += [
         "",
@@ -194,7 +236,7 @@ def main():
     revision = git_revision()
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(len(RUNS)) as pool:
-        outcomes = list(pool.map(lambda entry: run(*entry[:4]), RUNS))
+        outcomes = list(pool.map(lambda entry: run(*entry), RUNS))
 
     # Refuse to write a page when a run printed no job at all
     for label, bench, text, _ in outcomes:
@@ -204,7 +246,11 @@ def main():
     table, failures = rows(outcomes)
     for cells in table:
         print("  " + "  ".join(cells), flush=True)
-    write_document(outcomes, table, failures, revision)
+    try:
+        write_document(outcomes, table, failures, revision)
+    except ValueError as error:
+        print(f"held_sweep.py: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {DOCUMENT}, {failures} of {len(table)} jobs without figures", flush=True)
     return 0
 

@@ -1,5 +1,7 @@
 # Tests of the held sweep record
 
+import pytest
+
 import held_sweep as hs
 from helpers import ROOT
 
@@ -55,3 +57,38 @@ def test_rows_missing_figure(case, monkeypatch):
     row = [row for row in table if row[:4] == ["ff_hot", "3.0", "1.08", "held"]][0]
     assert row[-1] == "no settle_db" and row[8] == "none"
     assert failures == 8
+
+
+SWEPT_SETUP = {"step_cycles": 24, "measure_cycles": 8, "window_cycles": 4, "pin_start_dbm": -42,
+               "coarse_steps": 7, "coarse_step_db": 4, "pin_step_db": 1, "steps": 28}
+
+
+def write_setup(case, label, bench, values):
+    folder = case / label / "spec" / bench / "ff_hot_vdd_3.0"
+    folder.mkdir(parents=True)
+    (folder / "compress_setup.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_sweep_text_from_setup(case, monkeypatch):
+    print("The sweep's steps and drive are read from the deck's setup: 28 steps from -42 dBm end at +6 dBm")
+    monkeypatch.setattr(hs, "OUT", case.relative_to(ROOT))
+    write_setup(case, "swept", "compress", SWEPT_SETUP)
+    setup = hs.sweep_setup("swept", "compress")
+    assert hs.steps_text(setup) == "24-cycle steps, read over cycles 17 to 24"
+    assert hs.drive_text(setup) == "-42 dBm, 7 steps of 4 dB, then 1 dB steps to +6 dBm"
+    print(f"  {hs.drive_text(setup)}")
+
+
+def test_sweep_setup_missing(case, monkeypatch):
+    print("A run with no compress_setup.txt must fail")
+    monkeypatch.setattr(hs, "OUT", case.relative_to(ROOT))
+    with pytest.raises(ValueError, match="no compress_setup.txt"):
+        hs.sweep_setup("held", "compress_held")
+
+
+def test_sweep_setup_garbled(case, monkeypatch):
+    print("A setup whose steps line is not a number must fail")
+    monkeypatch.setattr(hs, "OUT", case.relative_to(ROOT))
+    write_setup(case, "swept", "compress", dict(SWEPT_SETUP, steps="x"))
+    with pytest.raises(ValueError, match="no number for"):
+        hs.sweep_setup("swept", "compress")
