@@ -21,7 +21,7 @@ SYNTH = \
 	setattr -mod -unset top tulip_ctrl; \
 	write_spice build/tulip_ctrl.yosys.spice
 
-.PHONY: all test ctrl-bench flow crossings imbalance-check model-records datasheet-records datasheet-plots held-sweep clean
+.PHONY: all test ctrl-bench flow crossings imbalance-check model-records datasheet-records datasheet-plots held-sweep turnon-ramp clean
 
 all: build/tulip_ctrl.spice build/tulip_core.gds build/tulip_core.merged.spice
 
@@ -112,6 +112,12 @@ model-records: all
 # About half an hour on three cores. It rewrites doc/held_sweep.rst.
 held-sweep: all
 	python3 scripts/held_sweep.py
+
+# Turn-on with the drive ramped linearly over 64 cycles, every corner at 3.6 V
+# The 3.0 and 3.3 V holds are lengthened to hold the ramp and a settled end.
+turnon-ramp: all
+	signoff sim records/tulip_ramp.toml turnon_ramp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+		-j 5 --at vdd=3.6 --at ramp=64 --at supplyhold=120 --out build/turnon_ramp
 
 clean:
 	rm -rf build

@@ -29,8 +29,11 @@ tulip-drive drive turn-on and mode change at 915 MHz
 .csparam freq={freq} points={points} lead={lead} hold={hold} modehold={modehold}
 .csparam supplyhold={supplyhold} spare={spare} pdrv={pdrv}
 
-* drive from zero to pdrv over one cycle at the end of the lead
-.func envelope() {min(max(time*freq - lead, 0), 1)}
+* drive from zero to pdrv over ramp cycles at the end of the lead
+* The sign-off switches it on within one cycle. make turnon-ramp sets a longer
+* linear ramp of the amplitude, which must end well inside the hold.
+.param ramp=1
+.func envelope() {min(max((time*freq - lead)/ramp, 0), 1)}
 Bsp srcp 0 V = sqrt(0.2)*pow(10, pdrv/20)*envelope()*sin(2*pi*freq*time)
 Bsn srcn 0 V = -sqrt(0.2)*pow(10, pdrv/20)*envelope()*sin(2*pi*freq*time)
 Rsp srcp rfi_p 50
