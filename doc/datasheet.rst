@@ -442,11 +442,65 @@ corner, the gate peak by 31 mV at ff_cold. The drain-source peak in HP
 exceeds the 3.6 V rating in the first cycles after the switch at every
 corner, by up to 0.50 V at ff_cold and by 3 mV at ss_hot, because the
 integrator has not yet left its rest; this row (turnon_hv_drain) stands in
-the pending list with three recorded attempts. LP and the change from LP to
+the pending list with four recorded attempts. LP and the change from LP to
 HP under drive stay within 3.44 V. Until that row is met, do not switch the
-full drive on from zero with vddh near 3.6 V in HP. A drive ramped on over
-several cycles has not been simulated. The output settles within 16 to
-21 ns in the 3.0 and 3.3 V holds at every corner.
+full drive on from zero with vddh near 3.6 V in HP: ramp its amplitude
+linearly from zero over at least 64 cycles (70 ns at 915 MHz), as in the
+next table. The output settles within 16 to 21 ns in the 3.0 and 3.3 V holds
+at every corner.
+
+The same bench with the drive's amplitude ramped linearly from zero over
+64 cycles keeps every device within its rating at every corner (``make
+turnon-ramp`` on commit 40f4ecc, the bench's own cases with the 3.0 and 3.3 V
+holds lengthened to 120 cycles, extracted core with the other blocks as
+schematics). Settling counts from the start of the ramp. Shorter ramps were
+run only on a working copy cut to the HP case: at ff_cold a ramp of 32 cycles
+still gives a drain-source peak of 3.686 V and one of 16 cycles 3.842 V.
+
+.. list-table:: Stress and settling with the drive ramped on over 64 cycles, vddh 3.6 V (make turnon-ramp, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - sg13_lv peak (V)
+     - sg13_hv gate peak (V)
+     - sg13_hv drain-source peak, HP / LP / LP to HP (V)
+     - Settling, HP / LP / LP to HP (ns)
+     - Steady output, HP / LP (dBm)
+   * - tt
+     - 1.433
+     - 2.671
+     - 3.537 / 3.253 / 3.438
+     - 47.0 / 66.7 / 672
+     - 12.19 / 5.58
+   * - ss_cold
+     - 1.531
+     - 2.549
+     - 3.452 / 3.124 / 3.406
+     - 57.9 / 88.5 / 816
+     - 12.64 / 5.66
+   * - ss_hot
+     - 1.478
+     - 2.585
+     - 3.401 / 3.189 / 3.376
+     - 45.9 / 69.9 / 814
+     - 12.42 / 4.82
+   * - ff_cold
+     - 1.410
+     - 2.701
+     - 3.567 / 3.211 / 3.434
+     - 39.3 / 65.6 / 561
+     - 11.54 / 4.91
+   * - ff_hot
+     - 1.423
+     - 2.672
+     - 3.418 / 3.210 / 3.427
+     - 31.7 / 92.9 / 573
+     - 11.31 / 3.94
+
+At ff_cold the margin is 33 mV. The output in the holds of the sign-off's
+turnon runs carries, at ff_hot and ff_cold only, lines other than the drive's
+harmonics at up to -63.9 dBc (at ff_hot, multiples of a third of 915 MHz);
+the design notes give the reading, which is not traced yet.
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

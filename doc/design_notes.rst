@@ -483,8 +483,40 @@ compression still puts 4.101 V across a cascode at ff_cold and 3.6 V, and
 while the integrator's output is still near its rest at vddl and the shunt
 clips only one threshold above it. The sg13_hv gate peak fell from 3.660 to
 3.269 V against the earlier limiter and meets its row. No fix is in yet:
-the row turnon_hv_drain stands in the pending list with the three attempts
+the row turnon_hv_drain stands in the pending list with the four attempts
 of the fast bound recorded.
+
+Fast-attack branch leaking into the integrator
+----------------------------------------------
+
+A pair that pulled the shunt's gate x down directly whenever the trough node
+fell below the reference (attempt 4 of the fast bound) moved x's rest without
+drive from 1.244 to 1.124 V at ff_cold and cut the held output swing by
+2.9 dB. Cause: a pair on a 200 uA tail cannot turn off within the 20 to
+115 mV that separate the trough node from the reference, and the integrator's
+100 kohm turns its leakage into volts on x. Coupling the branch to x through
+a MIM removed the leak, but the branch still fires only once the drain has
+passed its held swing, so it was not kept. The attempts record of the fast
+bound gives the figures.
+
+Non-harmonic lines in the turn-on holds at the fast corners
+-----------------------------------------------------------
+
+The output waveforms of the turnon bench in the clean-clone CI run of commit
+2c9a620 were read for lines other than the harmonics of 915 MHz, with a
+Hann window over cycles 84 to 212 of the HP and LP holds and over the last
+1024 cycles of the hold after LP to HP, by a working script that is not
+committed. At tt, ss_cold and ss_hot the strongest such line is -82.6 dBc or
+lower. At ff_hot it is -63.9 dBc in HP, -66.7 dBc in LP and -64.5 dBc after
+LP to HP, and in that last window the drains carry lines at 305, 610, 1220
+and 1525 MHz, multiples of a third of the drive frequency. At ff_cold it is
+-64.2, -67.8 and -73.5 dBc, at 915 MHz plus and minus about 251 and 332 MHz.
+The line does not decay over the 2 us hold at ff_hot. These are below the
+-60 dBc of the review's long-hold run, but they are a sustained response
+that the drive does not explain: a weak instability or a division of the
+drive at the fast corners. It is not traced yet. The mixed-mode stability
+rows and the long-hold record, not built yet, are where it is to be run
+down.
 
 Turn-on bench too slow for CI
 -----------------------------

@@ -276,7 +276,7 @@ the table above.
    * - 34
      - ff_cold at 3.6 V: drive switched on from zero to 5 dB past compression puts 4.20 V across a cascode for about 10 cycles, and a 6 dB drive step 3.645 V
      - reliability in normal use
-     - Drive steps are held: the stress sweep's 1 dB steps now peak at 3.43 V. Drive switched on from zero is open: with the integrating limiter the sg13_lv and sg13_hv gate peaks are within their ratings at every corner, but with the drive 6 dB past the largest HP input 1 dB point (0.1 dBm) a cascode's drain-source peak in HP is 3.603 V at ss_hot and 3.652 to 4.101 V at the other corners (pending item turnon_hv_drain, three attempts in the attempts record of the fast bound)
+     - Drive steps are held: the stress sweep's 1 dB steps now peak at 3.43 V. Drive switched on from zero is open: with the integrating limiter the sg13_lv and sg13_hv gate peaks are within their ratings at every corner, but with the drive 6 dB past the largest HP input 1 dB point (0.1 dBm) a cascode's drain-source peak in HP is 3.603 V at ss_hot and 3.652 to 4.101 V at the other corners (pending item turnon_hv_drain, four attempts in the attempts record of the fast bound)
      - turnon at every corner at 3.6 V, rows turnon_lv, turnon_hv_gate, turnon_hv_drain
    * - 35
      - the limiter's threshold rises with vddh while the swing that the rating allows falls, so at 3.0 V the bound holds about 1.0 V where the rating allows 1.7 V

@@ -5,11 +5,12 @@ The drive bound has to settle within the compress sweep's own step (the
 output within 0.05 dB of its settled value by cycle 8 after a 1 dB drive
 step) and keep every device within the stress rows' limits when the drive is
 switched on from zero 6 dB past compression, while leaving the 1 dB point
-above 10 dBm at both supply ends. Three limiter designs were run against
-these aims. The third is the product's limiter (tulip_limit). None of the
-three meets the aims together, so the row turnon_hv_drain and the
-settling aim (bound_settling) stay in signoff/pending. The row
-turnon_hv_gate is met at every corner with the third.
+above 10 dBm at both supply ends. Four limiter designs were run against
+these aims. The third is the product's limiter (tulip_limit); the fourth
+adds a fast branch to it and was not kept. None of the four meets the aims
+together, so the row turnon_hv_drain and the settling aim (bound_settling)
+stay in signoff/pending. The row turnon_hv_gate is met at every corner with
+the third.
 
 The figures of the first two attempts come from single-corner runs of the
 project's compress and turn-on decks on working copies of circuits/tulip_limit.sp,
@@ -95,6 +96,50 @@ drain-source peak in HP fell from 4.484 to 4.101 V at ff_cold and the sg13_hv
 gate peak from 3.660 to 3.269 V, which brought turnon_hv_gate within its
 limit.
 
+Attempt 4: a fast-attack branch beside the integrator
+-----------------------------------------------------
+
+How early the bound has to act was measured first, with the shunt's gate
+driven by an ideal source in place of x: single-corner runs at ff_cold and
+vddh 3.6 V of a working copy of the turn-on deck cut to its HP case (the same
+drive of 0.1 dBm, switched on over cycle 12, which ends at 14.21 ns, and held
+40 cycles; the extracted core in the view that keeps each finger, the other
+blocks as schematics). The same copy with the product's limiter gives the
+sign-off figure, 4.101 V. The runs were not kept and are not sign-off runs.
+
+- Gate held at 1.244 V, x's rest without drive: the drain-source peak is
+  4.406 V.
+- Gate held at 0.92 V, about x's held value, from the start: 3.459 V, the
+  held peak itself. Stepped from 1.244 to 0.92 V at 13.66 or 14.75 ns: 3.459 V.
+  Stepped at 15.85 ns: 3.769 V.
+
+So x has to reach its held value within about half a cycle of the drive
+reaching its full level, 1.6 cycles after the drive starts. The drain swing
+builds over three cycles through the output network: the drain peaks at
+4.32 V in cycle 13, 4.99 V in cycle 14 and 5.46 V in cycle 16, against
+4.79 V held. The trough node mn first falls below the reference mr in cycle
+14, so any detector of the drain swing sees the crossing after the time by
+which x had to move.
+
+A branch was added to the integrator that pulls x down hard only when mn
+falls below mr: a pair of l = 0.18 um NMOS (80 um on mn, 20 or 40 um on mr)
+on a tail of 200 to 400 uA mirrored from ipk. Runs of the same working copy:
+
+- Its mr side into x directly: 3.666 V with a 200 uA tail, but the pair
+  cannot turn off within the 20 to 115 mV between mn and mr (held and at rest), and its leakage
+  through the integrator's 100 kohm moved x's rest from 1.244 to 1.124 V and
+  the held output swing from 1.198 to 0.854 V (-2.9 dB). With 400 uA the
+  output collapsed (drain-source peak 2.46 to 2.58 V).
+- Its mr side into a node of its own with a 10 kohm pull-up to vddl,
+  coupled to x through a 12 or 20 um MIM, so that only a change of its
+  current moves x: x's rest and the held output (1.186 against 1.198 V) stay
+  as they were, and the drain-source peak is 3.894 to 4.015 V. The branch
+  fires in cycle 14 with the integrator's own comparator.
+
+Not kept: the branch cannot act before the drain swing it reads has passed
+its held value, so it takes at most 0.21 V off the peak at ff_cold, and the
+coupled form does not bring the row within 3.6 V.
+
 Why the aims conflict
 ---------------------
 
@@ -102,7 +147,9 @@ The shunt acts on the pre-driver's output, which has to swing about 0.35 V
 at the core's gates for 10 dBm at ss_hot. A bound that acts within a cycle
 or two must either rest close to that swing (attempts 1 and 2, which clip
 the main figure) or move from a rest far from it (attempt 3, which is slow
-on the first crossing). The margin between the two is the output network's
+on the first crossing). A detector on the drain cannot be fast enough
+(attempt 4): the drain swing passes its held value only after the time by
+which the bound had to act. The margin between the two is the output network's
 loss: with the drains delivering only about 0.54 of their power to the balun
 port, the core runs with a larger swing for the same output, and the
 threshold sits close to the swing that 10 dBm needs at the low-supply end.

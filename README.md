@@ -42,8 +42,9 @@ stand in `signoff/pending` with their figures and reasons:
 
 - turnon_hv_drain: a drive switched on from zero 6 dB past compression puts
   up to 4.101 V across a cascode at ff_cold in HP, before the limiter's
-  integrator has left its rest (3.603 V at ss_hot); three attempts are
-  recorded in `doc/attempts/fast_bound.rst`.
+  integrator has left its rest (3.603 V at ss_hot); four attempts are
+  recorded in `doc/attempts/fast_bound.rst`. A drive ramped on over 64
+  cycles stays within 3.567 V at every corner (`make turnon-ramp`).
 - function_supply, p1db_gain_supply and function_band: with vddh at 3.0 V
   and vddl at 1.08 V the settled 1 dB point is 9.19 dBm at ff_hot (8.28 dBm
   at 865 MHz) and the gain drop at 10 dBm 4.81 dB. The cause is the output
@@ -99,7 +100,7 @@ turnon_lv and turnon_hv_gate are met at every corner, the gate peak by
 31 mV at ff_cold. turnon_hv_drain is missed at every corner, by 3 mV at
 ss_hot and 0.50 V at ff_cold: in HP the drain-source peak falls in the first
 cycles after the switch, before the limiter's integrator has left its rest.
-It stands in `signoff/pending` with three attempts in
+It stands in `signoff/pending` with four attempts in
 `doc/attempts/fast_bound.rst`. LP and the change from LP to HP with the
 drive applied stay within 3.44 V. One job takes about 4 minutes.
 
@@ -193,7 +194,7 @@ four planted faults 3.7 minutes. The tests run beside the sign-off on one
 core (391 passed, in 2.0 minutes) and their log is printed after it. The pending
 list holds the rows and items listed under Results.
 
-Five longer runs stay outside CI. `make crossings` runs the shortest benches
+Six longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
 `doc/crossings.rst`. `make imbalance-check` compares the imbalance reading of
 the mismatch bench with the cascodes' channel currents, with 2 percent more
@@ -215,6 +216,10 @@ ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V, through
 (commit 627136e, 12 minutes on two cores beside 5 on one) read every job's
 figures, and the sweep's 1 dB points lie within 0.07 dB of the held ones
 (9.19 against 9.24 dBm at ff_hot with vddh 3.0 V).
+`make turnon-ramp` runs the turnon testbench at every corner at 3.6 V with
+the drive's amplitude ramped linearly from zero over 64 cycles, through
+`records/tulip_ramp.toml`; its run on commit 40f4ecc (about 7 minutes on five
+cores) is the datasheet's table of the ramped drive.
 `make datasheet-plots` draws the datasheet's plots from those files, and
 `make doc/tulip_core.png` draws the layout picture.
 
