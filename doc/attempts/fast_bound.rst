@@ -114,7 +114,7 @@ sign-off figure, 4.101 V. The runs were not kept and are not sign-off runs.
   Stepped at 15.85 ns: 3.769 V.
 
 So x has to reach its held value within about half a cycle of the drive
-reaching its full level, 1.6 cycles after the drive starts. The drain swing
+reaching its full level, 1.5 cycles after the drive starts. The drain swing
 builds over three cycles through the output network: the drain peaks at
 4.32 V in cycle 13, 4.99 V in cycle 14 and 5.46 V in cycle 16, against
 4.79 V held. The trough node mn first falls below the reference mr in cycle
@@ -123,14 +123,17 @@ which x had to move.
 
 A branch was added to the integrator that pulls x down hard only when mn
 falls below mr: a pair of l = 0.18 um NMOS (80 um on mn, 20 or 40 um on mr)
-on a tail of 200 to 400 uA mirrored from ipk. Runs of the same working copy:
+on a tail of about 200 to 800 uA mirrored from ipk (l = 0.5 um against
+the reference's 1 um, so the ratio is approximate). Runs of the same working copy:
 
-- Its mr side into x directly: 3.666 V with a 200 uA tail, but the pair
-  cannot turn off within the 20 to 115 mV between mn and mr (held and at rest), and its leakage
+- Its mr side into x directly: 3.666 V with about 200 uA of tail, much of it
+  from x resting lower, because the pair
+  cannot turn off within the 20 to 115 mV between mn and mr (held and at
+  rest), and its leakage
   through the integrator's 100 kohm moved x's rest from 1.244 to 1.124 V and
-  the held output swing from 1.198 to 0.854 V (-2.9 dB). With 400 uA the
-  output collapsed (drain-source peak 2.46 to 2.58 V).
-- Its mr side into a node of its own with a 10 kohm pull-up to vddl,
+  the held output swing from 1.198 to 0.854 V (-2.9 dB). With 400 or 800 uA
+  the output collapsed (drain-source peak 2.46 to 2.58 V).
+- Its mr side into a node of its own with a 10 or 21 kohm pull-up to vddl,
   coupled to x through a 12 or 20 um MIM, so that only a change of its
   current moves x: x's rest and the held output (1.186 against 1.198 V) stay
   as they were, and the drain-source peak is 3.894 to 4.015 V. The branch
