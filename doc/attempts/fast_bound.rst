@@ -127,12 +127,11 @@ on a tail of about 200 to 800 uA mirrored from ipk (l = 0.5 um against
 the reference's 1 um, so the ratio is approximate). Runs of the same working copy:
 
 - Its mr side into x directly: 3.666 V with about 200 uA of tail, much of it
-  from x resting lower, because the pair
-  cannot turn off within the 20 to 115 mV between mn and mr (held and at
-  rest), and its leakage
-  through the integrator's 100 kohm moved x's rest from 1.244 to 1.124 V and
-  the held output swing from 1.198 to 0.854 V (-2.9 dB). With 400 or 800 uA
-  the output collapsed (drain-source peak 2.46 to 2.58 V).
+  from x resting lower, because the pair cannot turn off within the 20 to
+  115 mV between mn and mr (held and at rest), and its leakage through the
+  integrator's 100 kohm moved x's rest from 1.244 to 1.124 V and the held
+  output swing from 1.198 to 0.854 V (-2.9 dB). With 400 or 800 uA the
+  output collapsed (drain-source peak 2.46 to 2.58 V).
 - Its mr side into a node of its own with a 10 or 21 kohm pull-up to vddl,
   coupled to x through a 12 or 20 um MIM, so that only a change of its
   current moves x: x's rest and the held output (1.186 against 1.198 V) stay
