@@ -191,7 +191,12 @@ CI does. On clean clones it took 20.4 minutes on 8 cores at commit 591ef95
 and 21.2 minutes at c50003e, whose results and model tables are the same.
 Of the second, the benches of `signoff/tulip.toml` took 16.8 minutes and its
 four planted faults 3.7 minutes. The tests run beside the sign-off on one
-core (391 passed, in 2.0 minutes) and their log is printed after it. The pending
+core (391 passed, in 2.0 minutes) and their log is printed after it.
+At 21d7d38 it took 26.9 minutes, with the same figures: the benches of
+`signoff/tulip.toml` 22.0 minutes, its planted faults 4.2 minutes and the
+tests 2.8 minutes (394 passed); the run time moves by several minutes
+between runs of this machine, so the margin to the 30-minute budget is
+smaller than the earlier runs show. The pending
 list holds the rows and items listed under Results.
 
 Six longer runs stay outside CI. `make crossings` runs the shortest benches
