@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import tulip_measure as tm
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/tulip_held.toml"
 OUT = Path("build/held_sweep")
@@ -90,14 +92,10 @@ def sweep_setup(label, bench):
     # Step settings of one run, from the first job folder that holds them
     # The jobs of a run differ only in corner and supply, so any one serves.
     for path in sorted((ROOT / OUT / label / "spec" / bench).glob("*/compress_setup.txt")):
-        values = {}
-        for line in path.read_text(errors="replace").splitlines():
-            name, _, value = line.partition(" = ")
-            values[name.strip()] = value.strip()
         try:
-            return {key: float(values[key]) for key in SETUP_KEYS}
-        except (KeyError, ValueError) as error:
-            raise ValueError(f"{path}: no number for {error}") from None
+            return tm.read_setup(path, SETUP_KEYS)
+        except tm.MeasureError as error:
+            raise ValueError(f"no number for every step setting: {error}") from None
     raise ValueError(f"no compress_setup.txt under {OUT / label / 'spec' / bench}")
 
 
