@@ -5,10 +5,11 @@ The drive bound has to settle within the compress sweep's own step (the
 output within 0.05 dB of its settled value by cycle 8 after a 1 dB drive
 step) and keep every device within the stress rows' limits when the drive is
 switched on from zero 6 dB past compression, while leaving the 1 dB point
-above 10 dBm at both supply ends. Four limiter designs were run against
-these aims. The third is the product's limiter (tulip_limit); the fourth
-adds a fast branch to it and was not kept. None of the four meets the aims
-together, so the row turnon_hv_drain and the settling aim (bound_settling)
+above 10 dBm at both supply ends. Four limiter designs were run. The
+first three were run against all these aims; the third is the product's
+limiter (tulip_limit). The fourth adds a fast branch to it and was run
+against the turn-on peak only, at ff_cold; its settling and main figure were
+not run, and it was not kept. None of the four meets the aims together, so the row turnon_hv_drain and the settling aim (bound_settling)
 stay in signoff/pending. The row turnon_hv_gate is met at every corner with
 the third.
 
