@@ -21,10 +21,10 @@ Rload out 0 50
 * These sum to the core's port current and keep their names when the core is
 * extracted. The post-processor checks the list against the netlist.
 .save v(out) v(rfo_p) v(rfo_n)
-.save @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i]
-.save @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i]
-.save @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i]
-.save @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i]
+.save @r.xdut.xomatch.xld.r1[i] @c.xdut.xomatch.xld.c1[i] @r.xdut.xomatch.xcop.r1[i]
+.save @r.xdut.xomatch.xc2p.r1[i] @r.xdut.xomatch.xcsp.r1[i]
+.save @r.xdut.xomatch.xld.r2[i] @c.xdut.xomatch.xld.c2[i] @r.xdut.xomatch.xcon.r1[i]
+.save @r.xdut.xomatch.xc2n.r1[i] @r.xdut.xomatch.xcsn.r1[i]
 .save @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i]
 .option method=gear reltol=1e-4
 
@@ -36,10 +36,10 @@ echo "freq1_hz = 868e6" > mismatch_setup.txt
 echo "freq2_hz = 915e6" >> mismatch_setup.txt
 echo "measure_cycles = $&window" >> mismatch_setup.txt
 echo "load_ohm = 50" >> mismatch_setup.txt
-set currents = ( @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i] )
+set currents = ( @r.xdut.xomatch.xld.r1[i] @c.xdut.xomatch.xld.c1[i] @r.xdut.xomatch.xcop.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc2p.r1[i] @r.xdut.xomatch.xcsp.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xld.r2[i] @c.xdut.xomatch.xld.c2[i] @r.xdut.xomatch.xcon.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc2n.r1[i] @r.xdut.xomatch.xcsn.r1[i] )
 set currents = ( $currents @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i] )
 let pin = target - 21
 let k = 0

@@ -17,10 +17,10 @@ Rload out 0 50
 
 * each half's drain current: every element of the output network at its drain
 .save v(vddh_b) v(vddl_b) i(vvddh) i(vvddl) v(iref)
-.save @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i]
-.save @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i]
-.save @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i]
-.save @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i]
+.save @r.xdut.xomatch.xld.r1[i] @c.xdut.xomatch.xld.c1[i] @r.xdut.xomatch.xcop.r1[i]
+.save @r.xdut.xomatch.xc2p.r1[i] @r.xdut.xomatch.xcsp.r1[i]
+.save @r.xdut.xomatch.xld.r2[i] @c.xdut.xomatch.xld.c2[i] @r.xdut.xomatch.xcon.r1[i]
+.save @r.xdut.xomatch.xc2n.r1[i] @r.xdut.xomatch.xcsn.r1[i]
 .save @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i]
 .option method=gear reltol=1e-4
 
@@ -30,10 +30,10 @@ set wr_vecnames
 set numdgt=15
 echo "quiet_start_s = 58e-6" > startup_setup.txt
 echo "quiet_stop_s = 62e-6" >> startup_setup.txt
-set currents = ( @r.xdut.xomatch.xldp.r1[i] @c.xdut.xomatch.xldp.c2[i] @r.xdut.xomatch.xcop.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xc0p.r1[i] @r.xdut.xomatch.xc2p.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xldn.r1[i] @c.xdut.xomatch.xldn.c2[i] @r.xdut.xomatch.xcon.r1[i] )
-set currents = ( $currents @r.xdut.xomatch.xc0n.r1[i] @r.xdut.xomatch.xc2n.r1[i] )
+set currents = ( @r.xdut.xomatch.xld.r1[i] @c.xdut.xomatch.xld.c1[i] @r.xdut.xomatch.xcop.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc2p.r1[i] @r.xdut.xomatch.xcsp.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xld.r2[i] @c.xdut.xomatch.xld.c2[i] @r.xdut.xomatch.xcon.r1[i] )
+set currents = ( $currents @r.xdut.xomatch.xc2n.r1[i] @r.xdut.xomatch.xcsn.r1[i] )
 set currents = ( $currents @r.xdut.xlimit.xccp.r1[i] @r.xdut.xlimit.xccn.r1[i] )
 tran 10n 62u 0 20n
 

@@ -8,10 +8,13 @@ tulip-drive drive turn-on and mode change at 915 MHz
 
 * drive level, 6 dB past the largest HP input 1 dB point at vddh 3.6 V
 * The 1 dB points are pin1db_dbm of the compress bench at vdd=3.6 with each
-* corner's vddl in the clean-clone CI run of commit 5d842a1: -8.04 at tt,
-* -7.91 at ss_cold, -5.99 at ss_hot, -9.22 at ff_cold and -7.85 dBm at
-* ff_hot. ss_hot's -5.99 dBm plus 6 dB is rounded up.
-.param pdrv=0.1
+* corner's vddl in single-corner runs of the revision with the coupled drain
+* coil pair and the resistive pre-driver: -9.36 at ff_cold and -7.04 dBm at
+* ff_hot with the limiter as it stands, and -5.67 at ss_cold and -4.55 dBm at
+* ss_hot with a reference 0.05 V of drain swing higher (tt was not run). At
+* vddh 3.0 V the same change moved ss_hot's point by 0.02 dB. ss_hot's
+* -4.55 dBm plus 6 dB is rounded up to 2 dBm, so the drive errs high.
+.param pdrv=2
 
 * timing in cycles of freq, the mode change's hold in seconds
 * Trapezoidal steps of 40 points a cycle at reltol 1e-3 were compared with gear

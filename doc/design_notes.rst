@@ -555,3 +555,86 @@ still at 48 points). Trapezoidal steps of 40 points a cycle at reltol 1e-3
 took 183 against 301 s at ff_cold and 3.6 V, with every stress peak within
 1 mV and the 1 dB points within 0.032 dB on the jobs compared (the deck's
 comment lists them). The tests now run beside the sign-off in CI.
+
+Coupled drain pair wired in opposition
+--------------------------------------
+
+The first netlist of the centre-tapped pair ran both halves from their
+drain end towards the tap, so a differential current flowed through the
+second half against its dot and saw l*(1-k) in place of l*(1+k). The sparam
+run at ss_hot read an HP gain of -1.4 dB and an output network efficiency
+of 0.07. The second half now runs from the tap to its drain, so the
+differential current aids in both halves.
+
+Cascodes' negative differential resistance uncovered
+----------------------------------------------------
+
+With the coupled pair and the 2f0 trap shrunk from 10 to 3 pF a drain, K
+fell to -3.2 at tt, -11.7 at ff_cold and -14.9 at ff_hot near 5 GHz. The
+core's differential drain impedance, read with ideal feeds in place of the
+output network at ff_cold, has a negative real part from 0.6 to 10 GHz
+(-6.6 ohm with -65 ohm of reactance at 5 GHz). Grounding the core's inputs,
+the LV gates or the cascode lines with 1 uF leaves it; grounding the
+cascodes' sources removes it, so it comes from the cascodes with their
+sources on the LV devices' drains. The 10 pF trap had loaded it. The core is
+drawn, so the damping sits beside it: a 0.16 pF, 100 ohm snubber across the
+drains, about 500 ohm at 5 GHz and 12 kohm at f0. K is then 48 at ff_cold
+and 72 at tt, and the efficiency 0.70 to 0.72.
+
+Snubber's inner nodes without a DC path
+---------------------------------------
+
+The snubber's two inner nodes sat between MIMs with no DC path. The whole
+circuit's runs found an operating point, but the model's core-halves run of
+seed 3002 at ff_hot failed with dynamic gmin stepping and a timestep too
+small. Each inner node now returns to the trap node through 20 kohm.
+
+Limiter reference against the resistive pre-driver
+--------------------------------------------------
+
+With the coupled pair and the resistive pre-driver, the stress run at
+ff_cold and 3.6 V put 3.68 V across a cascode, with 1.56 V of drain swing
+6 dB past the 1 dB point. Widening the limiter's shunt to 320 and 640 um
+moved that swing to 1.53 and 1.51 V. A PMOS from vddl into each of the
+pair's sources, driven by the integrator, which takes tail current from the
+pair, moved it to 1.52 V and left steps of the compress sweep unsettled
+(0.05 to 0.40 dB between the last two windows). The loop was holding its
+reference; the reference was too high. A reference tap 0.057 of srep
+higher, tried with those PMOS in place, cost the 1 dB point at 3.0 V:
+9.98 dBm at ff_hot. The reference is now 0.29 of srep less a fixed
+0.19 V, which holds 1.27 to 1.30 V of swing at 3.0 V and 1.28 to 1.38 V at
+3.6 V: 10.63 dBm at ff_hot, 865 MHz and 3.0 V, and 3.46 to 3.53 V across a
+cascode at ff_cold and ff_hot and 3.6 V. The design aim of 3.45 V is missed
+by up to 0.08 V at ff_hot, where the hot followers hold about 0.1 V more
+swing than at ff_cold.
+
+Model's pre-driver without the limiter's shunt
+----------------------------------------------
+
+The model bench at ff_hot stopped with "the gain never falls 1 dB within
+the sweep": the lineup's pre-driver output passed the top of the core's
+transfer curve at 0.62 dB of compression. The pre-driver's block benches
+left out the limiter, whose shunt loads the pre-driver's outputs, so its
+in-place gain read higher than in the chain run that gives the curves. With
+coil loads this mattered less; against about 120 ohm it does. The
+pre-driver's block benches now carry the limiter at rest, its drain inputs
+on vddh.
+
+Network efficiency read at one frequency point
+----------------------------------------------
+
+The sparam bench's AC run of the output network with lin 2 between 868 and
+915 MHz wrote one row, at 868 MHz, and the post-processor refused it. It now
+runs 48 points in 1 MHz steps and reads the row at 915 MHz.
+
+Second harmonic and imbalance margins after the network change
+--------------------------------------------------------------
+
+With the coupled pair and the resistive pre-driver, the 30 mismatch samples
+at tt give -41.6 dBc of second harmonic at worst (-47.6 dBc before) and an
+imbalance of -0.05 to +0.27 dB over mean plus and minus three sigma (-0.12
+to +0.14 dB before). Both rows hold, with less margin. A 4.5 pF trap with
+0.89 nH gave the same -42 dBc at 915 MHz in the nine samples run, so the
+trap's size does not set it. With mismatch off the drains differ by 0.07 to
+0.09 dB; coupling of 0.85 and 0.9 moved that by 0.008 and 0.015 dB. The
+cause of both was not traced in this revision.

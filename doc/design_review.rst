@@ -11,7 +11,9 @@ edges, a mismatched load and disabled. Its findings are cases 22 to 30, and
 those marked open are left to later revisions. A fourth reading checked the
 limiter revision by hand and with a nodal model of the output network, and
 held each drive long enough for the limiter to settle. Its findings are cases
-31 to 44.
+31 to 44. The revision with the coupled drain coil pair and the resistive
+pre-driver closed cases 24, 31, 32, 39, 40 and 44; each names the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +228,8 @@ the table above.
    * - 24
      - the pre-driver's loads carry 20 nH coils, which the specification's block list does not allow, and the sign-off rested on their Q
      - breaks the block list
-     - Open. Resistive loads leave about 0.4 V of swing at vddl 1.08 V against the 0.35 V that 10 dBm needs at ss_hot
-     - pending item predriver_resistive; attempts record
+     - Closed. The pre-driver holds no coil: rppd loads of about 200 ohm, PMOS sources beside them carrying about half the DC current, and a tail mirrored from iref. With the output network of case 31 the gates need less swing, and the 1 dB point at vddh 3.0 V and vddl 1.08 V is at least 10.6 dBm at every corner and band edge in single-corner compress runs
+     - gain, function, function_supply, function_band at every corner (sign-off run of this revision)
    * - 25
      - en low at every corner: 0.58 to 1.08 mW from the cascode line dividers, the trim divider, the tail mirror and the reference legs
      - product fault
@@ -261,13 +263,13 @@ the table above.
    * - 31
      - AC gain budget at ss_hot: only 0.53 of the drains' power reaches the balun port, because each drain sees about 13 pF of common-mode resonator MIMs tuned by a 1.9 nH coil whose loss is about 120 ohm across the drain
      - costs about 3 dB at every corner and blocks the resistive pre-driver
-     - Open, for the next revision (output network): a centre-tapped coupled drain coil pair fed at its tap, the f0 resonator removed, the efficiency printed with an aim of 0.7
-     - none yet
+     - Closed. One centre-tapped coupled pair (3 nH a half, k 0.8, Q 11.2 in its differential mode) fed at its tap, the f0 resonator removed, the 2f0 trap kept with 3 pF a drain, and a 0.16 pF, 100 ohm snubber across the drains against the cascodes' negative differential resistance. The output network's efficiency at 915 MHz is 0.70 to 0.72
+     - sparam at every corner: net_eff, k_min with k_min_ghz, drain_ratio_db
    * - 32
      - nodal model: resonators at the common node of two separate drain coils give 75 ohm of common-mode impedance at f0, a 1 dB drain ratio and -25 dBc of second harmonic, and a coupled pair at k = 0.6 resonates in common mode at 2f0
      - would fail hd2 and imbalance
-     - Open, with case 31: coupling near 0.8, the 2f0 trap kept on the drains
-     - none yet
+     - Closed with case 31. k is 0.8, so the pair's common-mode resonance lies near 3 f0, and the trap sits on the drains. With mismatch off the drains differ by 0.07 to 0.09 dB at 915 MHz; the second harmonic is -41.6 dBc in the worst of 30 samples at tt (the -50 dBc stretch goal is missed)
+     - sparam drain_ratio_db at every corner; hd2 and imbalance in the 30 mismatch samples
    * - 33
      - compress at ff_hot with vddh 3.0 V and vddl 1.08 V: 10.00 dBm swept against 9.29 dBm with each drive held, because the limiter settled in 18 to 72 cycles and the sweep read cycles 9 to 16
      - the sign-off passed a design that misses the main figure at a supply end
@@ -281,12 +283,12 @@ the table above.
    * - 35
      - the limiter's threshold rises with vddh while the swing that the rating allows falls, so at 3.0 V the bound holds about 1.0 V where the rating allows 1.7 V
      - caps the 1 dB point at the low supply
-     - The threshold stays ratiometric (0.77 of the replica's source plus about 0.35 V of follower offset). The margin at 3.0 V is left to the output network of case 31
+     - The output network of case 31 gave the margin at 3.0 V, and the reference then takes a fixed term: the threshold is 0.21 of the replica's source plus a fixed 0.53 V of drain swing plus about 0.35 V of follower offset, so the held swing is 1.27 to 1.30 V at 3.0 V and 1.28 to 1.38 V at 3.6 V in single-corner runs
      - function_supply and p1db_gain_supply at every corner; turnon prints the bound's and the rating's swing at 3.0, 3.3 and 3.6 V
    * - 36
      - a threshold exact to the rating needs an absolute reference, and iref through an rppd moves about 10 percent at the resistor corners
      - would fail stress or the main figure
-     - No absolute term is used, for that reason
+     - The fixed term is kept small: 1.9 uA from iref's mirror through 101 kohm of rppd, 0.53 V of drain swing, which spreads about 0.05 V at the resistor corners
      - the stress rows and the function rows at every corner
    * - 37
      - LP to HP at 3.6 V with drive applied: segment B's line starts at about 0.21 of vddh while the limiter read segment A's replica only
@@ -301,12 +303,12 @@ the table above.
    * - 39
      - rppd loads of about 100 ohm against the limiter's 200 ohm shunt: the drain swing reached 1.64 to 1.91 V
      - overstress with the resistive pre-driver
-     - The shunt is now 160 um wide and clips the outputs' peaks rather than loading them. The resistive pre-driver is open (case 24), so it is not yet checked against one
+     - Closed. Against the resistive pre-driver the 160 um shunt held the swing within about 30 mV of its comparator's balance at the sense nodes; doubling and quadrupling it moved the held swing by only 0.03 and 0.05 V at ff_cold and 3.6 V, so the swing was set by the reference, not by the shunt's strength. The reference now holds 1.28 to 1.38 V of drain swing at 3.6 V, and a cascode sees at most 3.46 V (ff_cold) to 3.53 V (ff_hot, LP) in the single-corner stress runs
      - the stress rows; drain_swing_6db_v at every corner
    * - 40
      - vddl draws 2.94 mA at tt, so 4 mA a side in the pre-driver adds about 6.6 mW and caps the tail near 5 mA a side
      - risks quiescent and lp_ratio
-     - Open, for the next revision (resistive pre-driver)
+     - Closed. The tail is 2.8 to 4.3 mA a side; vddl draws about 8 mA at tt and the HP quiescent power is 77.1 mW at tt; the LP ratio is 0.47 to 0.49 at tt, ss_hot and ff_cold in single-corner runs
      - quiescent at tt, lp_ratio at every corner
    * - 41
      - the limiter's comments carried figures that the circuit did not show (division, follower offsets, held swing, settling), and the reference follower had its own pull-up while the trough followers shared one
@@ -326,5 +328,5 @@ the table above.
    * - 44
      - a coupled pair modelled with Q 11.2 on each half has a differential Q near 20 and overstates the gain by about 1.3 dB
      - would overstate the output network
-     - Open, with case 31: the pair is to be modelled with Q 11.2 in its differential mode
-     - none yet
+     - Closed. circuits/tulip_coil.sp holds the pair as tulip_cpair, each half's series resistance 2 pi 892 MHz l (1+k)/11.2
+     - sparam net_eff and gain at every corner

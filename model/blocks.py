@@ -63,6 +63,9 @@ CASCODE = "Xcbias vddh_c vcasa vcasb on_n b_on_n vss_c tulip_cbias"
 IMATCH = "Ximatch rfi_p rfi_n gp gn vb vss_c tulip_imatch"
 PREDRV = "Xpredrv gp gn pdp pdn vb ipk on_n vddl_c vss_c tulip_predrv"
 LIMIT = "Xlimit dp dn vcasa vcasb pdp pdn ipk vddh_c vddl_c vss_c tulip_limit"
+# The limiter's shunt loads the pre-driver's outputs, so the pre-driver's
+# block benches carry it, its drain inputs resting on vddh with no signal
+LIMIT_IDLE = "Xlimit vddh_c vddh_c vcasa vcasb pdp pdn ipk vddh_c vddl_c vss_c tulip_limit"
 CORE = "Xcore pdp pdn dp dn vcasa vcasb xa xb vga vgb on_n b_on_n vss_c tulip_core"
 OMATCH = "Xomatch dp dn rfo_p rfo_n vddh_c vss_c tulip_omatch"
 BALUN_LOAD = "Rload out 0 50"
@@ -201,8 +204,8 @@ class Writer:
         return Deck("imatch", "\n".join(lines) + "\n", ("imatch_hp.txt",))
 
     def predrv_circuit(self):
-        # The pre-driver with its bias, which runs without the core's replicas
-        return self.supply + [CONTROL, bias(), CASCODE, PREDRV]
+        # The pre-driver with its bias and the idle limiter, which run without the core's replicas
+        return self.supply + [CONTROL, bias(), CASCODE, PREDRV, LIMIT_IDLE]
 
     def core_circuit(self):
         # The core with its bias; the pre-driver's references sink into vss

@@ -23,7 +23,7 @@ FREQS = (868e6, 915e6)
 CASES = (("nominal", None), ("plus_p", "p"), ("plus_n", "n"))
 DRAINS = {"p": "dp", "n": "dn"}
 GATES = {"p": ("ga_p", "gb_p"), "n": ("ga_n", "gb_n")}
-CELLS = ["tulip_coil", "tulip_imatch", "tulip_predrv", "tulip_limit", "tulip_bias", "tulip_cbias", "tulip_core", "tulip_omatch", "tulip_ctrl"]
+CELLS = ["tulip_coil", "tulip_cpair", "tulip_imatch", "tulip_predrv", "tulip_limit", "tulip_bias", "tulip_cbias", "tulip_core", "tulip_omatch", "tulip_ctrl"]
 
 DEVICE = re.compile(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_[lh]v_nmos)\s+(.*)$")
 
@@ -105,6 +105,10 @@ def config(core):
         "[library]",
         "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
         'schematic = "circuits/{cell}.sp"',
+        "",
+        "[[cell]]",
+        'name = "tulip_cpair"',
+        'schematic = "circuits/tulip_coil.sp"',
         "",
         "[[cell]]",
         'name = "tulip_ctrl"',

@@ -9,7 +9,8 @@
 # schematics. The model's, the logic's and the view check's rows get their own
 # views, found by each row's text in the limits file or in the configuration,
 # which holds the project's own rows. Rows with no figure are marked as not
-# measured. With --rst it writes the same table as a list-table for
+# measured. Each row with a numeric limit gets its margin, the distance from
+# its worst figure to the nearer limit (negative where the row is missed). With --rst it writes the same table as a list-table for
 # doc/datasheet.rst.
 
 import re
@@ -39,13 +40,30 @@ def views(files=ROW_FILES):
     return {row["about"]: VIEWS.get(row["figure"], VIEW) for row in rows}
 
 
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+
+
+def margin(limit, worst):
+    # Return the margin of worst to the limit cell's bounds as text, or "" with no numeric limit
+    bounds = re.fullmatch(rf"(?:at least ({NUMBER}))?(?:, )?(?:at most ({NUMBER}))?", limit)
+    if not bounds or not any(bounds.groups()) or not re.fullmatch(NUMBER, worst):
+        return ""
+    value = float(worst)
+    distances = []
+    if bounds.group(1) is not None:
+        distances.append(value - float(bounds.group(1)))
+    if bounds.group(2) is not None:
+        distances.append(float(bounds.group(2)) - value)
+    return f"{min(distances):.4g}"
+
+
 def convert(text, files=ROW_FILES):
     by_text = views(files)
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 3 or "Status" not in lines[0]:
         raise SystemExit("results_table.py: no results table in the input")
-    out = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |",
-           "|---|---|---|---|---|---|---|---|---|"]
+    out = ["| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status | View |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for line in lines[2:]:
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
@@ -56,6 +74,7 @@ def convert(text, files=ROW_FILES):
         about = cells[0].replace("\\|", "|")
         if about not in by_text:
             raise SystemExit(f"results_table.py: no row of {' or '.join(str(path) for path in files)} reads: {about}")
+        cells.insert(3, margin(cells[1], cells[2]) if measured else "")
         out.append("| " + " | ".join(cells + [by_text[about] if measured else ""]) + " |")
     return "\n".join(out) + "\n"
 

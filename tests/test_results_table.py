@@ -17,23 +17,24 @@ def test_markdown_rows():
     lines = results_table.convert((CASES / "sheet_table.md").read_text()).splitlines()
     for line in lines:
         print(f"  {line}")
-    assert lines[2] == f"| High-power quiescent power, both supplies | at most 80 | 71.067 | mW | tt | 71.067 | 71.067 | met | {VIEW} |"
-    assert lines[3].startswith("| Peak \\|Vgs\\|, \\|Vgd\\| or \\|Vds\\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5084 |")
+    assert lines[2] == f"| High-power quiescent power, both supplies | at most 80 | 71.067 | 8.933 | mW | tt | 71.067 | 71.067 | met | {VIEW} |"
+    assert lines[3].startswith("| Peak \\|Vgs\\|, \\|Vgd\\| or \\|Vds\\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5084 | 0.1416 |")
     assert lines[4].endswith("| not measured (stretch) |  |")
 
 
 def test_list_table_rows():
-    print("The same rows as a list-table, nine cells a row")
+    print("The same rows as a list-table, ten cells a row")
     text = results_table.list_table(results_table.convert((CASES / "sheet_table.md").read_text()))
     print(text)
     lines = text.splitlines()
     assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
     starts = [index for index, line in enumerate(lines) if line.startswith("   * -")]
     assert len(starts) == 4
-    assert all(later - earlier == 9 for earlier, later in zip(starts, starts[1:]))
+    assert all(later - earlier == 10 for earlier, later in zip(starts, starts[1:]))
     assert lines[starts[1]] == "   * - High-power quiescent power, both supplies"
     assert lines[starts[1] + 2] == "     - 71.067"
-    assert lines[starts[1] + 8] == f"     - {VIEW}"
+    assert lines[starts[1] + 3] == "     - 8.933"
+    assert lines[starts[1] + 9] == f"     - {VIEW}"
     assert lines[starts[2]].startswith("   * - Peak \\|Vgs\\|, \\|Vgd\\| or \\|Vds\\| of any sg13_lv device")
     assert lines[starts[3] + 2] == "     -"
 
@@ -56,6 +57,16 @@ def test_views_of_model_logic_and_view_rows():
     for line, (_, _, view) in zip(lines, rows):
         print(f"  {line}")
         assert line.endswith(f"| met | {view} |")
+
+
+@pytest.mark.parametrize(
+    "limit, worst, expected",
+    [("at least 10", "10.5", "0.5"), ("at most 3.6", "3.68", "-0.08"), ("at least -1, at most 1", "0.62", "0.38"),
+     ("at least -1, at most 1", "-0.9", "0.1"), ("no limit", "4.1", ""), ("at most 0.6", "", "")],
+)
+def test_margin(limit, worst, expected):
+    print(f"{limit}, worst {worst or 'none'}: margin {expected or 'none'}")
+    assert results_table.margin(limit, worst) == expected
 
 
 def test_unknown_row_fails():

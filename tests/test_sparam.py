@@ -1,9 +1,11 @@
 # Known-answer tests of the stability factors
 
+import re
+
 import numpy as np
 import pytest
 
-from helpers import check_close, expect_failure, measure_ok, write_data
+from helpers import ROOT, check_close, expect_failure, measure_ok, write_data
 
 SCRIPT = "sparam_post.py"
 FREQS = np.logspace(7, 10, 7)
@@ -24,6 +26,56 @@ def write_sweep(folder, points):
             columns[f"{part}_re"][index] = np.real(value)
             columns[f"{part}_im"][index] = np.imag(value)
     write_data(folder / "sparam_wide.txt", FREQS, columns, scale="frequency")
+    write_network(folder, NETWORK)
+
+
+# A hand-worked output network run at 915 MHz: 2.5 mW into the drains (0.5 V
+# and 5 mA in phase on each), 0.9 mW into 50 ohm at the port (0.3 V), so an
+# efficiency of 0.36; drains of 1 and 0.9 V give a ratio of 0.9151 dB.
+NETWORK = {"vdp": 0.5, "vdn": -0.5, "idp": -0.005, "idn": 0.005, "vout": 0.3j, "dp": 1.0, "dn": -0.9}
+
+
+def write_network(folder, phasors, freq=915e6):
+    columns = {}
+    for name, value in phasors.items():
+        # 868 MHz carries a decoy that the figures must not read
+        columns[f"{name}_re"] = np.array([0.1, complex(value).real])
+        columns[f"{name}_im"] = np.array([0.0, complex(value).imag])
+    write_data(folder / "network.txt", np.array([868e6, freq]), columns, scale="frequency")
+
+
+def test_network_known_answer(case):
+    print("2.5 mW into the drains and 0.9 mW at the port: efficiency 0.36, drain ratio 0.9151 dB")
+    write_sweep(case, {})
+    figures = measure_ok(SCRIPT, case)
+    check_close(figures, "net_eff", 0.36, 1e-5)
+    check_close(figures, "drain_ratio_db", 20 * np.log10(1 / 0.9), 1e-4)
+
+
+@pytest.mark.parametrize(
+    "damage, reason",
+    [("missing", "missing"), ("garbled", "not a number"), ("reversed", "deliver"), ("dead", "no signal"),
+     ("elsewhere", "0 rows at 915 MHz")],
+)
+def test_network_broken(case, damage, reason):
+    print(f"network.txt {damage} must fail")
+    write_sweep(case, {})
+    path = case / "network.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        fields = lines[-1].split()
+        fields[3] = "0.5x"
+        lines[-1] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "reversed":
+        write_network(case, dict(NETWORK, idp=0.005, idn=-0.005))
+    elif damage == "dead":
+        write_network(case, dict(NETWORK, dn=0.0))
+    else:
+        write_network(case, NETWORK, freq=923e6)
+    expect_failure(SCRIPT, case, reason)
 
 
 @pytest.mark.parametrize("two_port", [STABLE, MARGINAL], ids=["stable", "marginal"])
@@ -42,6 +94,7 @@ def test_stability_worst_of(case, order):
     figures = measure_ok(SCRIPT, case)
     check_close(figures, "k_min", MARGINAL[4], 1e-6)
     check_close(figures, "mu_min", MARGINAL[5], 1e-6)
+    check_close(figures, "k_min_ghz", FREQS[order[1]] / 1e9, 1e-6)
 
 
 def test_stability_unilateral(case):
@@ -72,3 +125,16 @@ def test_stability_broken_file(case, damage, reason):
         lines[2], lines[3] = lines[3], lines[2]
         path.write_text("\n".join(lines) + "\n")
     expect_failure(SCRIPT, case, reason)
+
+
+def test_sparam_deck_load_is_the_fixture():
+    print("The sparam deck's copy of the output bond wires and balun equals the fixture's output lines")
+    from model import blocks
+
+    deck = (ROOT / "benches" / "sparam.sp").read_text()
+    body = re.search(r"^\.subckt fixture_load rfo_p rfo_n out\n(.*?)^\.ends fixture_load", deck, re.M | re.S)
+    assert body, "benches/sparam.sp holds no .subckt fixture_load"
+    copy = [line.split() for line in body.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    _, output = blocks.split_fixture(blocks.fixture_lines())
+    fixture = [line.split() for line in output if line.split()[:2] != ["Rload", "out"]]
+    assert sorted(copy) == sorted(fixture), f"copy {copy} differs from the fixture's {fixture}"

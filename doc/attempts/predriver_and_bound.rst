@@ -303,3 +303,14 @@ are kept here as a record and are not part of the product.
    XCx x vss cap_cmim w=36u l=36u
    XPi lim x vddl vddl sg13_lv_pmos w=1u l=0.5u
    .ends tulip_limit
+
+Closed
+------
+
+The revision with the coupled drain coil pair closed this item. Its output
+network passes 0.70 to 0.72 of the drains' power to the balun port (0.54
+before), so the output stage needs less gate swing, and the pre-driver has
+no coil: rppd loads of about 200 ohm, PMOS sources beside them and a tail
+mirrored from iref (circuits/tulip_predrv.sp). In single-corner compress
+runs with vddh 3.0 V and vddl 1.08 V its 1 dB point is 10.91 dBm at ff_hot
+(10.63 dBm at 865 MHz) and 10.92 dBm at ss_hot and 923 MHz.
