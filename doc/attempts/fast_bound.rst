@@ -180,3 +180,31 @@ devices' ratings add to 3.6 + 1.65 = 5.25 V, so no share of that drain peak
 between them meets both: a divider alone cannot meet the row there, and the
 drain's overshoot has to fall by at least 0.21 V as well (by 0.48 V without
 a divider).
+
+On the revision with the coupled drain coil pair
+------------------------------------------------
+
+The resistive pre-driver's outputs sit at 0.64 to 0.80 V, where the coil
+loads held them near vddl. The limiter's shunt clips the outputs' peaks
+only above its integrator's output plus a PMOS threshold, and that output
+rests near vddl, so nothing clips the first cycles after the drive is
+switched on. The turnon run at ff_cold with 0.1 dBm of drive read 4.845 V
+across a cascode in HP and 4.246 V from its drain to its gate (4.101 and
+3.269 V on the revision before), and 3.722 V in LP.
+
+Attempt 5: the integrator's output rested at about 0.5 of vddl, set by a
+104 kohm rppd from it to vss against its 104 kohm pull-up, so that the
+shunt would clip the outputs' peaks at rest. Turnon at ff_cold with 2 dBm
+of drive: 4.862 V drain-source and 4.308 V drain-gate in HP. The 1 dB point
+at ss_hot with vddh 3.0 V and vddl 1.08 V stayed at 10.87 to 11.12 dBm.
+
+Attempt 6: the same at about 0.42 of vddl (75 kohm). Turnon at ff_cold with
+2 dBm: 4.851 V and 4.295 V in HP, 3.763 V drain-source in LP; the 1 dB point
+at ss_hot and 3.0 V 10.83 to 11.00 dBm. Neither was kept. The peaks fall
+3.7 cycles after the switch (17.19 ns), at the first cycles that the
+shunt's rest should have clipped, so the shunt at rest did not reach the
+outputs' peaks; why was not traced (the outputs' swing in those cycles was
+not read).
+
+The turnon rows turnon_hv_drain and turnon_hv_gate stay in the pending list
+on this revision.

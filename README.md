@@ -139,13 +139,13 @@ Each block is one hand-written SPICE subcircuit in `circuits/`.
 | Cell | Contents |
 |---|---|
 | tulip_imatch | series MIM and shunt coil per side, stepping 50 ohm up to about 175 ohm at the pre-driver gate, rppd terminations, a common-mode return resonant at f0 |
-| tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration, a PTAT tail and 300 ohm rppd loads shunted by 20 nH coils on vddl |
-| tulip_limit | drain swing limiter: each drain's trough against a replica of the cascode's source at cut-off, and a PMOS shunt across the pre-driver's outputs past the threshold |
+| tulip_predrv | sg13_lv differential pair with a split tail, 75 ohm degeneration, a tail mirrored from iref, about 200 ohm rppd loads on a filtered vddl node with PMOS sources beside them carrying about half the DC current; no coil |
+| tulip_limit | drain swing limiter: each drain's trough against a reference of 0.29 of a replica of the cascode's source at cut-off less a fixed 0.19 V, and a PMOS shunt across the pre-driver's outputs past the threshold |
 | tulip_bias | iref into a wide diode, self-cascode NMOS mirrors, PMOS mirrors on vddl for the pre-driver and HV PMOS mirrors on vddh that feed the core's replicas through a 140 kohm level shift; segments are switched at their mirror gates |
 | tulip_cbias | one line per segment, one HV threshold above a tap at 0.37 of vddh, lowered to about 0.21 of vddh while its segment is off |
 | tulip_core | the drawn core: segment A (2.8 mA a half) and segment B (7.2 mA a half) as units of an LV device under its HV cascode, one replica per segment that copies the output devices' drain voltage, coupling MIMs, gate bias rppd, the segments' off switches, line decoupling |
-| tulip_omatch | drain coils tuned to 892 MHz with the extracted drain capacitance, DC blocks, common-mode traps at 892 MHz and 1.78 GHz, vddh decoupling |
-| tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end |
+| tulip_omatch | one centre-tapped coupled drain coil pair (3 nH a half, k 0.8) fed with vddh at its tap, DC blocks, a second-harmonic trap at 1.78 GHz, a 0.16 pF, 100 ohm snubber across the drains, vddh decoupling |
+| tulip_coil | coil model with a Q of 11.2 at 892 MHz and oxide capacitance at each end; tulip_cpair, the centre-tapped coupled pair, with its Q of 11.2 in the differential mode |
 | tulip_ctrl | `rtl/tulip_ctrl.sv`, mapped by Yosys to the kit's standard cells (on = en, b_on = en and hp, with complements) |
 | tulip_top | the IP, with the pins above |
 
