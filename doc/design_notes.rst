@@ -638,3 +638,15 @@ to +0.14 dB before). Both rows hold, with less margin. A 4.5 pF trap with
 trap's size does not set it. With mismatch off the drains differ by 0.07 to
 0.09 dB; coupling of 0.85 and 0.9 moved that by 0.008 and 0.015 dB. The
 cause of both was not traced in this revision.
+
+DC blocks against the band edges
+--------------------------------
+
+With the coupled pair the 1 dB point at vddh 3.0 V and vddl 1.08 V was
+least at ff_hot and 865 MHz (10.63 dBm) and the gain drop at 10 dBm largest
+at ss_hot and 923 MHz (0.67 dB). Larger DC blocks lower the drain load:
+57 by 57 um MIMs (4.8 pF) gave 11.17 dBm at ff_hot and 865 MHz but a gain
+drop of 0.705 dB at ss_hot and 923 MHz, and 62 by 62 um 11.45 dBm at ff_hot
+and 865 MHz with 0.3 dB less small-signal gain. The 52 by 52 um blocks
+(4 pF) are kept, the only size of the three that meets both design aims
+(10.5 dBm and 0.7 dB) in these single-corner compress runs.

@@ -236,10 +236,10 @@ antiphase and loads the outputs through bond wires and a lattice balun into
 
 | Bench | What it measures |
 |---|---|
-| sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K and least mu over 10 MHz to 10 GHz, in both modes |
+| sparam | gain at 868 and 915 MHz, worst S11 over 865 to 923 MHz, least Rollett K with its frequency and least mu over 10 MHz to 10 GHz, in both modes; the output network's efficiency at 915 MHz (net_eff: a copy of tulip_omatch driven in antiphase at its drains into a copy of the fixture's bond wires and balun, power at the balun port over power into the drains) and the ratio of the whole circuit's two drain voltages at 915 MHz with mismatch off (drain_ratio_db) |
 | compress | a 915 MHz power sweep of the available drive from -42 dBm in steps of 4 dB to -14 dBm, then 1 dB steps to +6 dBm, each step 24 cycles long and read over cycles 17 to 24: small-signal gain, gain drop at 10 dBm, output 1 dB compression, the output and the drain swing 6 dB past it, and the largest change of the output from cycles 17 to 20 to cycles 21 to 24 of any step up to the last that these figures read (settle_db), which must stay within 0.05 dB or the job fails; at 3.6 V also the peak voltages of every sg13_lv and sg13_hv device of the netlist (logic cells included) over the HP sweep, an LP sweep of its own 24-cycle steps (-32 dBm in steps of 6 dB, then 1 dB steps to +7 dBm) up to 6 dB past LP's own 1 dB point (op1db_lp_stress_dbm, pin1db_lp_stress_dbm, read under the same rule) and a disabled sweep over the HP drive, and the HV drain-to-substrate peak |
 | backoff | the drive for 1 dBm output in each mode, each supply's power, the LP over HP power ratio, the pre-driver's lowest current in LP |
-| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 0.1 dBm at 915 MHz (6 dB past the largest HP input 1 dB point of the five corners at 3.6 V, ss_hot's) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
+| turnon | at vddh 3.6 V from a settled bias, the drive switched on from zero within one cycle to 2 dBm at 915 MHz (at least 6 dB past the largest HP input 1 dB point at 3.6 V in this revision's single-corner runs, ss_hot's) and held 200 cycles, in HP and in LP, then hp raised in LP with the drive applied and held 2 us: the peak voltages of every sg13_lv and sg13_hv device of the netlist in each case, the output's settling to within 0.1 dB and its steady power, and at the end of the HP hold the drain swing beside the swing that the sg13_hv drain-source rating allows, also at 3.0 and 3.3 V |
 | startup | a 10 us ramp of both supplies: settling of the output-stage current to 2 percent, the quiescent power, the iref pin voltage and each segment's quiescent current |
 | mismatch | the drive for 7 dBm at 868 and 915 MHz, one mismatch sample a run: imbalance of the halves' output currents (each the sum of the output network's element currents at its drain), pin voltage ratio, second harmonic, and the amplitude change of the last 8-cycle blocks (settle_db) |
 | core_bias | the extracted core alone at its operating point: each segment's mirror ratio and the halves' balance |
