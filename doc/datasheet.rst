@@ -161,7 +161,7 @@ pre-driver scales with it.
 
 Device stress was checked only up to 6 dB of drive past the HP input 1 dB
 point, so keep your drive within that range. At tt this is an available input
-power of about -0.9 dBm (records, input 1 dB point at -6.91 dBm).
+power of about -0.6 dBm (records, input 1 dB point at -6.60 dBm).
 
 Modes
 -----
@@ -228,7 +228,8 @@ used, and each figure says which:
   run are under Model.
 - The records are the runs of ``make datasheet-records``, at the typical
   corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C) unless a figure
-  names the corners. Each of their CSV files in ``doc/records/`` names the
+  names the corners. The records now in ``doc/records/`` were run at commit
+  be1e4c9, the circuit described here. Each of their CSV files names the
   command, commit, start time, run time and corners in its header.
 - The model is the Python package in ``model/``. Its figures come from the
   model bench of the sign-off run, which simulates the blocks at each corner
@@ -243,12 +244,14 @@ Small-signal performance
 .. figure:: sheet_gain.png
 
    S21 (to the balun's 50 ohm port) and S11 (100 ohm differential) from 0.3 to
-   3 GHz in both modes. Run sheet_sparam of ``make datasheet-records``, corner
-   tt, extracted core with the other blocks as schematics.
+   3 GHz in both modes. Run sheet_sparam of ``make datasheet-records`` at
+   commit be1e4c9, corner tt, extracted core with the other blocks as
+   schematics.
 
-At tt the HP gain peaks at 20.57 dB near 910 MHz and the LP gain at 9.68 dB
-near 920 MHz (records, 10 MHz steps). S11 stays below -23 dB in both modes at
-every point of that sweep from 870 to 920 MHz. Over the five corners the HP
+At tt the gain peaks near 870 MHz in both modes, at 19.51 dB in HP and
+10.28 dB in LP, and falls to 19.24 and 9.99 dB at 920 MHz (records, 10 MHz
+steps). S11 stays below -18 dB in both modes at every point of that sweep
+from 870 to 920 MHz, and is highest at 870 MHz. Over the five corners the HP
 gain is at least 17.07 dB at 868 and 915 MHz, the worst S11 over 865 to
 923 MHz is -14.31 dB and Rollett K stays at 110 or more from 10 MHz to 10 GHz
 in both modes (results table).
@@ -260,11 +263,11 @@ Large-signal performance
 
    Output power and gain at 915 MHz against available input power in both
    modes, with the 1 dB compression points marked. Run sheet_power of
-   ``make datasheet-records``, a stepped drive of 16 cycles a step read over
-   its last 8 cycles, corner tt, extracted core with the other blocks as
-   schematics.
+   ``make datasheet-records`` at commit be1e4c9, a stepped drive of 16 cycles
+   a step read over its last 8 cycles, corner tt, extracted core with the
+   other blocks as schematics.
 
-.. list-table:: Large-signal figures at 915 MHz, tt (records, sheet_power and backoff runs)
+.. list-table:: Large-signal figures at 915 MHz, tt (records, sheet_power and backoff runs at commit be1e4c9)
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -273,24 +276,24 @@ Large-signal performance
      - LP
      - Unit
    * - Small-signal gain
-     - 20.52
-     - 9.65
+     - 19.24
+     - 9.99
      - dB
    * - Input 1 dB compression point, available power
-     - -6.91
-     - -5.81
+     - -6.60
+     - -1.64
      - dBm
    * - Output 1 dB compression point
-     - 12.61
-     - 2.84
+     - 11.64
+     - 7.35
      - dBm
    * - DC power of both supplies at -42 dBm input
-     - 71.1
-     - 23.0
+     - 77.1
+     - 29.0
      - mW
    * - DC power of both supplies at 1 dBm output
-     - 76.9
-     - 40.3
+     - 80.0
+     - 38.5
      - mW
 
 Over the five corners the HP output 1 dB point lies between 10.34 dBm
@@ -558,17 +561,19 @@ DC power and back-off
    DC power of both supplies (solid) and of vddh alone (dotted) against output
    power at 915 MHz in both modes. The squares are the backoff testbench's
    figures at 1 dBm output. Runs sheet_power and backoff of
-   ``make datasheet-records``, corner tt, extracted core with the other
-   blocks as schematics.
+   ``make datasheet-records`` at commit be1e4c9, corner tt, extracted core
+   with the other blocks as schematics.
 
-At 1 dBm output the driver draws 40.3 mW in LP mode against 76.9 mW in HP
-mode, a ratio of 0.524 at tt (records, backoff run). Over the five corners
+At 1 dBm output the driver draws 38.5 mW in LP mode against 80.0 mW in HP
+mode, a ratio of 0.481 at tt (records, backoff run). Over the five corners
 the ratio is at most 0.551 (ss_hot) against the specification's 0.6 (results
 table). The stepped sweep agrees with the backoff testbench at 1 dBm within
-0.1 mW in both modes, and the total DC power moves by about 0.2 mW at most
-between the two halves of each step's reading (drift_mw in
-``doc/records/sheet_power.csv``). The HP quiescent power is 71.07 mW at tt
-against the specification's 80 mW (records, startup run).
+0.21 mW in HP and 0.04 mW in LP. Between the two halves of each step's
+reading the total DC power moves by at most 0.09 mW in LP and 0.56 mW in HP,
+except on the HP step at -7 dBm input, next to the 1 dB point, where it
+moves by 1.11 mW (drift_mw in ``doc/records/sheet_power.csv``). The HP
+quiescent power is 77.10 mW at tt against the specification's 80 mW
+(records, startup run).
 
 Supply current
 --------------
@@ -577,11 +582,12 @@ The supply currents below are read with no drive and the RF ports terminated
 in 50 ohm, after the supplies, the reference and the logic have ramped up
 together in 2 us. Each figure is the average from 18 to 20 us. In every mode
 the power agrees with its average from 16 to 18 us within 1 nW, and in the
-run without the reference (below) within 0.12 uW (drift columns of
-``doc/records/sheet_idle.csv``). The HP power equals the quiescent power of
-the startup testbench at every corner (``doc/records/sheet_bias.csv``).
+run without the reference (below) within 0.31 uW (drift columns of
+``doc/records/sheet_idle.csv``). The HP power agrees with the quiescent
+power of the startup testbench within 0.1 uW at every corner
+(``doc/records/sheet_bias.csv``).
 
-.. list-table:: Supply current in each mode and disabled, every corner (records, sheet_idle run, extracted core with the other blocks as schematics)
+.. list-table:: Supply current in each mode and disabled, every corner (records, sheet_idle run at commit be1e4c9, extracted core with the other blocks as schematics)
    :header-rows: 1
    :widths: 40 9 9 9 9 9 7
 
@@ -594,80 +600,80 @@ the startup testbench at every corner (``doc/records/sheet_bias.csv``).
      - Unit
    * - HP, vddh current
      - 20.46
-     - 18.91
-     - 19.37
-     - 21.30
-     - 21.43
+     - 18.90
+     - 19.36
+     - 21.29
+     - 21.42
      - mA
    * - HP, vddl current
-     - 2.945
-     - 2.445
-     - 3.081
-     - 2.390
-     - 3.406
+     - 7.989
+     - 6.130
+     - 6.724
+     - 9.375
+     - 9.675
      - mA
    * - HP, power of both supplies
-     - 71.07
-     - 59.36
-     - 61.43
-     - 79.82
-     - 81.64
+     - 77.10
+     - 63.32
+     - 65.35
+     - 89.01
+     - 89.88
      - mW
    * - LP, vddh current
-     - 5.900
-     - 5.436
-     - 5.593
-     - 6.165
-     - 6.209
+     - 5.893
+     - 5.431
+     - 5.588
+     - 6.158
+     - 6.202
      - mA
    * - LP, vddl current
-     - 2.945
-     - 2.445
-     - 3.081
-     - 2.390
-     - 3.405
+     - 7.980
+     - 6.122
+     - 6.724
+     - 9.356
+     - 9.667
      - mA
    * - LP, power of both supplies
-     - 23.00
-     - 18.95
-     - 20.11
-     - 25.35
-     - 26.85
+     - 29.02
+     - 22.90
+     - 24.02
+     - 34.52
+     - 35.09
      - mW
    * - Disabled, vddh current
-     - 160.9
-     - 133.1
-     - 130.8
-     - 197.8
-     - 198.8
+     - 155.2
+     - 128.3
+     - 126.2
+     - 190.9
+     - 192.1
      - uA
    * - Disabled, vddl current
-     - 211.7
-     - 168.6
-     - 204.3
-     - 211.7
-     - 272.3
+     - 739.7
+     - 586.6
+     - 659.3
+     - 829.5
+     - 970.8
      - uA
    * - Disabled, power of both supplies
-     - 785.0
-     - 581.3
-     - 613.0
-     - 991.7
-     - 1075.1
+     - 1400.0
+     - 1018.3
+     - 1090.5
+     - 1782.2
+     - 1973.0
      - uW
    * - Disabled, part of the vddl current drawn by the reference
-     - 204.9
-     - 168.1
-     - 187.8
-     - 210.3
-     - 177.6
+     - 733.4
+     - 586.0
+     - 642.8
+     - 827.1
+     - 803.6
      - uA
    * - Disabled, part of the power drawn by the reference
-     - 245.8
-     - 181.6
-     - 202.8
-     - 277.6
-     - 234.4
+     - 881.4
+     - 634.0
+     - 695.3
+     - 1093.5
+     - 1062.1
      - uW
    * - Disabled, iref pin voltage
      - 0.419
@@ -677,22 +683,23 @@ the startup testbench at every corner (``doc/records/sheet_bias.csv``).
      - 0.374
      - V
 
-In LP mode only the vddh current falls. The pre-driver and the bias mirrors on
-vddl run in both modes, and their current changes by less than 1 uA with hp.
+In LP mode the vddh current falls by 13.5 to 15.2 mA. The pre-driver and the
+bias mirrors on vddl run in both modes, so the vddl current changes by at most
+19 uA with hp (ff_cold).
 
 Disabling the driver does not remove its whole supply current. The resistive
 dividers on vddh stay connected, chiefly the two cascode line dividers, whose
 taps are lowered but not opened, so the vddh current follows vddh and reaches
-199 uA at 3.6 V. The reference keeps flowing as well. Your 100 uA into iref
+192 uA at 3.6 V. The reference keeps flowing as well. Your 100 uA into iref
 still feeds the bias block's vddl mirrors and the pre-driver's tail reference.
 The pre-driver's off switch grounds its tail gate but does not stop the
-current that the tail reference sends into it. The table gives this part as the difference from a run with the
-reference current taken back out of the pin. It lies on vddl alone (under
-0.01 uA on vddh) and is 22 to 33 percent of the disabled power. The rest of
-the vddl current grows with temperature, from under 2 uA at the cold corners
-to 95 uA at ff_hot. The figures leave out the reference current itself,
-which your source supplies at the pin voltage in the table (about 37 to
-47 uW).
+current that the tail reference sends into it. The table gives this part as
+the difference from a run with the reference current taken back out of the
+pin. It lies almost wholly on vddl (0.34 to 0.47 uA on vddh) and is 54 to 64
+percent of the disabled power. The rest of the vddl current grows with
+temperature, from under 2.5 uA at the cold corners to 167 uA at ff_hot. The
+figures leave out the reference current itself, which your source supplies
+at the pin voltage in the table (about 37 to 47 uW).
 
 You can save the reference's part by stopping the reference current while en
 is low. The device voltages in that state have not been checked, and the
@@ -747,14 +754,15 @@ Balance and second harmonic
    second harmonic at the balun's 50 ohm port, each mismatch sample at 868 and
    915 MHz with the drive set for 7 dBm output. The dotted lines on the left
    are the specification's bound on the mean plus and minus three sigma, not
-   on single samples. Run mismatch of ``make datasheet-records`` (30 samples,
-   fixed seeds 1 to 30), corner tt, extracted core with the other blocks as
-   schematics.
+   on single samples. Run mismatch of ``make datasheet-records`` at commit
+   be1e4c9 (30 samples, fixed seeds 1 to 30), corner tt, extracted core with
+   the other blocks as schematics.
 
 The mismatch run draws every device's mismatch with a fixed seed a sample and
-sets the drive for 7 dBm output at each frequency. The imbalance is untrimmed.
+sets the drive for 7 dBm output at each frequency. In the record the samples'
+output lies between 6.81 and 6.85 dBm. The imbalance is untrimmed.
 
-.. list-table:: Mismatch samples at tt, 7 dBm output (records, mismatch run)
+.. list-table:: Mismatch samples at tt, 7 dBm output (records, mismatch run at commit be1e4c9)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -764,40 +772,38 @@ sets the drive for 7 dBm output at each frequency. The imbalance is untrimmed.
      - Limit
      - Unit
    * - Imbalance at 868 MHz, per sample
-     - -0.223
-     - +0.067
+     - -0.003
+     - +0.135
      -
      - dB
    * - Imbalance at 915 MHz, per sample
-     - -0.184
-     - +0.138
+     - +0.038
+     - +0.184
      -
      - dB
    * - Imbalance at 915 MHz, mean less and plus three sigma
-     - -0.258
-     - +0.174
+     - -0.011
+     - +0.225
      - -0.3 to +0.3
      - dB
    * - Second harmonic at 868 MHz
-     - -50.19
-     - -48.41
+     - -44.46
+     - -42.56
      - -40
      - dBc
    * - Second harmonic at 915 MHz
-     - -48.32
-     - -46.78
+     - -43.47
+     - -41.68
      - -40
      - dBc
 
 The specification's imbalance row reads the 915 MHz figure, and its mean and
 three sigma are signoff's statistic of the run (recorded in the header of
-``doc/records/sheet_mismatch.csv``). Every sample meets the -40 dBc limit on
-the second harmonic, and none meets the specification's stretch goal of
--50 dBc at 915 MHz. These records come from the revision named under Where
-the figures come from (pending item datasheet_records), and they differ
-from the results table of the sign-off run, which used the same seeds on
-this revision: there the imbalance's mean and three sigma lie within -0.120
-to +0.142 dB and the worst second harmonic is -47.63 dBc.
+``doc/records/sheet_mismatch.csv``). The imbalance at 915 MHz is positive in
+every sample, so the mean plus three sigma is the side nearer the bound.
+Every sample meets the -40 dBc limit on the second harmonic, the worst
+(sample 8) by 1.68 dB at 915 MHz, and none meets the specification's stretch
+goal of -50 dBc.
 
 Results at every corner
 -----------------------
@@ -815,6 +821,7 @@ gives each figure's view.
    * - Row
      - Limit
      - Worst
+     - Margin
      - Unit
      - Where
      - Least
@@ -823,168 +830,187 @@ gives each figure's view.
      - View
    * - High-power small-signal gain, lower of 868 and 915 MHz
      - at least 15
-     - 17.06
+     - 16.83
+     - 1.83
      - dB
-     - ff_hot mode=1
-     - 17.06
-     - 20.714
+     - ss_hot mode=1
+     - 16.83
+     - 21.349
      - met
      - extracted core, other blocks schematic
    * - Input reflection, worst over 865 to 923 MHz, both modes
      - at most -10
-     - -14.118
+     - -11.972
+     - 1.972
      - dB
      - ff_cold mode=1
-     - -22.792
-     - -14.118
+     - -24.383
+     - -11.972
      - met
      - extracted core, other blocks schematic
    * - Rollett K, least over 10 MHz to 10 GHz, both modes
      - at least 1
-     - 114.56
+     - 48.576
+     - 47.58
      -
-     - ff_cold mode=0
-     - 114.56
-     - 248.2
+     - ff_cold mode=1
+     - 48.576
+     - 204.71
      - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output, below small-signal gain
      - at least -1, at most 1
-     - 0.51649
+     - 0.64113
+     - 0.3589
      - dB
      - ss_hot
-     - -0.16868
-     - 0.51649
+     - -0.063468
+     - 0.64113
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, typical corner
      - at least 10
-     - 10.904
+     - 11.651
+     - 1.651
      - dBm
      - tt
-     - 10.904
-     - 10.904
+     - 11.651
+     - 11.651
      - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point
      - at least 10
-     - 10.336
+     - 11.028
+     - 1.028
      - dBm
      - ss_hot
-     - 10.336
-     - 11.101
+     - 11.028
+     - 11.651
      - met
      - extracted core, other blocks schematic
    * - Low-power output 1 dB compression point, reported
      - no limit
-     - 4.1494
+     - 7.4404
+     -
      - dBm
      - tt mode=0
-     - 2.4812
-     - 4.1627
+     - 2.7136
+     - 8.7608
      - measured (stretch)
      - extracted core, other blocks schematic
    * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled
      - at most 1.65
-     - 1.5078
+     - 1.5007
+     - 0.1493
      - V
      - ss_cold vdd=3.6
-     - 1.4044
-     - 1.5078
+     - 1.435
+     - 1.5007
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.3
-     - 2.5671
+     - 2.9319
+     - 0.3681
      - V
      - ff_hot vdd=3.6
-     - 2.4897
-     - 2.5671
+     - 2.5557
+     - 2.9319
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled
      - at most 3.6
-     - 3.4319
+     - 3.5311
+     - 0.0689
      - V
-     - ff_cold vdd=3.6
-     - 3.3743
-     - 3.4319
+     - ff_hot vdd=3.6
+     - 3.3972
+     - 3.5311
      - met
      - extracted core, other blocks schematic
    * - Low-power over high-power total DC power, each at 1 dBm output
      - at most 0.6
-     - 0.55138
+     - 0.49571
+     - 0.1043
      -
-     - ss_hot
-     - 0.51295
-     - 0.55138
+     - ss_cold
+     - 0.47271
+     - 0.49571
      - met
      - extracted core, other blocks schematic
    * - High-power quiescent power, both supplies
      - at most 80
-     - 72.169
+     - 77.095
+     - 2.905
      - mW
      - tt
-     - 72.169
-     - 72.169
+     - 77.095
+     - 77.095
      - met
      - extracted core, other blocks schematic
    * - Bias settled within 2 percent after the supply ramp
      - at most 10
-     - 1.0333
+     - 1.0359
+     - 8.964
      - us
-     - ss_hot
-     - 0.82701
-     - 1.0333
+     - ss_cold
+     - 0.75251
+     - 1.0359
      - met
      - extracted core, other blocks schematic
    * - Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma
      - at least -0.3, at most 0.3
-     - 0.14169
+     - 0.22457
+     - 0.07543
      - dB
      - tt, 3sigma of 30 samples
-     - -0.11976
-     - 0.14169
+     - -0.01113
+     - 0.22457
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -40
-     - -47.626
+     - -41.683
+     - 1.683
      - dBc
-     - tt sample 24
-     - -49.508
-     - -47.626
+     - tt sample 8
+     - -43.47
+     - -41.683
      - met
      - extracted core, other blocks schematic
    * - Second harmonic at the balun 50 ohm port, every sample
      - at most -50
-     - -47.626
+     - -41.683
+     - -8.317
      - dBc
-     - tt sample 24
-     - -49.508
-     - -47.626
+     - tt sample 8
+     - -43.47
+     - -41.683
      - missed (stretch)
      - extracted core, other blocks schematic
    * - Model small-signal gain less transistor gain, larger error of 868 and 915 MHz
      - at least -0.5, at most 0.5
-     - 0.26882
+     - 0.051031
+     - 0.449
      - dB
-     - ss_cold
-     - 0.090929
-     - 0.26882
+     - ss_hot
+     - -0.024132
+     - 0.051031
      - met
      - model against the extracted core, other blocks schematic
    * - Model two-tone IM3 at 4 dBm per tone, high-power mode
      - at most -30
-     - -36.026
+     - -34.566
+     - 4.566
      - dBc
-     - ss_cold
-     - -44.892
-     - -36.026
+     - ss_hot
+     - -53.192
+     - -34.566
      - met (stretch)
      - model
    * - Failed checks of the control logic bench and reset test
      - at most 0
+     - 0
      - 0
      -
      - tt
@@ -995,6 +1021,7 @@ gives each figure's view.
    * - Worst setup slack of the routed control logic
      - at least 0
      - 7.08
+     - 7.08
      - ns
      - tt
      - 7.08
@@ -1004,6 +1031,7 @@ gives each figure's view.
    * - Worst hold slack of the routed control logic
      - at least 0
      - 0.25361
+     - 0.2536
      - ns
      - tt
      - 0.25361
@@ -1013,6 +1041,7 @@ gives each figure's view.
    * - Routing violations of the control logic
      - at most 0
      - 0
+     - 0
      -
      - tt
      - 0
@@ -1021,66 +1050,73 @@ gives each figure's view.
      - routed layout of the stock flow
    * - Simulated extracted core's HP gain less the per-finger extraction's
      - at least -0.1, at most 0.1
-     - -4.3409e-10
+     - 2.5876e-05
+     - 0.09997
      - dB
-     - tt
-     - -4.3409e-10
-     - 2.0852e-10
+     - ss_hot
+     - -8.0998e-11
+     - 2.5876e-05
      - met
      - extracted core, merged against per finger, other blocks schematic
    * - Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
      - at most 1.65
-     - 1.5471
+     - 1.6056
+     - 0.0444
      - V
-     - ss_cold vdd=3.6
-     - 1.4418
-     - 1.5471
+     - ff_cold vdd=3.6
+     - 1.4774
+     - 1.6056
      - met
      - extracted core, other blocks schematic
    * - Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
      - at most 3.3
-     - 3.2692
+     - 4.3134
+     - -1.013
      - V
      - ff_cold vdd=3.6
-     - 2.77
-     - 3.2692
-     - met
+     - 2.7105
+     - 4.3134
+     - missed
      - extracted core, other blocks schematic
    * - Peak \|Vds\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive
      - at most 3.6
-     - 4.1007
+     - 4.866
+     - -1.266
      - V
      - ff_cold vdd=3.6
-     - 3.6026
-     - 4.1007
+     - 3.5765
+     - 4.866
      - missed
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least 10
-     - 9.1916
+     - 10.391
+     - 0.391
      - dBm
-     - ff_hot stressjob=0 vdd=3.0 vddl=1.08
-     - 9.1916
-     - 11.912
-     - missed
+     - ff_cold stressjob=0 vdd=3.0 vddl=1.08
+     - 10.391
+     - 12.049
+     - met
      - extracted core, other blocks schematic
    * - High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V
      - at least -1, at most 1
-     - 4.8057
+     - 0.64113
+     - 0.3589
      - dB
-     - ff_hot stressjob=0 vdd=3.0 vddl=1.08
-     - -0.10065
-     - 4.8057
-     - missed
+     - ss_hot stressjob=0 vdd=3.0 vddl=1.08
+     - 0.010829
+     - 0.64113
+     - met
      - extracted core, other blocks schematic
    * - High-power output 1 dB compression point at the band edges, 865 and 923 MHz, vddh at 3.0 V and vddl at 1.08 V
      - at least 10
-     - 8.2838
+     - 10.085
+     - 0.085
      - dBm
-     - ff_hot freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08
-     - 8.2838
-     - 10.731
-     - missed
+     - ff_cold freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08
+     - 10.085
+     - 11.414
+     - met
      - extracted core, other blocks schematic
 
 The control logic rows come from its own benches. Its testbench runs the RTL
@@ -1113,95 +1149,95 @@ circuit's gain as well, and the specification holds the model's gain within
      - ff_hot
      - Unit
    * - Model gain less transistor gain, larger error of 868 and 915 MHz
-     - +0.1731
-     - +0.2688
-     - +0.2285
-     - +0.1214
-     - +0.0909
+     - +0.0339
+     - +0.0504
+     - +0.0510
+     - -0.0241
+     - -0.0241
      - dB
    * - Transistor gain, HP, 868 MHz
-     - 19.52
-     - 20.98
-     - 18.89
-     - 19.09
-     - 17.06
+     - 19.51
+     - 19.31
+     - 17.29
+     - 21.35
+     - 19.59
      - dB
    * - Model gain, HP, 868 MHz
-     - 19.49
-     - 21.02
-     - 18.90
-     - 19.05
-     - 17.00
+     - 19.51
+     - 19.33
+     - 17.31
+     - 21.32
+     - 19.57
      - dB
    * - Transistor gain, HP, 915 MHz
-     - 20.69
-     - 20.71
-     - 18.69
-     - 21.26
      - 19.29
+     - 18.85
+     - 16.83
+     - 21.46
+     - 19.70
      - dB
    * - Model gain, HP, 915 MHz
-     - 20.86
-     - 20.98
-     - 18.92
-     - 21.38
-     - 19.38
+     - 19.32
+     - 18.90
+     - 16.88
+     - 21.47
+     - 19.72
      - dB
    * - Model gain, LP, 915 MHz
-     - 10.89
-     - 11.04
-     - 8.92
-     - 11.55
-     - 9.50
+     - 10.07
+     - 9.83
+     - 7.72
+     - 12.23
+     - 10.39
      - dB
    * - Model output 1 dB compression point, HP
-     - 11.18
-     - 11.40
-     - 10.94
-     - 11.08
-     - 10.58
+     - 11.76
+     - 11.56
+     - 11.32
+     - 11.00
+     - 11.88
      - dBm
    * - Model output at the curves' top drive (2.5 V), HP
-     - 11.73
-     - 11.66
-     - 11.41
-     - 11.64
-     - 11.42
+     - 12.57
+     - 12.21
+     - 12.66
+     - 12.09
+     - 12.16
      - dBm
    * - Model output 1 dB compression point, LP
-     - 4.14
-     - 3.00
-     - 2.87
-     - 4.07
-     - 2.29
+     - 7.43
+     - 5.51
+     - 2.96
+     - 8.69
+     - 8.26
      - dBm
    * - Model output at the curves' top drive (2.5 V), LP
-     - 5.09
-     - 5.19
-     - 4.16
-     - 5.10
-     - 4.17
+     - 9.08
+     - 7.68
+     - 5.71
+     - 9.39
+     - 9.39
      - dBm
    * - Model two-tone IM3, HP, 4 dBm a tone
-     - -44.89
-     - -36.03
-     - -36.97
-     - -40.77
-     - -38.70
+     - -53.19
+     - -44.80
+     - -34.57
+     - -48.58
+     - -45.42
      - dBc
    * - Model imbalance, mean and three sigma, 915 MHz
-     - +0.171
-     - +0.221
-     - +0.153
-     - +0.196
-     - +0.132
+     - -0.228
+     - -0.225
+     - -0.231
+     - -0.237
+     - -0.213
      - dB
    * - Model imbalance, sigma, 915 MHz
-     - 0.054
+     - 0.071
+     - 0.072
      - 0.070
-     - 0.050
-     - 0.062
-     - 0.043
+     - 0.075
+     - 0.065
      - dB
 
 The model's HP 1 dB point lies between 0.02 dB below and 0.60 dB above the
@@ -1280,22 +1316,17 @@ Known limits
   first crosses its threshold, against an aim of 8, and a drive switched on
   from zero at full level puts up to 4.101 V across a cascode at ff_cold and
   3.6 V before it acts (Drive bound). Both stand in the pending list.
-- The records under doc/records were made while the benches simulated the
-  core with its fingers merged into ng, which simulated 0.5 to 0.85 dB
-  stronger than the core as drawn, and before the limiter and the output
-  network's retune. Figures marked "records" are from that revision until
-  ``make datasheet-records`` is run again. The sign-off run's figures are of
-  this revision.
 - The segment currents follow the corners. In the records' startup runs
   segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
   halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5
-  percent. The quiescent power reaches 81.6 mW at ff_hot (records). The
-  specification holds the 80 mW at tt only.
-- The second harmonic misses the specification's stretch goal of -50 dBc.
-  Every sample meets -40 dBc, but the worst is -46.78 dBc at 915 MHz
-  (records, mismatch run, sample 30).
-- The imbalance uses most of its budget. Its mean less three sigma is
-  -0.258 dB against the 0.3 dB bound (records, mismatch run). The reading of
+  percent. The quiescent power reaches 89.0 mW at ff_cold and 89.9 mW at
+  ff_hot (records, startup run). The specification holds the 80 mW at tt
+  only.
+- The second harmonic misses the specification's stretch goal of -50 dBc
+  and has little margin to its -40 dBc limit. Every sample meets -40 dBc,
+  but the worst is -41.68 dBc at 915 MHz (records, mismatch run, sample 8).
+- The imbalance uses most of its budget. Its mean plus three sigma is
+  +0.225 dB against the 0.3 dB bound (records, mismatch run). The reading of
   each half's current was checked against the cascodes' channel currents,
   and at 915 MHz and tt the two readings of a planted 2 percent offset differ
   by 0.011 dB, just outside the 0.01 dB that the check allows (see the
@@ -1305,7 +1336,7 @@ Known limits
 - The balun, the bond wires and the coils are lumped models. The core's
   extraction carries capacitance only, so wiring inductance and resistance
   inside the core are not included.
-- Disabled, the driver still draws 0.58 to 1.08 mW (Supply current). The
+- Disabled, the driver still draws 1.02 to 1.97 mW (Supply current). The
   cascode line dividers must stay on to protect the devices, but the
   reference's part could be removed by gating the pre-driver's feed mirror,
   which this revision does not do.

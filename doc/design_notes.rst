@@ -647,6 +647,7 @@ least at ff_hot and 865 MHz (10.63 dBm) and the gain drop at 10 dBm largest
 at ss_hot and 923 MHz (0.67 dB). Larger DC blocks lower the drain load:
 57 by 57 um MIMs (4.8 pF) gave 11.17 dBm at ff_hot and 865 MHz but a gain
 drop of 0.705 dB at ss_hot and 923 MHz, and 62 by 62 um 11.45 dBm at ff_hot
-and 865 MHz with 0.3 dB less small-signal gain. The 52 by 52 um blocks
-(4 pF) are kept, the only size of the three that meets both design aims
-(10.5 dBm and 0.7 dB) in these single-corner compress runs.
+and 865 MHz with 0.3 dB less small-signal gain (its ss_hot case was not
+run). The 52 by 52 um blocks (4 pF) are kept: of the sizes run at both
+corners, they alone meet both design aims (10.5 dBm and 0.7 dB) in these
+single-corner compress runs.

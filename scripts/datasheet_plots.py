@@ -93,7 +93,7 @@ def power_plot():
         right.plot(rows["pin_dbm"], rows["gain_db"], color=colour, linestyle="--", label=f"{label} gain")
         left.plot([pin1db], [op1db], marker="o", color=colour, markerfacecolor="white")
         left.annotate(f"{label} 1 dB point\n{op1db:.1f} dBm out", (pin1db, op1db), textcoords="offset points",
-                      xytext=(-95, 8 if mode else 14), fontsize=8, color=colour,
+                      xytext=(-95, 8) if mode else (10, -34), fontsize=8, color=colour,
                       arrowprops={"arrowstyle": "-", "color": colour, "linewidth": 0.7})
     left.set_xlabel("Available input power, differential (dBm)")
     left.set_ylabel("Output power into 50 ohm (dBm)")

@@ -37,80 +37,102 @@ Every compress figure comes from a step that changed by at most 0.05 dB
 between its last two windows.
 
 The run ends in SIGNOFF OPEN, not signed off. Every row of the
-specification's lock is met. Four of the project's own rows are missed and
+specification's lock is met. Two of the project's own rows are missed and
 stand in `signoff/pending` with their figures and reasons:
 
-- turnon_hv_drain: a drive switched on from zero 6 dB past compression puts
-  up to 4.101 V across a cascode at ff_cold in HP, before the limiter's
-  integrator has left its rest (3.603 V at ss_hot); four attempts are
-  recorded in `doc/attempts/fast_bound.rst`. A drive ramped on over 64
-  cycles stays within 3.567 V at every corner (`make turnon-ramp`).
-- function_supply, p1db_gain_supply and function_band: with vddh at 3.0 V
-  and vddl at 1.08 V the settled 1 dB point is 9.19 dBm at ff_hot (8.28 dBm
-  at 865 MHz) and the gain drop at 10 dBm 4.81 dB. The cause is the output
-  network's loss (the drains deliver about 0.54 of their power to the balun
-  port), which the next revision of the output network is to recover.
+- turnon_hv_drain and turnon_hv_gate: a drive switched on from zero at
+  2 dBm puts up to 4.866 V across a cascode and 4.313 V from its drain to
+  its gate at ff_cold in HP, before the limiter's integrator has left its
+  rest. The resistive pre-driver's outputs sit below the level where the
+  limiter's shunt clips at rest, so the first cycles are not clipped (the
+  revision before read 4.101 and 3.269 V). Six attempts are recorded in
+  `doc/attempts/fast_bound.rst`, two of them on this revision.
 
-The pending list also holds three items that are not rows: the pre-driver's
-loads are still shunted by coils, not resistive (three attempts in
-`doc/attempts/`); the bound settles a 1 dB step in 11 to 16 cycles where the
-swing first crosses its threshold, against an aim of 8 (bound_settling); and
-the datasheet's record runs are from an earlier revision. The run's four
-planted faults are caught, and the core's own configuration,
-`signoff/tulip_core.toml`, passes DRC, LVS, its bench rows (core_balance,
-core_ratio_a, core_ratio_b) and its planted layout fault and ends in SIGNOFF
-PASS. Stretch rows are printed and gate nothing. The second harmonic's
-stretch goal of -50 dBc is missed.
+The pending list also holds one item that is not a row: the bound settles a
+1 dB step in 11 to 16 cycles where the swing first crosses its threshold,
+against an aim of 8 (bound_settling, from the held-sweep record of the
+revision before, not rerun). The run's four planted faults are caught, and
+the core's own configuration, `signoff/tulip_core.toml`, passes DRC, LVS,
+its bench rows (core_balance, core_ratio_a, core_ratio_b) and its planted
+layout fault and ends in SIGNOFF PASS. Stretch rows are printed and gate
+nothing. The second harmonic's stretch goal of -50 dBc is missed.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
-|---|---|---|---|---|---|---|---|---|
-| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 17.06 | dB | ff_hot mode=1 | 17.06 | 20.714 | met | extracted core, other blocks schematic |
-| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -14.118 | dB | ff_cold mode=1 | -22.792 | -14.118 | met | extracted core, other blocks schematic |
-| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 114.56 |  | ff_cold mode=0 | 114.56 | 248.2 | met | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.51649 | dB | ss_hot | -0.16868 | 0.51649 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point, typical corner | at least 10 | 10.904 | dBm | tt | 10.904 | 10.904 | met | extracted core, other blocks schematic |
-| High-power output 1 dB compression point | at least 10 | 10.336 | dBm | ss_hot | 10.336 | 11.101 | met | extracted core, other blocks schematic |
-| Low-power output 1 dB compression point, reported | no limit | 4.1494 | dBm | tt mode=0 | 2.4812 | 4.1627 | measured (stretch) | extracted core, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5078 | V | ss_cold vdd=3.6 | 1.4044 | 1.5078 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.5671 | V | ff_hot vdd=3.6 | 2.4897 | 2.5671 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.4319 | V | ff_cold vdd=3.6 | 3.3743 | 3.4319 | met | extracted core, other blocks schematic |
-| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.55138 |  | ss_hot | 0.51295 | 0.55138 | met | extracted core, other blocks schematic |
-| High-power quiescent power, both supplies | at most 80 | 72.169 | mW | tt | 72.169 | 72.169 | met | extracted core, other blocks schematic |
-| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0333 | us | ss_hot | 0.82701 | 1.0333 | met | extracted core, other blocks schematic |
-| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.14169 | dB | tt, 3sigma of 30 samples | -0.11976 | 0.14169 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -47.626 | dBc | tt sample 24 | -49.508 | -47.626 | met | extracted core, other blocks schematic |
-| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -47.626 | dBc | tt sample 24 | -49.508 | -47.626 | missed (stretch) | extracted core, other blocks schematic |
-| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.26882 | dB | ss_cold | 0.090929 | 0.26882 | met | model against the extracted core, other blocks schematic |
-| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -36.026 | dBc | ss_cold | -44.892 | -36.026 | met (stretch) | model |
-| Failed checks of the control logic bench and reset test | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Worst setup slack of the routed control logic | at least 0 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
-| Worst hold slack of the routed control logic | at least 0 | 0.25361 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
-| Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
-| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | -4.3409e-10 | dB | tt | -4.3409e-10 | 2.0852e-10 | met | extracted core, merged against per finger, other blocks schematic |
-| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 1.65 | 1.5471 | V | ss_cold vdd=3.6 | 1.4418 | 1.5471 | met | extracted core, other blocks schematic |
-| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.3 | 3.2692 | V | ff_cold vdd=3.6 | 2.77 | 3.2692 | met | extracted core, other blocks schematic |
-| Peak \|Vds\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.6 | 4.1007 | V | ff_cold vdd=3.6 | 3.6026 | 4.1007 | missed | extracted core, other blocks schematic |
-| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 9.1916 | dBm | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | 9.1916 | 11.912 | missed | extracted core, other blocks schematic |
-| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 4.8057 | dB | ff_hot stressjob=0 vdd=3.0 vddl=1.08 | -0.10065 | 4.8057 | missed | extracted core, other blocks schematic |
-| High-power output 1 dB compression point at the band edges, 865 and 923 MHz, vddh at 3.0 V and vddl at 1.08 V | at least 10 | 8.2838 | dBm | ff_hot freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08 | 8.2838 | 10.731 | missed | extracted core, other blocks schematic |
+The Margin column is the worst figure's distance to the nearer limit. The
+design aims of this revision are a 1 dB point of at least 10.5 dBm and a
+gain drop at 10 dBm of at most 0.7 dB at every corner, supply end and band
+edge, and at most 3.45 V across any sg13_hv device at 3.6 V. The gain drop
+aim is met at 915 MHz (0.64 dB at worst, ss_hot with vddh 3.0 V) and missed
+at ff_cold, 865 MHz and 3.0 V (0.79 dB, a band edge that the rows judge
+for the 1 dB point only). The 1 dB point aim is missed at
+ff_cold with vddh 3.0 V and vddl 1.08 V (10.39 dBm at 915 MHz, 10.09 dBm
+at 865 MHz), where the limiter holds only 1.19 to 1.20 V of drain swing.
+The stress aim is missed at tt, ss_hot and ff_cold (3.45 to 3.47 V) and at
+ff_hot (3.53 V). The output network passes 0.697 (ff corners) to 0.716 (ss
+corners) of the drains' power to the balun port at 915 MHz, against a
+design aim of 0.7. K is least at 4.5 to 4.7 GHz in HP (48.6 at ff_cold), and
+with mismatch off the two drains differ by 0.08 to 0.09 dB at 915 MHz in HP
+(sparam, net_eff, k_min_ghz, drain_ratio_db).
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|---|
+| High-power small-signal gain, lower of 868 and 915 MHz | at least 15 | 16.83 | 1.83 | dB | ss_hot mode=1 | 16.83 | 21.349 | met | extracted core, other blocks schematic |
+| Input reflection, worst over 865 to 923 MHz, both modes | at most -10 | -11.972 | 1.972 | dB | ff_cold mode=1 | -24.383 | -11.972 | met | extracted core, other blocks schematic |
+| Rollett K, least over 10 MHz to 10 GHz, both modes | at least 1 | 48.576 | 47.58 |  | ff_cold mode=1 | 48.576 | 204.71 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output, below small-signal gain | at least -1, at most 1 | 0.64113 | 0.3589 | dB | ss_hot | -0.063468 | 0.64113 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, typical corner | at least 10 | 11.651 | 1.651 | dBm | tt | 11.651 | 11.651 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point | at least 10 | 11.028 | 1.028 | dBm | ss_hot | 11.028 | 11.651 | met | extracted core, other blocks schematic |
+| Low-power output 1 dB compression point, reported | no limit | 7.4404 |  | dBm | tt mode=0 | 2.7136 | 8.7608 | measured (stretch) | extracted core, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive up to 6 dB past high-power compression, and disabled | at most 1.65 | 1.5007 | 0.1493 | V | ss_cold vdd=3.6 | 1.435 | 1.5007 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.3 | 2.9319 | 0.3681 | V | ff_hot vdd=3.6 | 2.5557 | 2.9319 | met | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive up to 6 dB past high-power compression, and disabled | at most 3.6 | 3.5311 | 0.0689 | V | ff_hot vdd=3.6 | 3.3972 | 3.5311 | met | extracted core, other blocks schematic |
+| Low-power over high-power total DC power, each at 1 dBm output | at most 0.6 | 0.49571 | 0.1043 |  | ss_cold | 0.47271 | 0.49571 | met | extracted core, other blocks schematic |
+| High-power quiescent power, both supplies | at most 80 | 77.095 | 2.905 | mW | tt | 77.095 | 77.095 | met | extracted core, other blocks schematic |
+| Bias settled within 2 percent after the supply ramp | at most 10 | 1.0359 | 8.964 | us | ss_cold | 0.75251 | 1.0359 | met | extracted core, other blocks schematic |
+| Amplitude imbalance of the two halves' output currents, untrimmed, mean plus and minus three sigma | at least -0.3, at most 0.3 | 0.22457 | 0.07543 | dB | tt, 3sigma of 30 samples | -0.01113 | 0.22457 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -40 | -41.683 | 1.683 | dBc | tt sample 8 | -43.47 | -41.683 | met | extracted core, other blocks schematic |
+| Second harmonic at the balun 50 ohm port, every sample | at most -50 | -41.683 | -8.317 | dBc | tt sample 8 | -43.47 | -41.683 | missed (stretch) | extracted core, other blocks schematic |
+| Model small-signal gain less transistor gain, larger error of 868 and 915 MHz | at least -0.5, at most 0.5 | 0.051031 | 0.449 | dB | ss_hot | -0.024132 | 0.051031 | met | model against the extracted core, other blocks schematic |
+| Model two-tone IM3 at 4 dBm per tone, high-power mode | at most -30 | -34.566 | 4.566 | dBc | ss_hot | -53.192 | -34.566 | met (stretch) | model |
+| Failed checks of the control logic bench and reset test | at most 0 | 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack of the routed control logic | at least 0 | 7.08 | 7.08 | ns | tt | 7.08 | 7.08 | met | routed layout of the stock flow |
+| Worst hold slack of the routed control logic | at least 0 | 0.25361 | 0.2536 | ns | tt | 0.25361 | 0.25361 | met | routed layout of the stock flow |
+| Routing violations of the control logic | at most 0 | 0 | 0 |  | tt | 0 | 0 | met | routed layout of the stock flow |
+| Simulated extracted core's HP gain less the per-finger extraction's | at least -0.1, at most 0.1 | 2.5876e-05 | 0.09997 | dB | ss_hot | -8.0998e-11 | 2.5876e-05 | met | extracted core, merged against per finger, other blocks schematic |
+| Peak \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 1.65 | 1.6056 | 0.0444 | V | ff_cold vdd=3.6 | 1.4774 | 1.6056 | met | extracted core, other blocks schematic |
+| Peak \|Vgs\| or \|Vgd\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.3 | 4.3134 | -1.013 | V | ff_cold vdd=3.6 | 2.7105 | 4.3134 | missed | extracted core, other blocks schematic |
+| Peak \|Vds\| of any sg13_hv device, drive switched on from zero 6 dB past high-power compression in each mode, and LP to HP with that drive | at most 3.6 | 4.866 | -1.266 | V | ff_cold vdd=3.6 | 3.5765 | 4.866 | missed | extracted core, other blocks schematic |
+| High-power output 1 dB compression point, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least 10 | 10.391 | 0.391 | dBm | ff_cold stressjob=0 vdd=3.0 vddl=1.08 | 10.391 | 12.049 | met | extracted core, other blocks schematic |
+| High-power gain at 10 dBm output below small-signal gain, vddh at 3.0 and 3.6 V with vddl at 1.08 V | at least -1, at most 1 | 0.64113 | 0.3589 | dB | ss_hot stressjob=0 vdd=3.0 vddl=1.08 | 0.010829 | 0.64113 | met | extracted core, other blocks schematic |
+| High-power output 1 dB compression point at the band edges, 865 and 923 MHz, vddh at 3.0 V and vddl at 1.08 V | at least 10 | 10.085 | 0.085 | dBm | ff_cold freq=865000000.0 stressjob=0 vdd=3.0 vddl=1.08 | 10.085 | 11.414 | met | extracted core, other blocks schematic |
+
+HP output 1 dB point over the operating range, dBm (the CI run above,
+compress runs of the main sweep, settled steps):
+
+| Corner | vddh 3.0 V, vddl 1.08 V | vddh 3.6 V, vddl 1.08 V | 865 MHz, 3.0 V, 1.08 V | 923 MHz, 3.0 V, 1.08 V |
+|---|---|---|---|---|
+| tt | 11.24 | 11.87 | 10.99 | 11.25 |
+| ss_cold | 11.40 | 12.05 | 11.20 | 11.41 |
+| ss_hot | 11.03 | 11.47 | 11.37 | 10.92 |
+| ff_cold | 10.39 | 11.03 | 10.09 | 10.41 |
+| ff_hot | 10.91 | 11.56 | 10.63 | 10.92 |
 
 The turnon bench's figures at each corner (the CI run above, vddh 3.6 V,
-drive 0.1 dBm, extracted core, other blocks schematic) are below.
-turnon_lv and turnon_hv_gate are met at every corner, the gate peak by
-31 mV at ff_cold. turnon_hv_drain is missed at every corner, by 3 mV at
-ss_hot and 0.50 V at ff_cold: in HP the drain-source peak falls in the first
-cycles after the switch, before the limiter's integrator has left its rest.
-It stands in `signoff/pending` with four attempts in
-`doc/attempts/fast_bound.rst`. LP and the change from LP to HP with the
-drive applied stay within 3.44 V. One job takes about 4 minutes.
+drive 2 dBm, extracted core, other blocks schematic) are below. turnon_lv is
+met at every corner (1.606 V at ff_cold, 44 mV inside). turnon_hv_gate is
+missed at tt, ff_cold and ff_hot, and turnon_hv_drain at every corner but
+ss_hot (3.577 V there). At the
+end of the 200-cycle HP hold at 2 dBm the limiter holds more drain swing
+than the rating allows at 3.6 V at every corner (the bound's swing beside
+the rating's): its loop gain is finite and this drive lies 6.5 to 11 dB
+past the corners' 1 dB points. One job takes about 4 minutes.
 
 | Corner | sg13_lv peak | sg13_hv gate peak | sg13_hv drain-source peak, HP, LP, LP to HP | Settling, HP, LP, LP to HP | Drain swing and rating's swing, 3.6 V | Same, 3.0 V |
 |---|---|---|---|---|---|---|
-| tt | 1.457 V | 3.130 V | 3.962, 3.332, 3.439 V | 17.5, 16.4, 672 ns | 1.287, 1.323 V | 1.084, 1.682 V |
-| ss_cold | 1.547 V | 2.770 V | 3.652, 3.153, 3.408 V | 20.8, 50.3, 814 ns | 1.290, 1.313 V | 1.098, 1.672 V |
-| ss_hot | 1.484 V | 2.771 V | 3.603, 3.206, 3.376 V | 23.0, 42.6, 813 ns | 1.261, 1.318 V | 1.072, 1.677 V |
-| ff_cold | 1.473 V | 3.269 V | 4.101, 3.349, 3.434 V | 24.0, 14.2, 563 ns | 1.280, 1.328 V | 1.067, 1.687 V |
-| ff_hot | 1.442 V | 3.022 V | 3.816, 3.287, 3.427 V | 16.4, 64.5, 575 ns | 1.240, 1.334 V | 1.031, 1.692 V |
+| tt | 1.548 V | 3.424 V | 4.150, 3.426, 3.566 V | 101.6, 77.6, 591 ns | 1.363, 1.293 V | 1.239, 1.656 V |
+| ss_cold | 1.536 V | 2.898 V | 3.759, 3.134, 3.430 V | 108.2, 88.5, 750 ns | 1.313, 1.287 V | 1.186, 1.651 V |
+| ss_hot | 1.477 V | 2.710 V | 3.577, 3.151, 3.477 V | 102.7, 48.1, 729 ns | 1.371, 1.286 V | 1.250, 1.648 V |
+| ff_cold | 1.606 V | 4.313 V | 4.866, 3.770, 3.581 V | 96.2, 99.5, 487 ns | 1.320, 1.301 V | 1.197, 1.666 V |
+| ff_hot | 1.539 V | 3.674 V | 4.323, 3.547, 3.659 V | 95.1, 100.5, 484 ns | 1.406, 1.299 V | 1.279, 1.662 V |
 
 Beside the rows, the benches print at every corner: the iref pin voltage and
 each segment's quiescent current (startup), the least stability factor mu
@@ -196,8 +218,14 @@ At 21d7d38 it took 26.9 minutes, with the same figures: the benches of
 `signoff/tulip.toml` 22.0 minutes, its planted faults 4.2 minutes and the
 tests 2.8 minutes (394 passed); the run time moves by several minutes
 between runs of this machine, so the margin to the 30-minute budget is
-smaller than the earlier runs show. The pending
-list holds the rows and items listed under Results.
+smaller than the earlier runs show. At 188b39b, the revision with the
+coupled drain pair and the resistive pre-driver whose figures are under
+Results, it took 29.9 minutes, with the benches of `signoff/tulip.toml`
+25.7 minutes, its planted faults 3.6 minutes and the tests 3.4 minutes (407
+passed). The datasheet's record runs (two ngspice processes) shared the
+machine for about the first 17 minutes of that run, so it does not show the
+run time on an idle machine. The pending list holds the rows and items
+listed under Results.
 
 Six longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
@@ -337,19 +365,19 @@ minute on two ngspice processes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.1731 | +0.2688 | +0.2285 | +0.1214 | +0.0909 | dB |
-| Transistor gain, HP, 868 MHz | 19.52 | 20.98 | 18.89 | 19.09 | 17.06 | dB |
-| Model gain, HP, 868 MHz | 19.49 | 21.02 | 18.90 | 19.05 | 17.00 | dB |
-| Transistor gain, HP, 915 MHz | 20.69 | 20.71 | 18.69 | 21.26 | 19.29 | dB |
-| Model gain, HP, 915 MHz | 20.86 | 20.98 | 18.92 | 21.38 | 19.38 | dB |
-| Model gain, LP, 915 MHz | 10.89 | 11.04 | 8.92 | 11.55 | 9.50 | dB |
-| Model output 1 dB compression point, HP | 11.18 | 11.40 | 10.94 | 11.08 | 10.58 | dBm |
-| Model output at the curves' top drive (2.5 V), HP | 11.73 | 11.66 | 11.41 | 11.64 | 11.42 | dBm |
-| Model output 1 dB compression point, LP | 4.14 | 3.00 | 2.87 | 4.07 | 2.29 | dBm |
-| Model output at the curves' top drive (2.5 V), LP | 5.09 | 5.19 | 4.16 | 5.10 | 4.17 | dBm |
-| Model two-tone IM3, HP, 4 dBm a tone | -44.89 | -36.03 | -36.97 | -40.77 | -38.70 | dBc |
-| Model imbalance, mean and three sigma, 915 MHz | +0.171 | +0.221 | +0.153 | +0.196 | +0.132 | dB |
-| Model imbalance, sigma, 915 MHz | 0.054 | 0.070 | 0.050 | 0.062 | 0.043 | dB |
+| Model gain less transistor gain, larger error of 868 and 915 MHz | +0.0339 | +0.0504 | +0.0510 | -0.0241 | -0.0241 | dB |
+| Transistor gain, HP, 868 MHz | 19.51 | 19.31 | 17.29 | 21.35 | 19.59 | dB |
+| Model gain, HP, 868 MHz | 19.51 | 19.33 | 17.31 | 21.32 | 19.57 | dB |
+| Transistor gain, HP, 915 MHz | 19.29 | 18.85 | 16.83 | 21.46 | 19.70 | dB |
+| Model gain, HP, 915 MHz | 19.32 | 18.90 | 16.88 | 21.47 | 19.72 | dB |
+| Model gain, LP, 915 MHz | 10.07 | 9.83 | 7.72 | 12.23 | 10.39 | dB |
+| Model output 1 dB compression point, HP | 11.76 | 11.56 | 11.32 | 11.00 | 11.88 | dBm |
+| Model output at the curves' top drive (2.5 V), HP | 12.57 | 12.21 | 12.66 | 12.09 | 12.16 | dBm |
+| Model output 1 dB compression point, LP | 7.43 | 5.51 | 2.96 | 8.69 | 8.26 | dBm |
+| Model output at the curves' top drive (2.5 V), LP | 9.08 | 7.68 | 5.71 | 9.39 | 9.39 | dBm |
+| Model two-tone IM3, HP, 4 dBm a tone | -53.19 | -44.80 | -34.57 | -48.58 | -45.42 | dBc |
+| Model imbalance, mean and three sigma, 915 MHz | -0.228 | -0.225 | -0.231 | -0.237 | -0.213 | dB |
+| Model imbalance, sigma, 915 MHz | 0.071 | 0.072 | 0.070 | 0.075 | 0.065 | dB |
 
 Two rows are judged: `gain_error_db` within 0.5 dB at every corner
 (model_agreement) and `im3_dbc` at most -30 dBc (im3, a stretch row). The
@@ -361,20 +389,21 @@ tt (a single-corner sparam run of the patched circuits), so model_agreement
 fails.
 
 Against the transistor benches of the results table, the model's high-power
-1 dB point is 11.18 dBm at tt (compress: 10.90 dBm) and 10.94 dBm at ss_hot
-(10.34 dBm), and its low-power 1 dB point at tt is 4.14 dBm (4.15 dBm). The
+1 dB point is 11.76 dBm at tt (compress: 11.65 dBm) and 11.32 dBm at ss_hot
+(11.03 dBm), and its low-power 1 dB point at tt is 7.43 dBm (7.44 dBm). The
 model's curves come from a stepped sweep of 12 cycles a step with the
 limiter acting inside them, and the difference from the compress testbench
-has not been traced further. The model's gain error is larger than in the
-clean-clone sign-off run of commit efd080f, the earlier limiter (at most
-0.094 dB there, 0.269 dB at ss_cold here): the transistor gain at 915 MHz fell by 0.1
-to 0.2 dB while the model's did not move, and the cause has not been traced.
-In the sign-off run the model bench gave an imbalance sigma of 0.054 dB at
-tt, while the 30 samples of the mismatch bench have a mean of +0.011 dB and
-a sigma of 0.044 dB (mean and three sigma -0.120 to +0.142 dB). The model's imbalance figures of `make model-records` (1000
-draws at tt) were made before the limiter and the output network's retune. It leaves
-out phase imbalance and the drive level, and which of them makes the
-difference was not run down.
+has not been traced further. The pre-driver's block decks carry the limiter
+at rest (its drain inputs on vddh), because its shunt loads the resistive
+pre-driver's outputs; without it the model bench at ff_hot stopped with a
+lineup that passed the core's curve before compressing 1 dB. In the sign-off
+run the model bench gave an imbalance of -0.228 dB (mean less three sigma)
+with a sigma of 0.071 dB at tt, while the 30 samples of the mismatch bench
+lie at -0.011 to +0.225 dB (mean and three sigma), with a positive mean. The
+model and the transistors disagree in the sign of the mean, and the cause
+was not run down. The model's imbalance figures of `make model-records`
+(1000 draws at tt) were made before the limiter and the output network's
+retune and were not rerun.
 
 `make model-records` runs the model at tt across the band (865, 892, 915
 and 923 MHz), with 100 seeds a block and 1000 imbalance draws, and writes
