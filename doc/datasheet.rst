@@ -194,11 +194,12 @@ gates, so the RF path carries no switch.
        from 0.37 to about 0.21 of vddh to keep its LV device within rating
 
 Set en before you apply drive. The bias settles within 1.04 us of a
-supply ramp at the worst corner (results table, startup row, ss_hot).
-Raising hp in LP with drive 6 dB past HP compression applied keeps every
-device within its rating at vddh 3.6 V, and the output settles within
-0.1 dB after 563 to 814 ns (Drive bound, turnon runs). Lowering hp under
-drive and a change of en with the supplies up have not been simulated.
+supply ramp at the worst corner (results table, startup row, ss_cold).
+Raising hp in LP with 2 dBm of drive applied at vddh 3.6 V keeps every
+device within its rating except at ff_hot, where a cascode's drain-source
+peak reaches 3.659 V, and the output settles within 0.1 dB after 484 to
+750 ns (sign-off run, turnon runs, Drive bound). Lowering hp under drive
+and a change of en with the supplies up have not been simulated.
 
 Test conditions
 ---------------
@@ -223,9 +224,10 @@ schematics. Three sources are
 used, and each figure says which:
 
 - The sign-off run is ``signoff run signoff/tulip.toml`` as ``.ci/run`` runs
-  it, at the five corners with 30 fixed-seed mismatch samples at tt. Its
-  table is under Results at every corner, and the model's figures of the same
-  run are under Model.
+  it, at the five corners with 30 fixed-seed mismatch samples at tt. The
+  figures marked as from it come from the clean-clone CI run of commit
+  188b39b. Its table is under Results at every corner, and the model's
+  figures of the same run are under Model.
 - The records are the runs of ``make datasheet-records``, at the typical
   corner (tt, with mos_tt models, 3.3 V and 1.2 V, 27 C) unless a figure
   names the corners. The records now in ``doc/records/`` were run at commit
@@ -252,9 +254,12 @@ At tt the gain peaks near 870 MHz in both modes, at 19.51 dB in HP and
 10.28 dB in LP, and falls to 19.24 and 9.99 dB at 920 MHz (records, 10 MHz
 steps). S11 stays below -18 dB in both modes at every point of that sweep
 from 870 to 920 MHz, and is highest at 870 MHz. Over the five corners the HP
-gain is at least 17.07 dB at 868 and 915 MHz, the worst S11 over 865 to
-923 MHz is -14.31 dB and Rollett K stays at 110 or more from 10 MHz to 10 GHz
-in both modes (results table).
+gain is at least 16.83 dB at 868 and 915 MHz (ss_hot, 915 MHz), the worst S11
+over 865 to 923 MHz is -11.97 dB (ff_cold, HP) and Rollett K stays at 48.6 or
+more from 10 MHz to 10 GHz in both modes, least at ff_cold in HP near
+4.73 GHz (results table). At 915 MHz the output network's efficiency is
+0.697 (ff corners) to 0.716 (ss corners), and the two drains' fundamentals
+differ by +0.077 to +0.092 dB (sign-off run, sparam runs).
 
 Large-signal performance
 ------------------------
@@ -296,11 +301,11 @@ Large-signal performance
      - 38.5
      - mW
 
-Over the five corners the HP output 1 dB point lies between 10.34 dBm
-(ss_hot) and 11.10 dBm, and the HP gain at 10 dBm output is at most 0.52 dB
-below its small-signal gain (results table, corners' own supplies). The
-limiter holds the drain swing, so past the 1 dB point the output stays flat
-instead of rising.
+Over the five corners the HP output 1 dB point lies between 11.03 dBm
+(ss_hot) and 11.65 dBm (tt and ff_hot), and the HP gain at 10 dBm output is
+at most 0.64 dB (ss_hot) below its small-signal gain (results table, corners'
+own supplies). The limiter holds the drain swing, so past the 1 dB point the
+output stays flat instead of rising.
 
 Operating range
 ~~~~~~~~~~~~~~~
@@ -308,12 +313,13 @@ Operating range
 The table gives the HP output 1 dB point at each corner with vddh at both
 ends of its range and vddl at 1.08 V, and at both band edges with vddh at
 3.0 V and vddl at 1.08 V (sign-off run, compress runs of the main sweep,
-each figure from settled steps). With vddh at 3.6 V every entry meets
-10 dBm. With vddh at 3.0 V and vddl at 1.08 V the fast corners miss it, and
-at 865 MHz tt misses it too: the output network's loss leaves the drains
-too little margin at the low supply, and the limiter's threshold follows
-the cascode line down with vddh. These rows (function_supply,
-p1db_gain_supply, function_band) stand in the pending list.
+each figure from settled steps). Every entry meets 10 dBm, and at 915 MHz the
+gain at 10 dBm output stays within 0.64 dB (ss_hot, 3.0 V) of the small-signal
+gain (0.79 dB at ff_cold and 865 MHz, which no row judges),
+so the rows function_supply, p1db_gain_supply and function_band are met.
+The least figures are at ff_cold with vddh at 3.0 V, 10.39 dBm at 915 MHz
+and 10.09 dBm at 865 MHz, where the limiter holds the least drain swing
+(1.19 V 6 dB past the 1 dB point, against 1.28 V at 3.6 V).
 
 .. list-table:: HP output 1 dB point over the operating range, dBm (sign-off run)
    :header-rows: 1
@@ -324,33 +330,33 @@ p1db_gain_supply, function_band) stand in the pending list.
      - 865 MHz, vddh 3.0 V, vddl 1.08 V
      - 923 MHz, vddh 3.0 V, vddl 1.08 V
    * - tt
-     - 10.31
-     - 11.84
-     - 9.81
-     - 10.33
+     - 11.24
+     - 11.87
+     - 10.99
+     - 11.25
    * - ss_cold
-     - 10.81
-     - 11.91
-     - 10.55
-     - 10.73
+     - 11.40
+     - 12.05
+     - 11.20
+     - 11.41
    * - ss_hot
-     - 10.34
-     - 11.80
-     - 10.14
-     - 10.33
+     - 11.03
+     - 11.47
+     - 11.37
+     - 10.92
    * - ff_cold
-     - 9.89
-     - 11.46
-     - 9.25
-     - 9.95
+     - 10.39
+     - 11.03
+     - 10.09
+     - 10.41
    * - ff_hot
-     - 9.19
-     - 10.85
-     - 8.28
-     - 9.28
+     - 10.91
+     - 11.56
+     - 10.63
+     - 10.92
 
-At the corners' own supplies, 6 dB of drive past the 1 dB point gives 11.03
-to 11.48 dBm of output, with a drain swing of 1.07 to 1.25 V peak at each
+At the corners' own supplies, 6 dB of drive past the 1 dB point gives 11.65
+to 12.41 dBm of output, with a drain swing of 1.22 to 1.38 V peak at each
 drain (sign-off run, compress runs at 915 MHz).
 
 Drive bound
@@ -383,7 +389,7 @@ less vddh plus the lowest cascode source at cut-off, read from the replica),
 with vddh at 3.0, 3.3 and 3.6 V. The bound's swing rises with vddh and the
 rating's falls, so the margin is least at 3.6 V.
 
-.. list-table:: Drain swing held by the bound and allowed by the rating, V peak, HP, 6 dB past compression (turnon runs, extracted core)
+.. list-table:: Drain swing held by the bound and allowed by the rating, V peak, HP, 2 dBm drive (sign-off run, turnon runs, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -391,52 +397,61 @@ rating's falls, so the margin is least at 3.6 V.
      - 3.3 V bound / rating
      - 3.6 V bound / rating
    * - tt
-     - 1.084 / 1.682
-     - 1.183 / 1.499
-     - 1.287 / 1.323
+     - 1.239 / 1.656
+     - 1.282 / 1.473
+     - 1.363 / 1.293
    * - ss_cold
-     - 1.098 / 1.672
-     - 1.191 / 1.489
-     - 1.290 / 1.313
+     - 1.186 / 1.651
+     - 1.228 / 1.468
+     - 1.313 / 1.287
    * - ss_hot
-     - 1.072 / 1.677
-     - 1.164 / 1.493
-     - 1.261 / 1.318
+     - 1.250 / 1.648
+     - 1.295 / 1.465
+     - 1.371 / 1.286
    * - ff_cold
-     - 1.067 / 1.687
-     - 1.167 / 1.503
-     - 1.280 / 1.328
+     - 1.197 / 1.666
+     - 1.243 / 1.483
+     - 1.320 / 1.301
    * - ff_hot
-     - 1.031 / 1.692
-     - 1.132 / 1.509
-     - 1.240 / 1.334
+     - 1.279 / 1.662
+     - 1.326 / 1.479
+     - 1.406 / 1.299
 
-Once it holds, the bound settles a 1 dB drive step within 0.05 dB in 5 to 9
-cycles. On the step where the swing first crosses the threshold it takes 11
-to 16 cycles, because the integrator has to leave its rest near vddl; the
-aim of 8 cycles is not met and stands in the pending list (bound_settling).
-The compress testbench therefore holds each drive 24 cycles and reads it
-over cycles 17 to 24, and refuses any figure from a step whose output moved
-by more than 0.05 dB between its two last windows. With each drive held
-150 cycles instead (doc/held_sweep.rst, ``make held-sweep`` at commit
-627136e, ff_hot and ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V),
-the 1 dB points lie within 0.07 dB of the sweep's and the gain drops within
-0.35 dB, the largest difference at ff_hot and 3.0 V, where 10 dBm lies past
-the 1 dB point.
+At 3.6 V and 2 dBm the bound holds more swing than the rating allows at
+every corner, by 20 mV at ff_cold to 107 mV at ff_hot. That drive lies
+6.6 dB (ss_hot) to 11.4 dB (ff_cold) past the corners' HP input 1 dB points
+at 3.6 V, beyond the 6 dB that the compress testbench covers, and within
+those 6 dB the cascodes stay below 3.6 V (Device stress).
+
+The bound's settling was measured on the revision before the coupled drain
+pair and has not been rerun on this one. There, once it held, the bound
+settled a 1 dB drive step within 0.05 dB in 5 to 9 cycles. On the step where
+the swing first crossed the threshold it took 11 to 16 cycles, because the
+integrator has to leave its rest near vddl. The aim of 8 cycles is not met
+and stands in the pending list (bound_settling). The compress testbench
+therefore holds each drive 24 cycles and reads it over cycles 17 to 24, and
+refuses any figure from a step whose output moved by more than 0.05 dB
+between its two last windows. With each drive held 150 cycles instead (Held
+sweep, ``make held-sweep`` at commit 627136e, also on the revision before,
+ff_hot and ss_cold with vddh at 3.0 and 3.6 V and vddl at 1.08 V), the 1 dB
+points lay within 0.07 dB of the sweep's and the gain drops within 0.35 dB,
+the largest difference at ff_hot and 3.0 V, where 10 dBm lay past the 1 dB
+point.
 
 Drive switched on from zero
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The turnon bench settles the bias with en high, then switches a 915 MHz
-drive of 0.1 dBm available power on from zero within one cycle (6 dB past
-the largest HP input 1 dB point of the five corners at vddh 3.6 V, ss_hot's) and holds
-it 200 cycles, in HP and in LP. A third case settles LP with that drive and
-raises hp, held 2 us. The table gives each case's peaks over every device of
-the netlist and the output's settling to within 0.1 dB (turnon runs of
-``signoff sim signoff/tulip.toml turnon`` at each corner, vddh 3.6 V,
-extracted core with the other blocks as schematics).
+drive of 2 dBm available power on from zero within one cycle and holds it
+200 cycles, in HP and in LP. The drive is 6 dB past the largest HP input
+1 dB point of the five corners at vddh 3.6 V in single-corner runs of this
+revision (ss_hot's, -4.55 dBm), rounded up. A third case settles LP with
+that drive and raises hp, held 2 us. The table gives each case's peaks over
+every device of the netlist and the output's settling to within 0.1 dB
+(sign-off run, turnon runs at each corner, vddh 3.6 V, extracted core with
+the other blocks as schematics).
 
-.. list-table:: Stress and settling after the drive is switched on, vddh 3.6 V (turnon runs, extracted core)
+.. list-table:: Stress and settling after the drive is switched on, vddh 3.6 V (sign-off run, turnon runs, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -446,57 +461,62 @@ extracted core with the other blocks as schematics).
      - Settling, HP / LP / LP to HP (ns)
      - Steady output, HP / LP (dBm)
    * - tt
-     - 1.457
-     - 3.130
-     - 3.962 / 3.332 / 3.439
-     - 17.5 / 16.4 / 672
-     - 12.20 / 5.57
+     - 1.548
+     - 3.424
+     - 4.150 / 3.426 / 3.566
+     - 101.6 / 77.6 / 591
+     - 12.75 / 8.81
    * - ss_cold
-     - 1.547
-     - 2.770
-     - 3.652 / 3.153 / 3.408
-     - 20.8 / 50.3 / 814
-     - 12.63 / 5.65
+     - 1.536
+     - 2.898
+     - 3.759 / 3.134 / 3.430
+     - 108.2 / 88.5 / 750
+     - 12.78 / 7.46
    * - ss_hot
-     - 1.484
-     - 2.771
-     - 3.603 / 3.206 / 3.376
-     - 23.0 / 42.6 / 813
-     - 12.43 / 4.83
+     - 1.477
+     - 2.710
+     - 3.577 / 3.151 / 3.477
+     - 102.7 / 48.1 / 729
+     - 13.04 / 5.34
    * - ff_cold
-     - 1.473
-     - 3.269
-     - 4.101 / 3.349 / 3.434
-     - 24.0 / 14.2 / 563
-     - 11.54 / 4.92
+     - 1.606
+     - 4.313
+     - 4.866 / 3.770 / 3.581
+     - 96.2 / 99.5 / 487
+     - 12.01 / 9.22
    * - ff_hot
-     - 1.442
-     - 3.022
-     - 3.816 / 3.287 / 3.427
-     - 16.4 / 64.5 / 575
-     - 11.32 / 3.95
+     - 1.539
+     - 3.674
+     - 4.323 / 3.547 / 3.659
+     - 95.1 / 100.5 / 484
+     - 12.57 / 9.00
 
-The sg13_lv and sg13_hv gate peaks are within 1.65 and 3.3 V at every
-corner, the gate peak by 31 mV at ff_cold. The drain-source peak in HP
-exceeds the 3.6 V rating in the first cycles after the switch at every
-corner, by up to 0.50 V at ff_cold and by 3 mV at ss_hot, because the
-integrator has not yet left its rest; this row (turnon_hv_drain) stands in
-the pending list with four recorded attempts. LP and the change from LP to
-HP under drive stay within 3.44 V. Until that row is met, do not switch the
-full drive on from zero with vddh near 3.6 V in HP: ramp its amplitude
-linearly from zero over at least 64 cycles (70 ns at 915 MHz), as in the
-next table. The output settles within 16 to 21 ns in the 3.0 and 3.3 V holds
-at every corner.
+The sg13_lv peak is within 1.65 V at every corner, 1.606 V at ff_cold. The
+sg13_hv gate peak exceeds 3.3 V at tt, ff_cold and ff_hot (row
+turnon_hv_gate), and the drain-source peak exceeds 3.6 V in HP at every
+corner but ss_hot, by up to 1.27 V at ff_cold (row turnon_hv_drain). In LP
+the drain-source peak also exceeds it at ff_cold (3.770 V), and in the change
+from LP to HP at ff_hot (3.659 V). The resistive pre-driver's outputs sit at
+0.64 to 0.80 V, below the level at which the limiter's shunt clips at rest,
+so nothing clips the first cycles after the switch, before the integrator
+has left its rest. Both rows stand in the pending list with six recorded
+attempts (Fast drive bound). Until they are met, do not switch the full
+drive on from zero with vddh near 3.6 V: ramp its amplitude linearly from
+zero over at least 64 cycles (70 ns at 915 MHz). The output settles within
+24.0 to 28.4 ns in the 3.0 and 3.3 V holds at every corner.
 
-The same bench with the drive's amplitude ramped linearly from zero over
-64 cycles keeps every device within its rating at every corner (``make
-turnon-ramp`` on commit 40f4ecc, the bench's own cases with the 3.0 and 3.3 V
-holds lengthened to 120 cycles, extracted core with the other blocks as
-schematics). Settling counts from the start of the ramp. Shorter ramps were
-run only on a working copy cut to the HP case: at ff_cold a ramp of 32 cycles
-still gives a drain-source peak of 3.686 V and one of 16 cycles 3.842 V.
+The next table is of the revision before the coupled drain pair, with its
+coil-loaded pre-driver and 0.1 dBm of drive. There the same bench with the
+drive's amplitude ramped linearly from zero over 64 cycles kept every device
+within its rating at every corner (``make turnon-ramp`` on commit 40f4ecc,
+the bench's own cases with the 3.0 and 3.3 V holds lengthened to 120 cycles,
+extracted core with the other blocks as schematics). It was not rerun on
+this revision, so it does not show that a 64-cycle ramp holds the ratings
+now. Settling counts from the start of the ramp. Shorter ramps were run only
+on a working copy cut to the HP case: at ff_cold a ramp of 32 cycles still
+gave a drain-source peak of 3.686 V and one of 16 cycles 3.842 V.
 
-.. list-table:: Stress and settling with the drive ramped on over 64 cycles, vddh 3.6 V (make turnon-ramp, extracted core)
+.. list-table:: Stress and settling with the drive ramped on over 64 cycles, vddh 3.6 V, revision before the coupled drain pair, not rerun (make turnon-ramp on commit 40f4ecc, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -536,22 +556,23 @@ still gives a drain-source peak of 3.686 V and one of 16 cycles 3.842 V.
      - 31.7 / 92.9 / 573
      - 11.31 / 3.94
 
-At ff_cold the margin is 33 mV. The output in the holds of the sign-off's
-turnon runs carries, at ff_hot and ff_cold only, lines other than the drive's
-harmonics at up to -63.9 dBc (at ff_hot, multiples of a third of 915 MHz);
-the design notes give the reading, which is not traced yet.
+At ff_cold the margin was 33 mV. On the revision before, the output in the
+holds of the sign-off run's turnon runs carried, at ff_hot and ff_cold only,
+lines other than the drive's harmonics at up to -63.9 dBc (at ff_hot,
+multiples of a third of 915 MHz). The design notes give the reading, which
+has not been traced, and the lines were not read on this revision.
 
 Low-power compression point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In LP mode the output 1 dB compression point is 2.48 to 4.16 dBm over the
-five corners (results table), 4.15 dBm at tt, lowest at ff_hot. The
+In LP mode the output 1 dB compression point is 2.71 to 8.76 dBm over the
+five corners (results table), 7.44 dBm at tt, lowest at ss_hot. The
 specification asks only for this figure to be reported. In the clean-clone
 sign-off run of commit efd080f, the earlier limiter, it was 6.76 dBm at tt.
 The limiter's replica now sits on both cascode lines and the lower line sets
 the threshold, and in LP segment B's line is lowered to about 0.21 of vddh;
 whether that threshold is what holds LP's output has not been run down. If
-you need more than about 2.5 dBm at every corner, use HP mode.
+you need more than about 2.7 dBm at every corner, use HP mode.
 
 DC power and back-off
 ~~~~~~~~~~~~~~~~~~~~~
@@ -566,12 +587,12 @@ DC power and back-off
 
 At 1 dBm output the driver draws 38.5 mW in LP mode against 80.0 mW in HP
 mode, a ratio of 0.481 at tt (records, backoff run). Over the five corners
-the ratio is at most 0.551 (ss_hot) against the specification's 0.6 (results
-table). The stepped sweep agrees with the backoff testbench at 1 dBm within
-0.21 mW in HP and 0.04 mW in LP. Between the two halves of each step's
-reading the total DC power moves by at most 0.09 mW in LP and 0.56 mW in HP,
-except on the HP step at -7 dBm input, next to the 1 dB point, where it
-moves by 1.11 mW (drift_mw in ``doc/records/sheet_power.csv``). The HP
+the ratio is 0.473 (ff_cold) to 0.496 (ss_cold) against the specification's
+0.6 (results table). The stepped sweep agrees with the backoff testbench at
+1 dBm within 0.21 mW in HP and 0.04 mW in LP. Between the two halves of each
+step's reading the total DC power moves by at most 0.09 mW in LP and
+0.56 mW in HP, except on the HP step at -7 dBm input, next to the 1 dB point,
+where it moves by 1.11 mW (drift_mw in ``doc/records/sheet_power.csv``). The HP
 quiescent power is 77.10 mW at tt against the specification's 80 mW
 (records, startup run).
 
@@ -713,8 +734,8 @@ The compress testbench runs at vddh = 3.6 V at every corner and takes the peak
 voltage across every sg13_lv and sg13_hv device of the netlist, logic cells
 included, over the HP sweep up to 6 dB past the 1 dB point, an LP sweep up
 to 6 dB past LP's own 1 dB point, and the HP drive with en low. These are
-stepped drives; a drive switched on from zero is under Drive bound, where
-the sg13_hv drain-source peak misses its rating.
+stepped drives. A drive switched on from zero is under Drive bound, where
+both sg13_hv peaks miss their ratings.
 
 .. list-table:: Peak device voltages at 3.6 V, worst of five corners (results table)
    :header-rows: 1
@@ -726,20 +747,20 @@ the sg13_hv drain-source peak misses its rating.
      - Margin (V)
      - Where
    * - sg13_lv, \|Vgs\|, \|Vgd\| or \|Vds\|
-     - 1.508
+     - 1.501
      - 1.65
-     - 0.14
+     - 0.15
      - ss_cold
    * - sg13_hv, \|Vgs\| or \|Vgd\|
-     - 2.567
+     - 2.932
      - 3.3
-     - 0.73
+     - 0.37
      - ff_hot
    * - sg13_hv, \|Vds\|
-     - 3.432
+     - 3.531
      - 3.6
-     - 0.17
-     - ff_cold
+     - 0.07
+     - ff_hot
 
 The margins on the LV devices and on the HV drains are small. Drive beyond
 6 dB past compression, a supply above 3.6 V or a load far from 100 ohm has not
@@ -1240,16 +1261,17 @@ circuit's gain as well, and the specification holds the model's gain within
      - 0.065
      - dB
 
-The model's HP 1 dB point lies between 0.02 dB below and 0.60 dB above the
-compress testbench's at the corners of the sign-off run (testbench: 10.90,
-10.81, 10.34, 11.10 and 10.50 dBm), and its LP 1 dB point 0.01 to 0.19 dB
-below the testbench's. The model's curves come from one stepped sweep of 12
-cycles a step and the compress testbench reads 24-cycle steps over cycles 17
-to 24. With the limiter acting inside the curves the two differ more than
-before, and the difference has not been traced further. Its imbalance is a
-small-signal figure with a sigma of 0.043 to 0.070 dB; at tt its sigma of
-0.054 dB lies above the spread of the sign-off run's 30 mismatch samples at
-7 dBm (a sigma of about 0.044 dB).
+The model's HP 1 dB point lies between 0.08 dB below and 0.29 dB above the
+compress testbench's at the corners of the sign-off run (testbench: 11.65,
+11.40, 11.03, 11.08 and 11.65 dBm), and its LP 1 dB point between 0.09 dB
+below and 0.25 dB above the testbench's. The model's curves come from one
+stepped sweep of 12 cycles a step and the compress testbench reads 24-cycle
+steps over cycles 17 to 24. With the limiter acting inside the curves the
+two differ more than before, and the difference has not been traced
+further. Its imbalance is a
+small-signal figure with a sigma of 0.065 to 0.075 dB. At tt its sigma of
+0.071 dB lies above the spread of the sign-off run's 30 mismatch samples at
+7 dBm (a sigma of about 0.039 dB).
 The model leaves out the phase imbalance and the drive level.
 The curves end at 2.5 V of differential drive on the pre-driver's gates, so
 the output at that drive is the highest that the model reaches, not a true
@@ -1312,10 +1334,16 @@ Known limits
   0.21 of the cascode line's source voltage plus a fixed term, so the 1 dB
   point has its least margin at the fast corners with vddh at 3.0 V and
   the cascodes have theirs at 3.6 V (Operating range and Device stress).
-- The bound settles a 1 dB drive step in 11 to 16 cycles where the swing
-  first crosses its threshold, against an aim of 8, and a drive switched on
-  from zero at full level puts up to 4.101 V across a cascode at ff_cold and
-  3.6 V before it acts (Drive bound). Both stand in the pending list.
+- The bound settled a 1 dB drive step in 11 to 16 cycles where the swing
+  first crossed its threshold, against an aim of 8, on the revision before
+  the coupled drain pair. A drive of 2 dBm switched on from zero puts up to
+  4.866 V across a cascode and 4.313 V from its drain to its gate at
+  ff_cold and 3.6 V before the bound acts (sign-off run, Drive bound). The
+  settling aim and both turn-on rows stand in the pending list.
+- The design aims of a 10.5 dBm 1 dB point and at most 3.45 V across any
+  sg13_hv device at 3.6 V are missed. The 1 dB point is 10.39 dBm at
+  ff_cold with vddh 3.0 V (10.09 dBm at 865 MHz), and the cascodes carry
+  3.45 to 3.53 V at 3.6 V at every corner but ss_cold (sign-off run).
 - The segment currents follow the corners. In the records' startup runs
   segment A draws 5.20 to 5.91 mA and segment B 13.32 to 15.06 mA (both
   halves), against design shares of 5.6 and 14.4 mA, which is -7.5 to +5.5

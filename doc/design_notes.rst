@@ -603,10 +603,13 @@ reference; the reference was too high. A reference tap 0.057 of srep
 higher, tried with those PMOS in place, cost the 1 dB point at 3.0 V:
 9.98 dBm at ff_hot. The reference is now 0.29 of srep less a fixed
 0.19 V, which holds 1.27 to 1.30 V of swing at 3.0 V and 1.28 to 1.38 V at
-3.6 V: 10.63 dBm at ff_hot, 865 MHz and 3.0 V, and 3.46 to 3.53 V across a
-cascode at ff_cold and ff_hot and 3.6 V. The design aim of 3.45 V is missed
-by up to 0.08 V at ff_hot, where the hot followers hold about 0.1 V more
-swing than at ff_cold.
+3.6 V in single-corner runs: 10.63 dBm at ff_hot, 865 MHz and 3.0 V, and
+3.46 to 3.53 V across a cascode at ff_cold and ff_hot and 3.6 V. The design
+aim of 3.45 V is missed by up to 0.08 V at ff_hot, where the hot followers
+hold about 0.1 V more swing than at ff_cold. ff_cold at 3.0 V was not rerun
+after this change, and the sign-off run of 188b39b read its 1 dB point at
+10.39 dBm (10.09 dBm at 865 MHz), with 1.19 V of swing held: below the
+design aim of 10.5 dBm, though within the row.
 
 Model's pre-driver without the limiter's shunt
 ----------------------------------------------

@@ -228,7 +228,7 @@ the table above.
    * - 24
      - the pre-driver's loads carry 20 nH coils, which the specification's block list does not allow, and the sign-off rested on their Q
      - breaks the block list
-     - Closed. The pre-driver holds no coil: rppd loads of about 200 ohm, PMOS sources beside them carrying about half the DC current, and a tail mirrored from iref. With the output network of case 31 the gates need less swing, and the 1 dB point at vddh 3.0 V and vddl 1.08 V is at least 10.6 dBm at every corner and band edge in single-corner compress runs
+     - Closed. The pre-driver holds no coil: rppd loads of about 200 ohm, PMOS sources beside them carrying about half the DC current, and a tail mirrored from iref. With the output network of case 31 the gates need less swing, and the 1 dB point at vddh 3.0 V and vddl 1.08 V is at least 10.09 dBm at every corner and band edge (ff_cold, 865 MHz) in the sign-off run of 188b39b
      - gain, function, function_supply, function_band at every corner (sign-off run of this revision)
    * - 25
      - en low at every corner: 0.58 to 1.08 mW from the cascode line dividers, the trim divider, the tail mirror and the reference legs
@@ -283,7 +283,7 @@ the table above.
    * - 35
      - the limiter's threshold rises with vddh while the swing that the rating allows falls, so at 3.0 V the bound holds about 1.0 V where the rating allows 1.7 V
      - caps the 1 dB point at the low supply
-     - The output network of case 31 gave the margin at 3.0 V, and the reference then takes a fixed term: the threshold is 0.21 of the replica's source plus a fixed 0.53 V of drain swing plus about 0.35 V of follower offset, so the held swing is 1.27 to 1.30 V at 3.0 V and 1.28 to 1.38 V at 3.6 V in single-corner runs
+     - The output network of case 31 gave the margin at 3.0 V, and the reference then takes a fixed term: the threshold is 0.21 of the replica's source plus a fixed 0.53 V of drain swing plus about 0.35 V of follower offset, so the held swing is 1.19 to 1.29 V at 3.0 V and 1.28 to 1.38 V at 3.6 V in the sign-off run of 188b39b
      - function_supply and p1db_gain_supply at every corner; turnon prints the bound's and the rating's swing at 3.0, 3.3 and 3.6 V
    * - 36
      - a threshold exact to the rating needs an absolute reference, and iref through an rppd moves about 10 percent at the resistor corners
@@ -303,7 +303,7 @@ the table above.
    * - 39
      - rppd loads of about 100 ohm against the limiter's 200 ohm shunt: the drain swing reached 1.64 to 1.91 V
      - overstress with the resistive pre-driver
-     - Closed. Against the resistive pre-driver the 160 um shunt held the swing within about 30 mV of its comparator's balance at the sense nodes; doubling and quadrupling it moved the held swing by only 0.03 and 0.05 V at ff_cold and 3.6 V, so the swing was set by the reference, not by the shunt's strength. The reference now holds 1.28 to 1.38 V of drain swing at 3.6 V, and a cascode sees at most 3.46 V (ff_cold) to 3.53 V (ff_hot, LP) in the single-corner stress runs
+     - Closed. Against the resistive pre-driver the 160 um shunt held the swing within about 30 mV of its comparator's balance at the sense nodes; doubling and quadrupling it moved the held swing by only 0.03 and 0.05 V at ff_cold and 3.6 V, so the swing was set by the reference, not by the shunt's strength. The reference now holds 1.28 to 1.38 V of drain swing at 3.6 V, and a cascode sees at most 3.53 V (ff_hot) in the stress sweeps of the sign-off run of 188b39b
      - the stress rows; drain_swing_6db_v at every corner
    * - 40
      - vddl draws 2.94 mA at tt, so 4 mA a side in the pre-driver adds about 6.6 mW and caps the tail near 5 mA a side

@@ -313,4 +313,6 @@ before), so the output stage needs less gate swing, and the pre-driver has
 no coil: rppd loads of about 200 ohm, PMOS sources beside them and a tail
 mirrored from iref (circuits/tulip_predrv.sp). In single-corner compress
 runs with vddh 3.0 V and vddl 1.08 V its 1 dB point is 10.91 dBm at ff_hot
-(10.63 dBm at 865 MHz) and 10.92 dBm at ss_hot and 923 MHz.
+(10.63 dBm at 865 MHz) and 10.92 dBm at ss_hot and 923 MHz. The sign-off run
+of 188b39b read at least 10.09 dBm at every corner and band edge there
+(ff_cold, 865 MHz).

@@ -224,8 +224,10 @@ Results, it took 29.9 minutes, with the benches of `signoff/tulip.toml`
 25.7 minutes, its planted faults 3.6 minutes and the tests 3.4 minutes (407
 passed). The datasheet's record runs (two ngspice processes) shared the
 machine for about the first 17 minutes of that run, so it does not show the
-run time on an idle machine. The pending list holds the rows and items
-listed under Results.
+run time on an idle machine. At 46906ca, with the same circuits and
+benches, an idle machine took 23.2 minutes (benches 18.9 minutes, planted
+faults 3.6 minutes, tests 2.1 minutes, 407 passed), with the same results
+table. The pending list holds the rows and items listed under Results.
 
 Six longer runs stay outside CI. `make crossings` runs the shortest benches
 at the crossings of the supply, temperature and passive corners and writes
