@@ -21,8 +21,8 @@ Vout out 0 dc 0 ac 0 portnum 2 z0 50
 
 * output network alone, driven in antiphase at its drains, into a copy of the
 * fixture's output bond wires and balun: the share of the drains' power that
-* reaches the balun port. tests/test_sparam_deck.py holds the copy to the
-* fixture. The supply pin returns through the two vddh bond wires in
+* reaches the balun port. A test in tests/test_sparam.py holds the copy to
+* the fixture. The supply pin returns through the two vddh bond wires in
 * parallel and the ground pin through the four vss ones.
 .subckt fixture_load rfo_p rfo_n out
 Lwop rfo_p wop 1n

@@ -18,6 +18,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import tulip_measure as tm
+
 VIEW = "extracted core, other blocks schematic"
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 ROW_FILES = (SIGNOFF / "tulip.limits.toml", SIGNOFF / "tulip.toml")
@@ -40,13 +42,11 @@ def views(files=ROW_FILES):
     return {row["about"]: VIEWS.get(row["figure"], VIEW) for row in rows}
 
 
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
-
-
 def margin(limit, worst):
     # Return the margin of worst to the limit cell's bounds as text, or "" with no numeric limit
-    bounds = re.fullmatch(rf"(?:at least ({NUMBER}))?(?:, )?(?:at most ({NUMBER}))?", limit)
-    if not bounds or not any(bounds.groups()) or not re.fullmatch(NUMBER, worst):
+    number = tm.NUMBER.pattern
+    bounds = re.fullmatch(rf"(?:at least ({number}))?(?:, )?(?:at most ({number}))?", limit)
+    if not bounds or not any(bounds.groups()) or not tm.NUMBER.fullmatch(worst):
         return ""
     value = float(worst)
     distances = []
