@@ -193,13 +193,16 @@ gates, so the RF path carries no switch.
      - Segment A on. Segment B and its bias off, and its cascode tap lowered
        from 0.37 to about 0.21 of vddh to keep its LV device within rating
 
-Set en before you apply drive. The bias settles within 1.04 us of a
-supply ramp at the worst corner (results table, startup row, ss_cold).
-Raising hp in LP with 2 dBm of drive applied at vddh 3.6 V keeps every
-device within its rating except at ff_hot, where a cascode's drain-source
-peak reaches 3.659 V, and the output settles within 0.1 dB after 484 to
-750 ns (sign-off run, turnon runs, Drive bound). Lowering hp under drive
-and a change of en with the supplies up have not been simulated.
+Set en before you apply drive. The bias settles within 1.04 us of a supply
+ramp at the worst corner (results table, startup row, ss_cold). Raising hp
+in LP with 2 dBm of drive applied at vddh 3.6 V keeps every device within
+its rating except at ff_hot, where a cascode's drain-source peak reaches
+3.659 V, and the output settles within 0.1 dB after 484 to 750 ns (sign-off
+run, turnon runs, Drive bound). Lower hp only with the drive off, because
+lowering it under drive at vddh 3.6 V takes segment B's sg13_lv device past
+its rating. Drive en with a fast logic edge, because an edge of hundreds of
+nanoseconds briefly takes segment B's sg13_lv devices past their rating as
+the driver turns off.
 
 Test conditions
 ---------------
@@ -495,26 +498,27 @@ The sg13_lv peak is within 1.65 V at every corner, 1.606 V at ff_cold. The
 sg13_hv gate peak exceeds 3.3 V at tt, ff_cold and ff_hot (row
 turnon_hv_gate), and the drain-source peak exceeds 3.6 V in HP at every
 corner but ss_hot, by up to 1.27 V at ff_cold (row turnon_hv_drain). In LP
-the drain-source peak also exceeds it at ff_cold (3.770 V), and in the change
-from LP to HP at ff_hot (3.659 V). The resistive pre-driver's outputs sit at
-0.64 to 0.80 V, below the level at which the limiter's shunt clips at rest,
-so nothing clips the first cycles after the switch, before the integrator
-has left its rest. Both rows stand in the pending list with six recorded
-attempts (Fast drive bound). Until they are met, do not switch the full
-drive on from zero with vddh near 3.6 V: ramp its amplitude linearly from
-zero over at least 64 cycles (70 ns at 915 MHz). The output settles within
-24.0 to 28.4 ns in the 3.0 and 3.3 V holds at every corner.
+the drain-source peak also exceeds it at ff_cold (3.770 V), and in the
+change from LP to HP at ff_hot (3.659 V). The resistive pre-driver's outputs
+sit at 0.64 to 0.80 V, below the level at which the limiter's shunt clips at
+rest, so nothing clips the first cycles after the switch, before the
+integrator has left its rest. Both rows stand in the pending list with six
+recorded attempts (Fast drive bound). Until they are met, no way of
+switching the drive on is known to keep the ratings with vddh near 3.6 V. A
+drive ramped linearly from zero over 64 cycles also exceeds the sg13_hv
+drain-source rating on this revision. The output settles within 24.0 to 28.4
+ns in the 3.0 and 3.3 V holds at every corner.
 
 The next table is of the revision before the coupled drain pair, with its
 coil-loaded pre-driver and 0.1 dBm of drive. There the same bench with the
 drive's amplitude ramped linearly from zero over 64 cycles kept every device
 within its rating at every corner (``make turnon-ramp`` on commit 40f4ecc,
 the bench's own cases with the 3.0 and 3.3 V holds lengthened to 120 cycles,
-extracted core with the other blocks as schematics). It was not rerun on
-this revision, so it does not show that a 64-cycle ramp holds the ratings
-now. Settling counts from the start of the ramp. Shorter ramps were run only
-on a working copy cut to the HP case: at ff_cold a ramp of 32 cycles still
-gave a drain-source peak of 3.686 V and one of 16 cycles 3.842 V.
+extracted core with the other blocks as schematics). On this revision a
+64-cycle ramp exceeds the sg13_hv drain-source rating. Settling counts from
+the start of the ramp. Shorter ramps were run only on a working copy cut to
+the HP case: at ff_cold a ramp of 32 cycles still gave a drain-source peak
+of 3.686 V and one of 16 cycles 3.842 V.
 
 .. list-table:: Stress and settling with the drive ramped on over 64 cycles, vddh 3.6 V, revision before the coupled drain pair, not rerun (make turnon-ramp on commit 40f4ecc, extracted core)
    :header-rows: 1
@@ -1359,8 +1363,9 @@ Known limits
   and at 915 MHz and tt the two readings of a planted 2 percent offset differ
   by 0.011 dB, just outside the 0.01 dB that the check allows (see the
   imbalance reading check).
-- Lowering hp under drive, switching en with drive applied, noise and
-  harmonics above the second have not been simulated.
+- Lowering hp or raising en with the drive applied takes an sg13_lv device
+  past its rating at vddh 3.6 V. Noise and harmonics above the second have
+  not been simulated.
 - The balun, the bond wires and the coils are lumped models. The core's
   extraction carries capacitance only, so wiring inductance and resistance
   inside the core are not included.

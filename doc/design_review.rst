@@ -330,3 +330,8 @@ the table above.
      - would overstate the output network
      - Closed. circuits/tulip_coil.sp holds the pair as tulip_cpair, each half's series resistance 2 pi 892 MHz l (1+k)/11.2
      - sparam net_eff and gain at every corner
+   * - 45
+     - a 64-cycle drive ramp was advised from the revision before's table; hp lowered and en changed under drive were unsimulated
+     - overstress in use
+     - The datasheet says no known switch-on keeps the ratings at 3.6 V, to lower hp with the drive off and to drive en with a fast edge
+     - none
